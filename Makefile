@@ -1,0 +1,29 @@
+# Davrin: netlists from the xschem sources, simulation and checks
+
+LEAVES := davrin_bias davrin_core davrin_gain davrin_out
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists sim check test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
+
+sim: netlists
+	signoff sim signoff/davrin.toml square --corner tt
+
+test: netlists
+	python3 -m pytest -q tests
+
+check: test
+	@status=0; signoff run signoff/davrin.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

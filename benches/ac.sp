@@ -1,0 +1,24 @@
+Davrin ac: transimpedance behind the 10 pF photodiode model
+.include ../spice/davrin_tia.spice
+
+* supply through its source resistance
+vsup sup 0 {vdd}
+rsup sup vdd 10
+
+xdut vdd 0 iin vout davrin_tia
+
+* photodiode model: 9 pF junction plus the 1 pF drive capacitor
+cpd iin 0 9p
+cdrv drv iin 1p
+vdrv drv 0 dc 0 ac 1
+cl vout 0 2p
+
+.control
+op
+wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
+ac dec 40 10 10meg
+* the drive current is j w 1 pF times the source
+let zt = v(vout)/(j(2*pi*frequency)*1e-12)
+wrdata ac.dat zt
+.endc
+.end

@@ -1,0 +1,33 @@
+Davrin loop: Tian's double injection in series with Rc at its vout end
+.include ../spice/davrin_tia.spice
+.param cin=10p
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+
+xdut vdd 0 iin vout rc davrin_tia_rc
+
+* The probe breaks only the main loop, so the Miller loops around the
+* output stage stay closed.
+vprobe rc vout dc 0 ac 1
+iprobe 0 rc dc 0 ac 0
+
+* photodiode model of {cin}; the drive capacitor's source is at ground here
+cpd iin 0 {cin}
+cl vout 0 2p
+
+.control
+op
+wrdata op.dat i(vsup) v(vout) v(xdut.vref)
+
+* voltage injection
+ac dec 40 0.1 100meg
+wrdata loop1.dat v(vout) v(rc) v(xdut.xcore.xfb.fb)
+
+* current injection
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 0.1 100meg
+wrdata loop2.dat i(vprobe)
+.endc
+.end

@@ -1,0 +1,315 @@
+"""Measurements on ngspice wrdata results for the Davrin signoff benches."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+# operating point window
+OP_SUPPLY_MIN_A = 10e-6
+OP_SUPPLY_MAX_A = 40e-6
+OP_VOUT_VREF_MAX_V = 20e-3
+OP_VREF_MIN_V = 0.15
+OP_VREF_MAX_V = 0.45
+
+# physical constants
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+HALF_POWER = 1.0 / math.sqrt(2.0)
+MIN_SWEEP_ROWS = 10
+MIN_TRAN_ROWS = 10
+
+# Time windows are compared with this slack because a window often ends
+# exactly at tstop, which the sums of the bench arguments miss by a rounding.
+TIME_SLACK = 1e-12
+
+_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class MeasureError(Exception):
+    pass
+
+
+class CircuitFailure(MeasureError):
+    """The data are sound but the circuit is not in its working state."""
+
+
+# wrdata reader
+
+def read_wrdata(path, count, complex_values, min_rows=1, max_rows=None):
+    path = Path(path)
+    width = 3 if complex_values else 2
+    columns = width * count
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != columns:
+            kind = "complex" if complex_values else "real"
+            plural = "s" if count > 1 else ""
+            raise MeasureError(f"{path}: line {number}: {len(tokens)} columns, "
+                               f"expected {columns} for {count} {kind} vector{plural}")
+        row = []
+        for token in tokens:
+            if not _NUMBER.fullmatch(token):
+                if token.lower().lstrip("+-") in ("nan", "inf", "infinity"):
+                    raise MeasureError(f"{path}: line {number}: {token} value")
+                raise MeasureError(f"{path}: line {number}: not a number: {token!r}")
+            row.append(float(token))
+        rows.append(row)
+
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, need at least {min_rows}")
+    if max_rows is not None and len(rows) > max_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, expected at most {max_rows}")
+
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value out of range")
+    scale = data[:, 0]
+    vectors = []
+    for index in range(count):
+        first = index * width
+        if not np.array_equal(data[:, first], scale):
+            raise MeasureError(f"{path}: scale of vector {index + 1} differs from vector 1")
+        if complex_values:
+            vectors.append(data[:, first + 1] + 1j * data[:, first + 2])
+        else:
+            vectors.append(data[:, first + 1].copy())
+    return scale, vectors
+
+
+def read_sweep(path, count, complex_values):
+    freq, vectors = read_wrdata(path, count, complex_values, min_rows=MIN_SWEEP_ROWS)
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{path}: frequency not positive and increasing")
+    return freq, vectors
+
+
+def read_transient(path, count):
+    # wrdata prints 9 digits, so close time points can repeat
+    time, vectors = read_wrdata(path, count, False, min_rows=MIN_TRAN_ROWS)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{path}: zero time span")
+    return time, vectors
+
+
+def read_value(path):
+    _, (values,) = read_wrdata(path, 1, False, min_rows=1, max_rows=1)
+    return float(values[0])
+
+
+# operating point
+
+def check_operating_point(supply_current, vout, vref):
+    drawn = -supply_current
+    if not OP_SUPPLY_MIN_A <= drawn <= OP_SUPPLY_MAX_A:
+        raise CircuitFailure(
+            f"operating point: supply current {drawn * 1e6:.3g} uA outside "
+            f"{OP_SUPPLY_MIN_A * 1e6:g} to {OP_SUPPLY_MAX_A * 1e6:g} uA")
+    if not OP_VREF_MIN_V < vref < OP_VREF_MAX_V:
+        raise CircuitFailure(
+            f"operating point: vref {vref:.4g} V outside {OP_VREF_MIN_V:g} to {OP_VREF_MAX_V:g} V")
+    if not abs(vout - vref) < OP_VOUT_VREF_MAX_V:
+        raise CircuitFailure(
+            f"operating point: vout - vref is {(vout - vref) * 1e3:.3g} mV, "
+            f"limit {OP_VOUT_VREF_MAX_V * 1e3:g} mV")
+
+
+# frequency response
+
+def falling_crossing(freq, magnitude, level, name, start=0):
+    """First frequency at or above freq[start] where magnitude falls through level."""
+    magnitude = np.asarray(magnitude, dtype=float)
+    if np.any(magnitude[start:] <= 0):
+        raise MeasureError(f"{name} is zero in the sweep")
+    log_freq = np.log10(freq)
+    log_magnitude = np.log10(magnitude) - math.log10(level)
+    below = np.nonzero(log_magnitude[start + 1:] < 0)[0] + start + 1
+    for index in below:
+        if log_magnitude[index - 1] >= 0:
+            fraction = log_magnitude[index - 1] / (log_magnitude[index - 1] - log_magnitude[index])
+            log_cross = log_freq[index - 1] + fraction * (log_freq[index] - log_freq[index - 1])
+            return 10.0 ** log_cross, index, fraction
+    raise MeasureError(f"{name} never falls through {level:.4g} between "
+                       f"{freq[start]:.4g} and {freq[-1]:.4g} Hz")
+
+
+def bandwidth(freq, response):
+    magnitude = np.abs(response)
+    if magnitude[0] <= 0:
+        raise MeasureError("zero response at the lowest frequency")
+    ratio = magnitude / magnitude[0]
+    f_cross, _, _ = falling_crossing(freq, ratio, HALF_POWER, "relative |zt|")
+    return f_cross
+
+
+def peaking_db(response):
+    magnitude = np.abs(response)
+    if magnitude[0] <= 0:
+        raise MeasureError("zero response at the lowest frequency")
+    return max(0.0, 20.0 * math.log10(magnitude.max() / magnitude[0]))
+
+
+def loop_gain(va, vb, ip):
+    """Return ratio from Middlebrook's double injection."""
+    if np.any(vb == 0) or np.any(ip == 1):
+        raise MeasureError("probe data singular")
+    voltage_ratio = -va / vb
+    current_ratio = ip / (1.0 - ip)
+    denominator = voltage_ratio + current_ratio + 2.0
+    if np.any(denominator == 0):
+        raise MeasureError("probe data singular")
+    return (voltage_ratio * current_ratio - 1.0) / denominator
+
+
+def phase_margin(freq, gain):
+    """Margin in degrees and crossover in Hz at the first unity crossing of |gain|."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    # A loop with a dominant pole far below the sweep starts near -90 deg, so
+    # only a start in the upper half plane (positive feedback) is refused.
+    if not -180.0 < phase[0] < 10.0:
+        raise MeasureError(
+            f"loop gain phase {phase[0]:.1f} deg at {freq[0]:.4g} Hz, not negative feedback")
+    f_cross, index, fraction = falling_crossing(freq, np.abs(gain), 1.0, "|T|")
+    phase_cross = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return 180.0 + phase_cross, f_cross
+
+
+def feedback_pole(freq, vfb, vb, reference_hz=300e3):
+    if not freq[0] <= reference_hz <= freq[-1]:
+        raise MeasureError(f"sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz misses {reference_hz:.4g} Hz")
+    if np.any(vb == 0):
+        raise MeasureError("zero vb in sweep")
+    magnitude = np.abs(vfb / vb)
+    reference = int(np.argmin(np.abs(np.log(freq / reference_hz))))
+    if magnitude[reference] <= 0:
+        raise MeasureError("zero feedback response at the reference frequency")
+    f_cross, _, _ = falling_crossing(freq, magnitude / magnitude[reference], HALF_POWER,
+                                     "relative |vfb/vb|", start=reference)
+    return f_cross
+
+
+# noise
+
+def trapezoid(y, x):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
+def band_rms(freq, density, low, high):
+    """RMS over [low, high] of a density given on a frequency sweep."""
+    if not freq[0] <= low < high <= freq[-1]:
+        raise MeasureError(f"sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover "
+                           f"{low:.4g} to {high:.4g} Hz")
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    log_freq = np.log(freq)
+    edges = np.interp(np.log([low, high]), log_freq, density)
+    inside = (freq > low) & (freq < high)
+    band_freq = np.concatenate(([low], freq[inside], [high]))
+    band_density = np.concatenate(([edges[0]], density[inside], [edges[1]]))
+    return math.sqrt(trapezoid(band_density ** 2, band_freq))
+
+
+def thermal_current_noise(resistance, temp_c, low, high):
+    if not resistance > 0:
+        raise MeasureError(f"resistance {resistance:.4g} ohm not positive")
+    kelvin = temp_c + ZERO_CELSIUS
+    if not kelvin > 0:
+        raise MeasureError(f"temperature {temp_c:g} C below absolute zero")
+    return math.sqrt(4.0 * BOLTZMANN * kelvin / resistance * (high - low))
+
+
+# transient
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    if start < time[0] - TIME_SLACK or stop > time[-1] + TIME_SLACK:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s outside the run "
+                           f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    start = max(start, time[0])
+    stop = min(stop, time[-1])
+    if not stop > start:
+        raise MeasureError(f"empty window {start:.6g} to {stop:.6g} s")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.interp(window_time, time, values)
+    return trapezoid(window_values, window_time) / (stop - start)
+
+
+def square_transimpedance(time, vout, period, step, start):
+    """Transimpedance in ohms from a square-wave input, down half first in every period."""
+    if not period > 0 or not step > 0:
+        raise MeasureError("period and step must be positive")
+    first = max(0, math.ceil(start / period - 1e-9))
+    last = math.floor((time[-1] + TIME_SLACK) / period) - 1
+    if last < first:
+        raise MeasureError(f"no whole period between {start:.6g} and {time[-1]:.6g} s")
+    values = []
+    for number in range(first, last + 1):
+        begin = number * period
+        down = window_mean(time, vout, begin + 0.3 * period, begin + 0.5 * period)
+        up = window_mean(time, vout, begin + 0.8 * period, begin + period)
+        values.append((up - down) / step)
+    return float(np.mean(values))
+
+
+def last_exit(time, vout, target, tol, start):
+    """Time after which vout stays within tol of target, searching from start."""
+    deviation = vout - target
+    outside = np.nonzero((np.abs(deviation) > tol) & (time >= start))[0]
+    if outside.size == 0:
+        raise MeasureError(f"vout never outside {tol:g} V of {target:.4g} V after "
+                           f"{start:.6g} s, nothing to time")
+    index = outside[-1]
+    if index == time.size - 1:
+        raise MeasureError(f"vout still outside {tol:g} V of {target:.4g} V at the end of the run")
+    edge = tol if deviation[index] > 0 else -tol
+    fraction = (deviation[index] - edge) / (deviation[index] - deviation[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def ready_time(time, vout, final_from, tol, final_span=200e-6):
+    if time[-1] - final_from < final_span - TIME_SLACK:
+        raise MeasureError(f"run ends {(time[-1] - final_from) * 1e6:.4g} us after "
+                           f"{final_from:.6g} s, need {final_span * 1e6:g} us")
+    final = window_mean(time, vout, final_from, time[-1])
+    return last_exit(time, vout, final, tol, time[0])
+
+
+def overload_recovery(time, vout, on, off, tol, dark_span=20e-6, late_span=50e-6,
+                      settle=20e-6, swing=0.5):
+    """Recovery time in s after off and whether vout swung high during the overload."""
+    if not on + settle < off:
+        raise MeasureError("overload window too short")
+    if time[-1] - late_span < off:
+        raise MeasureError(f"run ends at {time[-1]:.6g} s, too close to off at {off:.6g} s")
+    dark = window_mean(time, vout, on - dark_span, on)
+    late = window_mean(time, vout, time[-1] - late_span, time[-1])
+    if abs(late - dark) > tol:
+        raise MeasureError(f"dark level {dark:.4g} V before on and {late:.4g} V at the end "
+                           "differ, run too short")
+    recovered = last_exit(time, vout, dark, tol, off)
+
+    during = (time >= on + settle) & (time <= off)
+    if not np.any(during):
+        raise MeasureError("no samples during the overload")
+    polarity_ok = bool(np.all(vout[during] > dark + swing))
+    return recovered - off, polarity_ok
+
+
+def last_half_mean(time, values):
+    return window_mean(time, values, 0.5 * (time[0] + time[-1]), time[-1])

@@ -1,0 +1,58 @@
+Davrin noise: input-referred current, 100 Hz to 50 kHz, 10 pF input
+.include ../spice/davrin_tia.spice
+.include johnson.spice
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+
+xdut vdd 0 iin vout davrin_tia
+
+* photodiode model, 10 pF in all, driven by a current for the input referral
+cpd iin 0 10p
+isig 0 iin dc 0 ac 1
+cl vout 0 2p
+
+* The feedback network's own resistance, as the slope between 20 and 40 nA,
+* because the leakage of Rf's well puts an offset on a single reading.
+xnet nin nrc 0 davrin_fbnet
+vnin nin 0 0.3
+inet 0 nrc 20n
+
+* Johnson current of every res_xhigh_po: added, because the kit's are silent
+xj_rf1 iin xdut.xtia.xcore.xfb.r1 johnson l=197.4
+xj_rf2 xdut.xtia.xcore.xfb.r1 xdut.xtia.xcore.xfb.r2 johnson l=197.4
+xj_rf3 xdut.xtia.xcore.xfb.r2 xdut.xtia.xcore.xfb.r3 johnson l=197.4
+xj_rf4 xdut.xtia.xcore.xfb.r3 xdut.xtia.xcore.xfb.r4 johnson l=197.4
+xj_rf5 xdut.xtia.xcore.xfb.r4 xdut.xtia.xcore.xfb.r5 johnson l=197.4
+xj_rf6 xdut.xtia.xcore.xfb.r5 xdut.xtia.xcore.xfb.r6 johnson l=197.4
+xj_rf7 xdut.xtia.xcore.xfb.r6 xdut.xtia.xcore.xfb.r7 johnson l=197.4
+xj_rf8 xdut.xtia.xcore.xfb.r7 xdut.xtia.xcore.xfb.r8 johnson l=197.4
+xj_rf9 xdut.xtia.xcore.xfb.r8 xdut.xtia.xcore.xfb.r9 johnson l=197.4
+xj_rf10 xdut.xtia.xcore.xfb.r9 xdut.xtia.xcore.xfb.r10 johnson l=197.4
+xj_rf11 xdut.xtia.xcore.xfb.r10 xdut.xtia.xcore.xfb.r11 johnson l=197.4
+xj_rf12 xdut.xtia.xcore.xfb.r11 xdut.xtia.xcore.xfb.r12 johnson l=197.4
+xj_rf13 xdut.xtia.xcore.xfb.r12 xdut.xtia.xcore.xfb.r13 johnson l=197.4
+xj_rf14 xdut.xtia.xcore.xfb.r13 xdut.xtia.xcore.xfb.r14 johnson l=197.4
+xj_rf15 xdut.xtia.xcore.xfb.r14 xdut.xtia.xcore.xfb.r15 johnson l=197.4
+xj_rf16 xdut.xtia.xcore.xfb.r15 xdut.xtia.xcore.xfb.fb johnson l=197.4
+xj_rc vout xdut.xtia.xcore.xfb.fb johnson l=12.3
+xj_rz xdut.xtia.xcore.xfb.fb xdut.xtia.xcore.xfb.nz johnson l=34.1
+xj_rb xdut.xtia.xbias.nr 0 johnson l=50
+xj_rcn xdut.xtia.xbias.ncr 0 johnson l=160
+xj_rcp vdd xdut.xtia.xbias.pcr johnson l=160
+xj_rv xdut.xtia.xbias.vraw 0 johnson l=21.4
+xj_rfil xdut.xtia.xbias.vraw xdut.xtia.vref johnson l=3170
+
+.control
+op
+wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
+alter inet dc=40n
+op
+let rnet = (op2.v(nrc) - op1.v(nrc))/20e-9
+wrdata rnet.dat rnet
+noise v(vout) isig dec 40 10 1meg
+setplot previous
+wrdata noise.dat inoise_spectrum onoise_spectrum
+echo "note: in_rms_pa includes the Johnson noise of every res_xhigh_po, added by johnson sources"
+.endc
+.end

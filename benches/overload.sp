@@ -1,0 +1,24 @@
+Davrin overload: 1 uA of light for 200 us, photodiode junction modelled
+.include ../spice/davrin_tia.spice
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+
+xdut vdd 0 iin vout davrin_tia
+
+* photodiode: the kit's n-well junction for forward conduction, plus the rest as 9 pF
+xpd 0 iin sky130_fd_pr__photodiode area=2000 perim=180
+cpd iin 0 9p
+cdrv drv iin 1p
+vdrv drv 0 dc 0
+ilight iin 0 pulse(0 1u 100u 100n 100n 200u 1)
+cl vout 0 2p
+
+.save v(vout)
+.tran 0.2u 700u 0 0.5u
+
+.control
+run
+wrdata overload.dat v(vout)
+.endc
+.end

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Figures of a Davrin signoff bench from the wrdata files in SIGNOFF_DIR."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from measure import MeasureError
+
+NOISE_LOW_HZ = 100.0
+NOISE_HIGH_HZ = 50e3
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def environment_float(name):
+    value = environment(name)
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasureError(f"{name}={value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name}={value!r} is not a number")
+    return number
+
+
+def operating_point(run):
+    _, (supply, vout, vref) = measure.read_wrdata(run / "op.dat", 3, False, max_rows=1)
+    measure.check_operating_point(supply[0], vout[0], vref[0])
+
+
+# benches
+
+def bench_ac(run, args):
+    operating_point(run)
+    freq, (zt,) = measure.read_sweep(run / "ac.dat", 1, True)
+    return [
+        ("bw_khz", measure.bandwidth(freq, zt) / 1e3),
+        ("peaking_db", measure.peaking_db(zt)),
+        ("zt_dc_mohm", abs(zt[0]) / 1e6),
+    ]
+
+
+def bench_loop(run, args):
+    operating_point(run)
+    freq, (va, vb, vfb) = measure.read_sweep(run / "loop1.dat", 3, True)
+    freq_current, (ip,) = measure.read_sweep(run / "loop2.dat", 1, True)
+    if freq_current.shape != freq.shape or not np.allclose(freq_current, freq, rtol=1e-9, atol=0):
+        raise MeasureError("loop1.dat and loop2.dat have different frequency grids")
+
+    gain = measure.loop_gain(va, vb, ip)
+    margin, crossover = measure.phase_margin(freq, gain)
+    return [
+        ("pm_deg", margin),
+        ("fc_mhz", crossover / 1e6),
+        ("fbpole_mhz", measure.feedback_pole(freq, vfb, vb) / 1e6),
+    ]
+
+
+def bench_noise(run, args):
+    operating_point(run)
+    freq, (inoise, _) = measure.read_sweep(run / "noise.dat", 2, False)
+    resistance = measure.read_value(run / "rnet.dat")
+    temp_c = environment_float("SIGNOFF_TEMP")
+    noise = measure.band_rms(freq, inoise, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+    floor = measure.thermal_current_noise(resistance, temp_c, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+    return [
+        ("in_rms_pa", noise * 1e12),
+        ("rf_floor_pa", floor * 1e12),
+    ]
+
+
+def bench_square(run, args):
+    time, (vout,) = measure.read_transient(run / "square.dat", 1)
+    resistance = measure.read_value(run / "rnet.dat")
+    if not resistance > 0:
+        raise MeasureError(f"rnet {resistance:.4g} ohm not positive")
+    zt = measure.square_transimpedance(time, vout, args.period, args.step, args.start)
+    return [
+        ("zt_mohm", zt / 1e6),
+        ("zt_error_pct", abs(zt / resistance - 1.0) * 100.0),
+    ]
+
+
+def bench_startup(run, args):
+    time, (vout, vref, supply) = measure.read_transient(run / "startup.dat", 3)
+
+    # A dead circuit also settles, so the final state must be the working one.
+    def final(values):
+        return measure.window_mean(time, values, args.final_from, time[-1])
+    measure.check_operating_point(final(supply), final(vout), final(vref))
+
+    return [("ready_us", measure.ready_time(time, vout, args.final_from, args.tol) * 1e6)]
+
+
+def bench_overload(run, args):
+    time, (vout,) = measure.read_transient(run / "overload.dat", 1)
+    recovery, polarity_ok = measure.overload_recovery(time, vout, args.on, args.off, args.tol)
+    return [
+        ("recovery_us", recovery * 1e6),
+        ("polarity_ok", int(polarity_ok)),
+    ]
+
+
+def bench_offset(run, args):
+    time, (iin, vref) = measure.read_transient(run / "offset.dat", 2)
+    return [("vos_mv", measure.last_half_mean(time, iin - vref) * 1e3)]
+
+
+def bench_power(run, args):
+    vdd = args.vdd if args.vdd is not None else environment_float("SIGNOFF_VDD")
+    if not vdd > 0:
+        raise MeasureError(f"vdd {vdd:g} V not positive")
+    time, (supply,) = measure.read_transient(run / "power.dat", 1)
+    power = -measure.last_half_mean(time, supply) * vdd
+    if not power > 0:
+        raise MeasureError(f"supply power {power * 1e6:.4g} uW not positive "
+                           "(drawn current reads negative)")
+    return [("power_uw", power * 1e6)]
+
+
+# command line
+
+class Parser(argparse.ArgumentParser):
+    # one-line message, same form as the measurement errors
+    def error(self, message):
+        sys.stderr.write(f"error: {message}\n")
+        sys.exit(2)
+
+
+def parser():
+    top = Parser(prog="post.py")
+    benches = top.add_subparsers(dest="bench", required=True, parser_class=Parser)
+
+    for name, handler in (("ac", bench_ac), ("loop", bench_loop), ("noise", bench_noise),
+                          ("offset", bench_offset)):
+        benches.add_parser(name).set_defaults(handler=handler)
+
+    square = benches.add_parser("square")
+    square.add_argument("--period", type=float, required=True)
+    square.add_argument("--step", type=float, required=True)
+    square.add_argument("--start", type=float, required=True)
+    square.set_defaults(handler=bench_square)
+
+    startup = benches.add_parser("startup")
+    startup.add_argument("--final-from", type=float, required=True)
+    startup.add_argument("--tol", type=float, required=True)
+    startup.set_defaults(handler=bench_startup)
+
+    overload = benches.add_parser("overload")
+    overload.add_argument("--on", type=float, required=True)
+    overload.add_argument("--off", type=float, required=True)
+    overload.add_argument("--tol", type=float, required=True)
+    overload.set_defaults(handler=bench_overload)
+
+    power = benches.add_parser("power")
+    power.add_argument("--vdd", type=float, help="supply voltage, default SIGNOFF_VDD")
+    power.set_defaults(handler=bench_power)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    for name, value in vars(args).items():
+        if isinstance(value, float) and not math.isfinite(value):
+            sys.stderr.write(f"error: --{name.replace('_', '-')} is not finite\n")
+            return 2
+
+    try:
+        run = Path(environment("SIGNOFF_DIR"))
+        if not run.is_dir():
+            raise MeasureError(f"SIGNOFF_DIR {run} is not a folder")
+        figures = args.handler(run, args)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except measure.CircuitFailure as failure:
+        # The run itself was sound, so the bench reports no figure and its
+        # rows fail, rather than the check breaking off.
+        print(f"not measured: {failure}")
+        return 0
+    except MeasureError as error:
+        sys.stderr.write(f"error: {error}\n")
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+Davrin square: 5 kHz triangle on the drive capacitor, 30 nA of light
+.include ../spice/davrin_tia.spice
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+
+xdut vdd 0 iin vout davrin_tia
+
+* 1 Vpp triangle on 1 pF gives a 20 nA step, first half of each period into iin
+cpd iin 0 9p
+cdrv drv iin 1p
+vdrv drv 0 pwl(0 0 100u 1 200u 0) r=0
+ilight iin 0 dc 30n
+cl vout 0 2p
+
+* The feedback network's own resistance, as the slope between 20 and 40 nA,
+* because the leakage of Rf's well puts an offset on a single reading.
+xnet nin nrc 0 davrin_fbnet
+vnin nin 0 0.3
+inet 0 nrc 20n
+
+.save v(vout) v(nrc)
+
+.control
+op
+alter inet dc=40n
+op
+let rnet = (op2.v(nrc) - op1.v(nrc))/20e-9
+wrdata rnet.dat rnet
+alter inet dc=20n
+tran 0.2u 1.2m 0 0.5u
+wrdata square.dat v(vout)
+.endc
+.end

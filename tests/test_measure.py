@@ -1,0 +1,749 @@
+"""Tests of the bench measurements and post.py, on synthetic wrdata files."""
+
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "post.py"
+CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import post as post_script  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+RNET = 10e6
+SQUARE_ARGS = ["--period", "200e-6", "--step", "20e-9", "--start", "400e-6"]
+STARTUP_ARGS = ["--final-from", "1.0e-3", "--tol", "5e-3"]
+OVERLOAD_ARGS = ["--on", "100e-6", "--off", "300e-6", "--tol", "5e-3"]
+
+
+# file writers
+
+def write_wrdata(path, scale, vectors):
+    """Write vectors the way ngspice wrdata does, scale before every vector."""
+    columns = []
+    for vector in vectors:
+        vector = np.asarray(vector)
+        columns.append(scale)
+        if np.iscomplexobj(vector):
+            columns += [vector.real, vector.imag]
+        else:
+            columns.append(vector)
+    table = np.column_stack(columns)
+    lines = [" ".join(f"{value: .8e}" for value in row) + " " for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_value(path, value):
+    write_wrdata(path, np.array([0.0]), [np.array([value])])
+
+
+def write_op(run, supply=-25e-6, vout=0.301, vref=0.300):
+    write_wrdata(run / "op.dat", np.array([0.0]),
+                 [np.array([supply]), np.array([vout]), np.array([vref])])
+
+
+def sweep(low=10.0, high=1e9, per_decade=100, offset=0.003):
+    # offset in decades keeps grid points off the profile corners
+    count = int(round(math.log10(high / low) * per_decade)) + 1
+    return 10.0 ** (np.linspace(math.log10(low), math.log10(high), count) + offset)
+
+
+def log_profile(freq, nodes):
+    """Piecewise-linear values over log frequency through (log10 f, value) nodes."""
+    x, y = zip(*nodes)
+    return np.interp(np.log10(freq), x, y)
+
+
+def garble(path, how):
+    lines = path.read_text().splitlines()
+    row = len(lines) // 2
+    tokens = lines[row].split()
+    if how == "columns":
+        tokens = tokens[:-1]
+    elif how == "text":
+        tokens[1] = "0.3V"
+    elif how == "nan":
+        tokens[1] = "nan"
+    elif how == "inf":
+        tokens[1] = "-inf"
+    elif how == "scale":
+        tokens[0] = f"{float(tokens[0]) * 1.01:.8e}"
+    if how == "rows":
+        # a one-row value file gets a second row instead
+        lines = lines[:1] * 2 if len(lines) == 1 else lines[:5]
+    else:
+        lines[row] = " ".join(tokens)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# circuit models
+
+def second_order(freq, zeta, natural):
+    u = freq / natural
+    return 1.0 / (1.0 - u ** 2 + 2j * zeta * u)
+
+
+def two_pole(freq, dc_gain, first, second):
+    return dc_gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+
+
+def probe(gain, driver, load):
+    """va, vb of the voltage injection and ip of the current injection."""
+    vb = 1.0 / (1.0 + gain + driver / load)
+    va = vb - 1.0
+    ip = 1.0 / (1.0 + driver / ((1.0 + gain) * load))
+    return va, vb, ip
+
+
+def two_pole_margin(dc_gain, first, second):
+    # |T| = 1 as a quadratic in f^2
+    b = first ** 2 + second ** 2
+    c = (first * second) ** 2 * (1 - dc_gain ** 2)
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * c)) / 2)
+    margin = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+    return margin, crossover
+
+
+def settle(time, target, tau):
+    """First-order response to a sampled target."""
+    vout = np.empty_like(target)
+    vout[0] = target[0]
+    for index in range(1, time.size):
+        alpha = 1.0 - math.exp(-(time[index] - time[index - 1]) / tau)
+        vout[index] = vout[index - 1] + alpha * (target[index] - vout[index - 1])
+    return vout
+
+
+# run folders
+
+LOOP_GAIN = 1e4
+LOOP_POLES = (100.0, 1e6)
+LOOP_DRIVER = 20e3
+LOOP_LOAD = 80e3
+FB_POLE = 2e6
+
+
+def loop_freq():
+    # 300 kHz is a grid point
+    return 3e5 * 10.0 ** (np.arange(-450, 351) / 100)
+
+
+def make_ac(run, zeta=0.3, natural=50e3):
+    write_op(run)
+    freq = sweep()
+    write_wrdata(run / "ac.dat", freq, [RNET * second_order(freq, zeta, natural)])
+
+
+def make_loop(run, dc_gain=LOOP_GAIN):
+    write_op(run)
+    freq = loop_freq()
+    gain = two_pole(freq, dc_gain, *LOOP_POLES)
+    va, vb, ip = probe(gain, LOOP_DRIVER, LOOP_LOAD)
+    shelf = (1 + 1j * freq / 1e3) / (1 + 1j * freq / 1e2)
+    vfb = vb * shelf / (1 + 1j * freq / FB_POLE)
+    write_wrdata(run / "loop1.dat", freq, [va, vb, vfb])
+    write_wrdata(run / "loop2.dat", freq, [ip])
+
+
+def make_noise(run, density=50e-15, high=1e6):
+    write_op(run)
+    freq = sweep(10.0, high, 20)
+    inoise = np.full(freq.size, density)
+    write_wrdata(run / "noise.dat", freq, [inoise, inoise * RNET])
+    write_value(run / "rnet.dat", RNET)
+
+
+def square_wave(zt=RNET, swapped=False, stop=1.25e-3):
+    time = np.arange(0, stop + 1e-12, 0.5e-6)
+    into = (time % 200e-6) < 100e-6
+    if swapped:
+        into = ~into
+    current = np.where(into, 10e-9, -10e-9) + 5e-9
+    vout = settle(time, 0.35 - zt * current, 5e-6)
+    # junk before start and after the last whole period
+    vout[time < 400e-6] = 1.0
+    vout[time > 1.2e-3] = -1.0
+    return time, vout
+
+
+def make_square(run, **options):
+    time, vout = square_wave(**options)
+    write_wrdata(run / "square.dat", time, [vout])
+    write_value(run / "rnet.dat", 10.1e6)
+
+
+STARTUP_TAU = 20e-6
+
+
+def startup_wave(stop=1.5e-3, glitches=()):
+    time = np.arange(0, stop + 1e-12, 0.1e-6)
+    vout = 0.3 * (1 - np.exp(-time / STARTUP_TAU))
+    for center, height in glitches:
+        vout += height * np.clip(1 - np.abs(time - center) / 2e-6, 0, None)
+    return time, vout
+
+
+def make_startup(run, final_vout=0.3, supply=-22e-6, **options):
+    time, vout = startup_wave(**options)
+    vout = vout * final_vout / 0.3
+    vref = np.full(time.size, 0.3)
+    current = np.full(time.size, supply)
+    write_wrdata(run / "startup.dat", time, [vout, vref, current])
+
+
+OVERLOAD_TAU = 10e-6
+
+
+def overload_wave(stop=600e-6, sign=1.0, bump=0.0):
+    time = np.arange(0, stop + 1e-12, 0.2e-6)
+    dark = 0.3
+    excess = np.where(time >= 100e-6, 1 - np.exp(-(time - 100e-6) / 2e-6), 0.0)
+    release = np.exp(-np.clip(time - 300e-6, 0, None) / OVERLOAD_TAU)
+    vout = dark + sign * 1.2 * excess * release
+    vout += bump * np.clip(1 - np.abs(time - 450e-6) / 5e-6, 0, None)
+    return time, vout
+
+
+def make_overload(run, **options):
+    time, vout = overload_wave(**options)
+    write_wrdata(run / "overload.dat", time, [vout])
+
+
+def make_offset(run, offset=1.5e-3):
+    time = np.linspace(0, 100e-6, 501)
+    vref = np.full(time.size, 0.3)
+    iin = vref + offset + 0.2 * np.exp(-time / 2e-6) * (time < 40e-6)
+    write_wrdata(run / "offset.dat", time, [iin, vref])
+
+
+def make_power(run, supply=-20e-6):
+    time = np.linspace(0, 100e-6, 501)
+    current = np.where(time < 40e-6, -1e-3, supply)
+    write_wrdata(run / "power.dat", time, [current])
+
+
+BENCHES = {
+    "ac": (make_ac, [], ["op.dat", "ac.dat"]),
+    "loop": (make_loop, [], ["op.dat", "loop1.dat", "loop2.dat"]),
+    "noise": (make_noise, [], ["op.dat", "noise.dat", "rnet.dat"]),
+    "square": (make_square, SQUARE_ARGS, ["square.dat", "rnet.dat"]),
+    "startup": (make_startup, STARTUP_ARGS, ["startup.dat"]),
+    "overload": (make_overload, OVERLOAD_ARGS, ["overload.dat"]),
+    "offset": (make_offset, [], ["offset.dat"]),
+    "power": (make_power, ["--vdd", "1.8"], ["power.dat"]),
+}
+
+
+# post.py runners
+
+def bench_environment(run, overrides):
+    # one BLAS thread, so two post.py processes stay on two cores
+    env = dict(SIGNOFF_DIR=str(run), SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8",
+               OPENBLAS_NUM_THREADS="1")
+    env.update(overrides)
+    return env
+
+
+def post(run, bench, *args, **overrides):
+    env = dict(os.environ)
+    for name, value in bench_environment(run, overrides).items():
+        if value is None:
+            env.pop(name, None)
+        else:
+            env[name] = value
+    return subprocess.run([sys.executable, str(POST), bench, *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def post_all(calls):
+    """Run (run, bench, args, overrides) calls two at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda call: post(call[0], call[1], *call[2], **call[3]), calls))
+
+
+@pytest.fixture
+def post_inline(monkeypatch, capsys):
+    """post.py main() in this process, for the figures."""
+    def run(folder, bench, *args, **overrides):
+        for name, value in bench_environment(folder, overrides).items():
+            if value is None:
+                monkeypatch.delenv(name, raising=False)
+            else:
+                monkeypatch.setenv(name, value)
+        code = post_script.main([bench, *args])
+        out, err = capsys.readouterr()
+        return subprocess.CompletedProcess([bench, *args], code, out, err)
+    return run
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def assert_fails(result, text=""):
+    context = f"{result.args[1:]}: {result.stderr!r}"
+    assert result.returncode != 0, context
+    assert result.stdout == "", context
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, context
+    assert lines[0].startswith("error:"), context
+    assert text in lines[0], context
+
+
+# reader
+
+def test_reader_real_and_complex(tmp_path):
+    scale = np.array([1.0, 2.0, 3.0])
+    write_wrdata(tmp_path / "r.dat", scale, [scale * 2, -scale])
+    read_scale, (first, second) = measure.read_wrdata(tmp_path / "r.dat", 2, False)
+    assert np.array_equal(read_scale, scale)
+    assert np.array_equal(first, scale * 2) and np.array_equal(second, -scale)
+
+    write_wrdata(tmp_path / "c.dat", scale, [scale + 1j * scale, 1j * scale])
+    _, (first, second) = measure.read_wrdata(tmp_path / "c.dat", 2, True)
+    assert np.array_equal(first, scale + 1j * scale)
+    assert np.array_equal(second, 1j * scale)
+
+    # six columns pass the count as three real vectors, the scale check catches it
+    with pytest.raises(MeasureError, match="scale"):
+        measure.read_wrdata(tmp_path / "c.dat", 3, False)
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_wrdata(tmp_path / "r.dat", 1, True)
+
+
+def test_reader_ngspice_file():
+    # RC low-pass of 1 kohm and 1 nF written by ngspice
+    freq, (response,) = measure.read_sweep(CASES / "measure_rc_ac.dat", 1, True)
+    assert freq[0] == 10.0 and freq.size == 141
+    assert measure.bandwidth(freq, response) == pytest.approx(1 / (2 * math.pi * 1e-6), rel=1e-3)
+    assert measure.peaking_db(response) == 0.0
+
+
+@pytest.mark.parametrize("how, message", [
+    ("columns", "columns"),
+    ("text", "not a number"),
+    ("nan", "nan"),
+    ("inf", "inf"),
+    ("scale", "scale"),
+])
+def test_reader_garbled(tmp_path, how, message):
+    scale = np.linspace(1, 10, 10)
+    write_wrdata(tmp_path / "g.dat", scale, [scale * 2, scale * 3])
+    garble(tmp_path / "g.dat", how)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_wrdata(tmp_path / "g.dat", 2, False)
+
+
+def test_reader_missing_and_short(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "none.dat", 1, False)
+    (tmp_path / "empty.dat").write_text("")
+    with pytest.raises(MeasureError, match="rows"):
+        measure.read_wrdata(tmp_path / "empty.dat", 1, False)
+    scale = np.arange(5.0) + 1
+    write_wrdata(tmp_path / "short.dat", scale, [scale])
+    with pytest.raises(MeasureError, match="rows"):
+        measure.read_sweep(tmp_path / "short.dat", 1, False)
+    with pytest.raises(MeasureError, match="rows"):
+        measure.read_value(tmp_path / "short.dat")
+
+
+# ac
+
+def test_second_order_bandwidth_and_peaking():
+    zeta = 0.3
+    freq = sweep(per_decade=200)
+    response = RNET * second_order(freq, zeta, 50e3)
+    w = (2 - 4 * zeta ** 2 + math.sqrt((4 * zeta ** 2 - 2) ** 2 + 4)) / 2
+    assert measure.bandwidth(freq, response) == pytest.approx(50e3 * math.sqrt(w), rel=1e-3)
+    peak = 1 / (2 * zeta * math.sqrt(1 - zeta ** 2))
+    assert measure.peaking_db(response) == pytest.approx(20 * math.log10(peak), abs=0.01)
+
+    # no peaking at all reads as zero, never negative
+    assert measure.peaking_db(second_order(freq, 1.0, 50e3)) == 0.0
+
+
+def test_bandwidth_takes_first_crossing():
+    freq = sweep(offset=0)
+    profile = log_profile(freq, [(1, 0), (3.1, -6), (3.5, 0), (5, 0), (5.4, -6), (9, -60)])
+    half_power_db = 20 * math.log10(math.sqrt(2))
+    expected = 10 ** (1 + 2.1 * half_power_db / 6)
+    assert measure.bandwidth(freq, 10 ** (profile / 20)) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 5.0), (5.0, 2.0)])
+def test_peaking_takes_highest_peak(first, second):
+    freq = sweep(offset=0)
+    profile = log_profile(freq, [(1, 0), (3, first), (4, 0), (5, second), (6, 0), (9, -60)])
+    assert measure.peaking_db(10 ** (profile / 20)) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_post_ac(tmp_path):
+    make_ac(tmp_path)
+    values = figures(post(tmp_path, "ac"))
+    assert values["bw_khz"] == pytest.approx(72.685, rel=1e-3)
+    assert values["peaking_db"] == pytest.approx(4.846, abs=0.01)
+    assert values["zt_dc_mohm"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("supply, vout, vref, message", [
+    (-1e-9, 0.300, 0.300, "supply current"),
+    (+25e-6, 0.300, 0.300, "supply current"),
+    (-45e-6, 0.300, 0.300, "supply current"),
+    (-25e-6, 0.325, 0.300, "vout"),
+    (-25e-6, 0.275, 0.300, "vout"),
+    (-25e-6, 0.100, 0.100, "vref"),
+    (-25e-6, 0.500, 0.500, "vref"),
+])
+def test_operating_point_bounds(supply, vout, vref, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.check_operating_point(supply, vout, vref)
+
+
+# loop
+
+def test_double_injection_recovers_loop_gain():
+    freq = loop_freq()
+    gain = two_pole(freq, LOOP_GAIN, *LOOP_POLES)
+    driver = LOOP_DRIVER / (1 + 1j * freq / 5e6)
+    load = LOOP_LOAD / (1 + 1j * freq / 3e5) + 1e3
+    expected = gain * load / (driver + load)
+    recovered = measure.loop_gain(*probe(gain, driver, load))
+    assert np.max(np.abs(recovered / expected - 1)) < 1e-9
+
+    # neither injection alone is the loop gain when the network loads the driver
+    va, vb, ip = probe(gain, driver, load)
+    assert np.max(np.abs(-va / vb / expected - 1)) > 0.1
+    assert np.max(np.abs(ip / (1 - ip) / expected - 1)) > 0.1
+
+
+def test_two_pole_phase_margin():
+    freq = loop_freq()
+    divider = LOOP_LOAD / (LOOP_DRIVER + LOOP_LOAD)
+    gain = two_pole(freq, LOOP_GAIN, *LOOP_POLES)
+    margin, crossover = measure.phase_margin(freq, gain * divider)
+    expected_margin, expected_crossover = two_pole_margin(LOOP_GAIN * divider, *LOOP_POLES)
+    assert 40 < expected_margin < 70
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+    assert crossover == pytest.approx(expected_crossover, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(120.0, 150.0), (150.0, 120.0)])
+def test_phase_margin_at_first_crossing(first, second):
+    freq = sweep()
+    magnitude_db = log_profile(freq, [(1, 40), (2.9, 10), (3.4, -10), (4.4, 10), (5.1, -10),
+                                      (9, -80)])
+    phase = log_profile(freq, [(1, 0), (2.5, -first), (3.8, -first), (4.2, -second),
+                               (9, -second)])
+    gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    margin, crossover = measure.phase_margin(freq, gain)
+    assert margin == pytest.approx(180 - first, abs=1e-6)
+    assert crossover == pytest.approx(10 ** 3.15, rel=1e-6)
+
+
+def test_phase_margin_unwraps_past_180():
+    freq = sweep()
+    gain = 1e4 / (1 + 1j * freq / 1e3) ** 3
+    margin, _ = measure.phase_margin(freq, gain)
+    crossover = 1e3 * math.sqrt(1e4 ** (2 / 3) - 1)
+    assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(crossover / 1e3)), abs=0.1)
+    assert margin < 0
+
+
+def test_phase_margin_fails_without_crossing():
+    freq = sweep()
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(freq, 1e5 / (1 + 1j * freq / 1e12))
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(freq, 0.5 / (1 + 1j * freq / 1e3))
+    with pytest.raises(MeasureError, match="negative feedback"):
+        measure.phase_margin(freq, -two_pole(freq, 1e4, 100.0, 1e6))
+
+
+def test_phase_margin_of_integrating_loop():
+    # dominant pole far below the sweep, second pole at 1 MHz: crossover at 1 MHz
+    freq = sweep()
+    gain = 1e6 / (1j * freq) / (1 + 1j * freq / 1e6) * math.sqrt(2)
+    margin, crossover = measure.phase_margin(freq, gain)
+    assert crossover == pytest.approx(1e6, rel=1e-3)
+    assert margin == pytest.approx(45.0, abs=0.1)
+    with pytest.raises(MeasureError, match="negative feedback"):
+        measure.phase_margin(freq, -gain)
+
+
+def test_post_loop(tmp_path, post_inline):
+    make_loop(tmp_path)
+    values = figures(post_inline(tmp_path, "loop"))
+    divider = LOOP_LOAD / (LOOP_DRIVER + LOOP_LOAD)
+    margin, crossover = two_pole_margin(LOOP_GAIN * divider, *LOOP_POLES)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.1)
+    assert values["fc_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
+    # the shelf below 1 kHz must not count, the reference is 300 kHz
+    reference = 0.3 / (FB_POLE / 1e6)
+    expected_pole = FB_POLE / 1e6 * math.sqrt(2 * (1 + reference ** 2) - 1)
+    assert values["fbpole_mhz"] == pytest.approx(expected_pole, rel=1e-3)
+
+
+# noise
+
+def test_band_rms_white_and_flicker():
+    freq = sweep(10.0, 1e6, 50)
+    white = np.full(freq.size, 50e-15)
+    assert measure.band_rms(freq, white, 100, 50e3) == pytest.approx(
+        50e-15 * math.sqrt(50e3 - 100), rel=1e-9)
+    flicker = np.sqrt(1e-24 / freq)
+    assert measure.band_rms(freq, flicker, 100, 50e3) == pytest.approx(
+        math.sqrt(1e-24 * math.log(500)), rel=1e-3)
+    with pytest.raises(MeasureError, match="cover"):
+        measure.band_rms(freq[freq < 40e3], white[freq < 40e3], 100, 50e3)
+    with pytest.raises(MeasureError, match="cover"):
+        measure.band_rms(freq[freq > 200], white[freq > 200], 100, 50e3)
+
+
+def test_thermal_floor():
+    floor = measure.thermal_current_noise(10e6, 27.0, 100, 50e3)
+    assert floor * 1e12 == pytest.approx(9.094757, rel=1e-6)
+    assert measure.thermal_current_noise(10e6, 127.0, 100, 50e3) > floor
+
+
+def test_post_noise(tmp_path, post_inline):
+    make_noise(tmp_path)
+    values = figures(post_inline(tmp_path, "noise"))
+    assert values["in_rms_pa"] == pytest.approx(50e-3 * math.sqrt(50e3 - 100), rel=1e-5)
+    assert values["rf_floor_pa"] == pytest.approx(9.094757, rel=1e-5)
+    assert figures(post_inline(tmp_path, "noise", SIGNOFF_TEMP="-40"))["rf_floor_pa"] < 9.0
+
+
+# square
+
+def test_square_transimpedance():
+    time, vout = square_wave()
+    assert measure.square_transimpedance(time, vout, 200e-6, 20e-9, 400e-6) == pytest.approx(
+        RNET, rel=1e-4)
+    time, vout = square_wave(swapped=True)
+    assert measure.square_transimpedance(time, vout, 200e-6, 20e-9, 400e-6) == pytest.approx(
+        -RNET, rel=1e-4)
+    with pytest.raises(MeasureError, match="whole period"):
+        measure.square_transimpedance(time[time < 550e-6], vout[time < 550e-6],
+                                      200e-6, 20e-9, 400e-6)
+
+
+def test_post_square(tmp_path, post_inline):
+    make_square(tmp_path, zt=9.9e6)
+    values = figures(post_inline(tmp_path, "square", *SQUARE_ARGS))
+    assert values["zt_mohm"] == pytest.approx(9.9, rel=1e-4)
+    assert values["zt_error_pct"] == pytest.approx(abs(9.9 / 10.1 - 1) * 100, rel=1e-3)
+
+    make_square(tmp_path, swapped=True)
+    values = figures(post_inline(tmp_path, "square", *SQUARE_ARGS))
+    assert values["zt_mohm"] == pytest.approx(-10.0, rel=1e-4)
+    assert values["zt_error_pct"] == pytest.approx((10 / 10.1 + 1) * 100, rel=1e-3)
+
+
+# startup
+
+def test_ready_time():
+    time, vout = startup_wave()
+    expected = STARTUP_TAU * math.log(0.3 / 5e-3)
+    assert measure.ready_time(time, vout, 1.0e-3, 5e-3) == pytest.approx(expected, abs=0.05e-6)
+
+
+@pytest.mark.parametrize("glitches", [
+    [(300e-6, 20e-3), (600e-6, 8e-3)],
+    [(300e-6, 8e-3), (600e-6, 20e-3)],
+    [(300e-6, 20e-3), (600e-6, -8e-3)],
+])
+def test_ready_time_takes_last_exit(glitches):
+    time, vout = startup_wave(glitches=glitches)
+    height = abs(glitches[-1][1])
+    expected = 600e-6 + 2e-6 * (1 - 5e-3 / height)
+    assert measure.ready_time(time, vout, 1.0e-3, 5e-3) == pytest.approx(expected, abs=0.05e-6)
+
+
+def test_post_startup(tmp_path, post_inline):
+    make_startup(tmp_path)
+    values = figures(post_inline(tmp_path, "startup", *STARTUP_ARGS))
+    assert values["ready_us"] == pytest.approx(20 * math.log(60), abs=0.05)
+
+
+@pytest.mark.parametrize("options", [{"final_vout": 0.1}, {"supply": -1e-9}])
+def test_post_startup_fails_on_dead_final_state(tmp_path, options):
+    make_startup(tmp_path, **options)
+    assert_no_figure(post(tmp_path, "startup", *STARTUP_ARGS), "operating point")
+
+
+def test_ready_time_fails_when_flat_or_unsettled():
+    time = np.linspace(0, 1.5e-3, 1501)
+    with pytest.raises(MeasureError, match="never outside"):
+        measure.ready_time(time, np.zeros(time.size), 1.0e-3, 5e-3)
+    with pytest.raises(MeasureError, match="end of the run"):
+        measure.ready_time(time, np.sin(time * 2e5), 1.0e-3, 5e-3)
+
+
+# overload
+
+def test_overload_recovery():
+    time, vout = overload_wave()
+    recovery, polarity_ok = measure.overload_recovery(time, vout, 100e-6, 300e-6, 5e-3)
+    assert recovery == pytest.approx(OVERLOAD_TAU * math.log(1.2 / 5e-3), abs=0.05e-6)
+    assert polarity_ok
+
+    time, vout = overload_wave(sign=-1.0)
+    recovery, polarity_ok = measure.overload_recovery(time, vout, 100e-6, 300e-6, 5e-3)
+    assert recovery == pytest.approx(OVERLOAD_TAU * math.log(1.2 / 5e-3), abs=0.05e-6)
+    assert not polarity_ok
+
+
+@pytest.mark.parametrize("bump", [20e-3, -20e-3])
+def test_overload_recovery_takes_last_exit(bump):
+    time, vout = overload_wave(bump=bump)
+    recovery, _ = measure.overload_recovery(time, vout, 100e-6, 300e-6, 5e-3)
+    assert recovery == pytest.approx(150e-6 + 5e-6 * 0.75, abs=0.05e-6)
+
+
+def test_post_overload(tmp_path, post_inline):
+    make_overload(tmp_path)
+    values = figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))
+    assert values["recovery_us"] == pytest.approx(10 * math.log(240), abs=0.05)
+    assert values["polarity_ok"] == 1
+
+    make_overload(tmp_path, sign=-1.0)
+    assert figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))["polarity_ok"] == 0
+
+
+# offset and power
+
+@pytest.mark.parametrize("offset", [1.5e-3, -0.7e-3])
+def test_post_offset(tmp_path, post_inline, offset):
+    make_offset(tmp_path, offset)
+    values = figures(post_inline(tmp_path, "offset"))
+    assert values["vos_mv"] == pytest.approx(offset * 1e3, rel=1e-6)
+
+
+def test_post_power(tmp_path, post_inline):
+    make_power(tmp_path)
+    assert figures(post_inline(tmp_path, "power"))["power_uw"] == pytest.approx(36.0, rel=1e-6)
+    assert figures(post_inline(tmp_path, "power", "--vdd", "1.62"))["power_uw"] == pytest.approx(
+        32.4, rel=1e-6)
+
+
+# broken inputs
+
+def test_post_missing_file(tmp_path):
+    calls, names = [], []
+    for bench, (make, args, files) in BENCHES.items():
+        for name in files:
+            run = tmp_path / f"{bench}_{name}"
+            run.mkdir()
+            make(run)
+            (run / name).unlink()
+            calls.append((run, bench, args, {}))
+            names.append(name)
+    for result, name in zip(post_all(calls), names):
+        assert_fails(result, name)
+
+
+GARBLED = [
+    ("ac", "ac.dat", "columns"),
+    ("loop", "loop1.dat", "text"),
+    ("loop", "loop1.dat", "scale"),
+    ("noise", "noise.dat", "nan"),
+    ("noise", "rnet.dat", "rows"),
+    ("square", "square.dat", "columns"),
+    ("startup", "startup.dat", "text"),
+    ("overload", "overload.dat", "nan"),
+    ("offset", "offset.dat", "rows"),
+    ("power", "power.dat", "rows"),
+    ("ac", "op.dat", "nan"),
+]
+
+
+def test_post_garbled_file(tmp_path):
+    calls = []
+    for bench, name, how in GARBLED:
+        make, args, _ = BENCHES[bench]
+        run = tmp_path / f"{name}_{how}"
+        run.mkdir()
+        make(run)
+        garble(run / name, how)
+        calls.append((run, bench, args, {}))
+    for result, (_, name, _) in zip(post_all(calls), GARBLED):
+        assert_fails(result, name)
+
+
+def assert_no_figure(result, text):
+    context = f"{result.args[1:]}: {result.stdout!r} {result.stderr!r}"
+    assert result.returncode == 0, context
+    lines = result.stdout.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("not measured:"), context
+    assert " = " not in lines[0] and text in lines[0], context
+
+
+@pytest.mark.parametrize("bench", ["ac", "loop", "noise"])
+@pytest.mark.parametrize("supply, vout, vref", [
+    (-2e-12, 0.0, 0.0),
+    (-25e-6, 0.35, 0.30),
+    (-25e-6, 0.25, 0.30),
+    (-25e-6, 1.79, 1.80),
+])
+def test_post_dead_operating_point(tmp_path, bench, supply, vout, vref):
+    make, args, _ = BENCHES[bench]
+    make(tmp_path)
+    write_op(tmp_path, supply=supply, vout=vout, vref=vref)
+    assert_no_figure(post(tmp_path, bench, *args), "operating point")
+
+
+def test_post_rejects(tmp_path):
+    calls, texts = [], []
+
+    def case(label, bench, args=(), text="", **overrides):
+        run = tmp_path / label
+        run.mkdir()
+        calls.append((run, bench, args, overrides))
+        texts.append(text)
+        return run
+
+    make_loop(case("no_crossing", "loop", text="never falls"), dc_gain=0.5)
+    run = case("grid", "loop", text="grid")
+    make_loop(run)
+    freq = loop_freq()[:-1]
+    write_wrdata(run / "loop2.dat", freq, [np.full(freq.size, 0.5 + 0j)])
+
+    make_noise(case("band", "noise", text="cover"), high=40e3)
+    make_noise(case("temp", "noise", text="SIGNOFF_TEMP", SIGNOFF_TEMP=None))
+    make_noise(case("temp_text", "noise", text="SIGNOFF_TEMP", SIGNOFF_TEMP="27C"))
+    run = case("rnet_rows", "noise", text="rnet.dat")
+    make_noise(run)
+    write_wrdata(run / "rnet.dat", np.array([0.0, 1.0]), [np.array([RNET, RNET])])
+
+    make_square(case("no_period", "square", ["--period", "200e-6", "--step", "20e-9",
+                                             "--start", "1.2e-3"], "whole period"))
+    make_startup(case("startup_short", "startup", STARTUP_ARGS, "need 200 us"), stop=1.15e-3)
+    make_overload(case("overload_short", "overload", OVERLOAD_ARGS, "too short"), stop=360e-6)
+    make_power(case("power_sign", "power", text="not positive"), supply=20e-6)
+    make_power(case("vdd", "power", text="SIGNOFF_VDD", SIGNOFF_VDD=None))
+
+    make_offset(case("no_dir", "offset", text="SIGNOFF_DIR", SIGNOFF_DIR=None))
+    calls.append((tmp_path / "absent", "offset", (), {}))
+    texts.append("SIGNOFF_DIR")
+    case("usage", "square", ["--period", "200e-6"], "required")
+    case("bench", "bogus", text="invalid choice")
+
+    for result, text in zip(post_all(calls), texts):
+        assert_fails(result, text)

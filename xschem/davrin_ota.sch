@@ -1,0 +1,307 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {davrin_ota} -200 -1120 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -200 -1000 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 -960 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -200 -920 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -200 -880 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -200 -840 0 0 {name=p5 lab=out1}
+C {devices/ipin.sym} -200 -800 0 0 {name=p6 lab=vout}
+C {devices/ipin.sym} -200 -760 0 0 {name=p7 lab=vbp}
+C {devices/ipin.sym} -200 -720 0 0 {name=p8 lab=vcp}
+C {devices/ipin.sym} -200 -680 0 0 {name=p9 lab=vbn}
+C {devices/ipin.sym} -200 -640 0 0 {name=p10 lab=vcn}
+C {devices/ipin.sym} -200 -600 0 0 {name=p11 lab=vcl}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1000 0 0 {name=MT
+L=4
+W=40
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 -1030 220 -1050 {lab=vdd}
+C {devices/lab_pin.sym} 220 -1050 0 0 {name=l1 sig_type=std_logic lab=vdd}
+N 180 -1000 140 -1000 {lab=vbp}
+C {devices/lab_pin.sym} 140 -1000 0 0 {name=l2 sig_type=std_logic lab=vbp}
+N 220 -970 220 -950 {lab=tail}
+C {devices/lab_pin.sym} 220 -950 0 0 {name=l3 sig_type=std_logic lab=tail}
+N 220 -1000 260 -1000 {lab=vdd}
+C {devices/lab_pin.sym} 260 -1000 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {20 unit sources: 9 uA tail} 270 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -1000 0 0 {name=M1
+L=1
+W=90
+nf=18
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 560 -1030 560 -1050 {lab=tail}
+C {devices/lab_pin.sym} 560 -1050 0 0 {name=l5 sig_type=std_logic lab=tail}
+N 520 -1000 480 -1000 {lab=inp}
+C {devices/lab_pin.sym} 480 -1000 0 0 {name=l6 sig_type=std_logic lab=inp}
+N 560 -970 560 -950 {lab=f1}
+C {devices/lab_pin.sym} 560 -950 0 0 {name=l7 sig_type=std_logic lab=f1}
+N 560 -1000 600 -1000 {lab=vdd}
+C {devices/lab_pin.sym} 600 -1000 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {gm1 about 85 uS in weak inversion, low 1/f and offset} 610 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M2
+L=1
+W=90
+nf=18
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 900 -1030 900 -1050 {lab=tail}
+C {devices/lab_pin.sym} 900 -1050 0 0 {name=l9 sig_type=std_logic lab=tail}
+N 860 -1000 820 -1000 {lab=inn}
+C {devices/lab_pin.sym} 820 -1000 0 0 {name=l10 sig_type=std_logic lab=inn}
+N 900 -970 900 -950 {lab=f2}
+C {devices/lab_pin.sym} 900 -950 0 0 {name=l11 sig_type=std_logic lab=f2}
+N 900 -1000 940 -1000 {lab=vdd}
+C {devices/lab_pin.sym} 940 -1000 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {matches M1} 950 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -1000 0 0 {name=M3
+L=4
+W=10.4
+nf=13
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1240 -1030 1240 -1050 {lab=f1}
+C {devices/lab_pin.sym} 1240 -1050 0 0 {name=l13 sig_type=std_logic lab=f1}
+N 1200 -1000 1160 -1000 {lab=vbn}
+C {devices/lab_pin.sym} 1160 -1000 0 0 {name=l14 sig_type=std_logic lab=vbn}
+N 1240 -970 1240 -950 {lab=vss}
+C {devices/lab_pin.sym} 1240 -950 0 0 {name=l15 sig_type=std_logic lab=vss}
+N 1240 -1000 1280 -1000 {lab=vss}
+C {devices/lab_pin.sym} 1280 -1000 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {13 unit sinks: long, so their gm stays small} 1290 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -1000 0 0 {name=M4
+L=4
+W=10.4
+nf=13
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1580 -1030 1580 -1050 {lab=f2}
+C {devices/lab_pin.sym} 1580 -1050 0 0 {name=l17 sig_type=std_logic lab=f2}
+N 1540 -1000 1500 -1000 {lab=vbn}
+C {devices/lab_pin.sym} 1500 -1000 0 0 {name=l18 sig_type=std_logic lab=vbn}
+N 1580 -970 1580 -950 {lab=vss}
+C {devices/lab_pin.sym} 1580 -950 0 0 {name=l19 sig_type=std_logic lab=vss}
+N 1580 -1000 1620 -1000 {lab=vss}
+C {devices/lab_pin.sym} 1620 -1000 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {matches M3} 1630 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -1000 0 0 {name=M5
+L=1
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1920 -1030 1920 -1050 {lab=nd1}
+C {devices/lab_pin.sym} 1920 -1050 0 0 {name=l21 sig_type=std_logic lab=nd1}
+N 1880 -1000 1840 -1000 {lab=vcn}
+C {devices/lab_pin.sym} 1840 -1000 0 0 {name=l22 sig_type=std_logic lab=vcn}
+N 1920 -970 1920 -950 {lab=f1}
+C {devices/lab_pin.sym} 1920 -950 0 0 {name=l23 sig_type=std_logic lab=f1}
+N 1920 -1000 1960 -1000 {lab=vss}
+C {devices/lab_pin.sym} 1960 -1000 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {3 fingers of MB8: source at 0.23 V} 1970 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -740 0 0 {name=M6
+L=1
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 -770 220 -790 {lab=out1}
+C {devices/lab_pin.sym} 220 -790 0 0 {name=l25 sig_type=std_logic lab=out1}
+N 180 -740 140 -740 {lab=vcn}
+C {devices/lab_pin.sym} 140 -740 0 0 {name=l26 sig_type=std_logic lab=vcn}
+N 220 -710 220 -690 {lab=f2}
+C {devices/lab_pin.sym} 220 -690 0 0 {name=l27 sig_type=std_logic lab=f2}
+N 220 -740 260 -740 {lab=vss}
+C {devices/lab_pin.sym} 260 -740 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {matches M5} 270 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -740 0 0 {name=M7
+L=1
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 560 -770 560 -790 {lab=vdd}
+C {devices/lab_pin.sym} 560 -790 0 0 {name=l29 sig_type=std_logic lab=vdd}
+N 520 -740 480 -740 {lab=nd1}
+C {devices/lab_pin.sym} 480 -740 0 0 {name=l30 sig_type=std_logic lab=nd1}
+N 560 -710 560 -690 {lab=pa}
+C {devices/lab_pin.sym} 560 -690 0 0 {name=l31 sig_type=std_logic lab=pa}
+N 560 -740 600 -740 {lab=vdd}
+C {devices/lab_pin.sym} 600 -740 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {wide-swing mirror, 1.5 uA branch} 610 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -740 0 0 {name=M8
+L=1
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 900 -770 900 -790 {lab=vdd}
+C {devices/lab_pin.sym} 900 -790 0 0 {name=l33 sig_type=std_logic lab=vdd}
+N 860 -740 820 -740 {lab=nd1}
+C {devices/lab_pin.sym} 820 -740 0 0 {name=l34 sig_type=std_logic lab=nd1}
+N 900 -710 900 -690 {lab=pb}
+C {devices/lab_pin.sym} 900 -690 0 0 {name=l35 sig_type=std_logic lab=pb}
+N 900 -740 940 -740 {lab=vdd}
+C {devices/lab_pin.sym} 940 -740 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {matches M7} 950 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -740 0 0 {name=M9
+L=1
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1240 -770 1240 -790 {lab=pa}
+C {devices/lab_pin.sym} 1240 -790 0 0 {name=l37 sig_type=std_logic lab=pa}
+N 1200 -740 1160 -740 {lab=vcp}
+C {devices/lab_pin.sym} 1160 -740 0 0 {name=l38 sig_type=std_logic lab=vcp}
+N 1240 -710 1240 -690 {lab=nd1}
+C {devices/lab_pin.sym} 1240 -690 0 0 {name=l39 sig_type=std_logic lab=nd1}
+N 1240 -740 1280 -740 {lab=vdd}
+C {devices/lab_pin.sym} 1280 -740 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {3 fingers of MB9} 1290 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -740 0 0 {name=M10
+L=1
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1580 -770 1580 -790 {lab=pb}
+C {devices/lab_pin.sym} 1580 -790 0 0 {name=l41 sig_type=std_logic lab=pb}
+N 1540 -740 1500 -740 {lab=vcp}
+C {devices/lab_pin.sym} 1500 -740 0 0 {name=l42 sig_type=std_logic lab=vcp}
+N 1580 -710 1580 -690 {lab=out1}
+C {devices/lab_pin.sym} 1580 -690 0 0 {name=l43 sig_type=std_logic lab=out1}
+N 1580 -740 1620 -740 {lab=vdd}
+C {devices/lab_pin.sym} 1620 -740 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {matches M9} 1630 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -740 0 0 {name=CM1 model=cap_mim_m3_1 W=22.8 L=22.8 MF=1 spiceprefix=X}
+N 1900 -770 1900 -790 {lab=out1}
+C {devices/lab_pin.sym} 1900 -790 0 0 {name=l45 sig_type=std_logic lab=out1}
+N 1900 -710 1900 -690 {lab=vout}
+C {devices/lab_pin.sym} 1900 -690 0 0 {name=l46 sig_type=std_logic lab=vout}
+T {1.05 pF: ft about 13 MHz with gm1} 1970 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=CIN model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+N 200 -510 200 -530 {lab=inp}
+C {devices/lab_pin.sym} 200 -530 0 0 {name=l47 sig_type=std_logic lab=inp}
+N 200 -450 200 -430 {lab=vss}
+C {devices/lab_pin.sym} 200 -430 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {1.2 pF: with the gate, about 1.6 pF on iin} 270 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -480 0 0 {name=MCL
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 560 -510 560 -530 {lab=vdd}
+C {devices/lab_pin.sym} 560 -530 0 0 {name=l49 sig_type=std_logic lab=vdd}
+N 520 -480 480 -480 {lab=vcl}
+C {devices/lab_pin.sym} 480 -480 0 0 {name=l50 sig_type=std_logic lab=vcl}
+N 560 -450 560 -430 {lab=inp}
+C {devices/lab_pin.sym} 560 -430 0 0 {name=l51 sig_type=std_logic lab=inp}
+N 560 -480 600 -480 {lab=vss}
+C {devices/lab_pin.sym} 600 -480 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {input clamp: on below about 0 V, picoamperes at vref} 610 -440 0 0 0.2 0.2 {}

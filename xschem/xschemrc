@@ -1,0 +1,3 @@
+# Davrin schematics: the PDK's symbols, then this folder
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
