@@ -1,7 +1,9 @@
 Davrin offset: input offset voltage from a settled transient
 .include ../spice/davrin_tia.spice
 
-vsup sup 0 {vdd}
+* Powered up by a ramp from an all-zero state (uic), so no operating point is
+* solved: a mismatch sample can throw the kit's resistor model off in one.
+vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 10
 
 xdut vdd 0 iin vout davrin_tia
@@ -11,7 +13,7 @@ vdrv drv 0 dc 0
 cl vout 0 2p
 
 .save v(iin) v(xdut.xtia.vref)
-.tran 0.5u 20u
+.tran 0.1u 250u 0 0.2u uic
 
 .control
 run

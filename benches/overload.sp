@@ -15,7 +15,7 @@ ilight iin 0 pulse(0 1u 100u 100n 100n 200u 1)
 cl vout 0 2p
 
 .save v(vout)
-.tran 0.2u 700u 0 0.5u
+.tran 0.1u 700u 0 0.2u
 
 .control
 run

@@ -28,7 +28,7 @@ op
 let rnet = (op2.v(nrc) - op1.v(nrc))/20e-9
 wrdata rnet.dat rnet
 alter inet dc=20n
-tran 0.2u 1.2m 0 0.5u
+tran 0.1u 1.2m 0 0.2u
 wrdata square.dat v(vout)
 .endc
 .end

@@ -13,7 +13,7 @@ cl vout 0 2p
 * The final value is taken 1 ms after the bypass of the vref filter lets go,
 * because a residual error there decays with the filter's 200 us.
 .save v(vout) v(xdut.xtia.vref) i(vsup)
-.tran 0.5u 1.4m 0 1u
+.tran 0.1u 1.4m 0 0.2u
 
 .control
 run

@@ -235,8 +235,8 @@ N 1240 -740 1280 -740 {lab=vdd}
 C {devices/lab_pin.sym} 1280 -740 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {unit source} 1290 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -740 0 0 {name=MB6
-L=4
-W=0.8
+L=12
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,8 +353,8 @@ N 1240 -480 1280 -480 {lab=vdd}
 C {devices/lab_pin.sym} 1280 -480 0 1 {name=l61 sig_type=std_logic lab=vdd}
 T {one finger of M9 and M10 in the OTA} 1290 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -480 0 0 {name=MB10
-L=4
-W=0.8
+L=12
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -522,12 +522,12 @@ C {devices/lab_pin.sym} 220 90 0 0 {name=l92 sig_type=std_logic lab=tmr}
 N 220 40 260 40 {lab=vdd}
 C {devices/lab_pin.sym} 260 40 0 1 {name=l93 sig_type=std_logic lab=vdd}
 T {about 0.1 uA timer current} 270 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 40 0 0 {name=CT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 40 0 0 {name=CT model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 N 540 10 540 -10 {lab=tmr}
 C {devices/lab_pin.sym} 540 -10 0 0 {name=l94 sig_type=std_logic lab=tmr}
 N 540 70 540 90 {lab=vss}
 C {devices/lab_pin.sym} 540 90 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {3.3 pF: bypass held for about 30 us} 610 80 0 0 0.2 0.2 {}
+T {5 pF: bypass held for about 50 us, past the output recovery} 610 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 40 0 0 {name=MT2
 L=1
 W=1

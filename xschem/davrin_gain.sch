@@ -81,8 +81,8 @@ N 900 -1000 940 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 940 -1000 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {1:1 mirror output} 950 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -1000 0 0 {name=M4
-L=4
-W=1.6
+L=12
+W=3.2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -87,8 +87,8 @@ N 900 -1000 940 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 940 -1000 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {matches M1} 950 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -1000 0 0 {name=M3
-L=4
-W=10.4
+L=12
+W=20.8
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,10 +108,10 @@ N 1240 -970 1240 -950 {lab=vss}
 C {devices/lab_pin.sym} 1240 -950 0 0 {name=l15 sig_type=std_logic lab=vss}
 N 1240 -1000 1280 -1000 {lab=vss}
 C {devices/lab_pin.sym} 1280 -1000 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {13 unit sinks: long, so their gm stays small} 1290 -960 0 0 0.2 0.2 {}
+T {13 unit sinks: long, so their gm and 1/f noise stay small} 1290 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -1000 0 0 {name=M4
-L=4
-W=10.4
+L=12
+W=20.8
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,7 +200,7 @@ N 560 -710 560 -690 {lab=pa}
 C {devices/lab_pin.sym} 560 -690 0 0 {name=l31 sig_type=std_logic lab=pa}
 N 560 -740 600 -740 {lab=vdd}
 C {devices/lab_pin.sym} 600 -740 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {wide-swing mirror, 1.5 uA branch} 610 -700 0 0 0.2 0.2 {}
+T {wide-swing mirror, short: nd1 carries the mirror pole} 610 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -740 0 0 {name=M8
 L=1
 W=6

@@ -57,9 +57,9 @@ C {devices/lab_pin.sym} 560 -950 0 0 {name=l7 sig_type=std_logic lab=out}
 N 560 -1000 600 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 600 -1000 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {14 unit sources, 6 uA, 0.25 V headroom at 1.45 V out} 610 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -1000 0 0 {name=CM2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -1000 0 0 {name=CM2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 880 -1030 880 -1050 {lab=in}
 C {devices/lab_pin.sym} 880 -1050 0 0 {name=l9 sig_type=std_logic lab=in}
 N 880 -970 880 -950 {lab=out}
 C {devices/lab_pin.sym} 880 -950 0 0 {name=l10 sig_type=std_logic lab=out}
-T {0.3 pF: inner Miller loop} 950 -960 0 0 0.2 0.2 {}
+T {0.1 pF: inner Miller loop, small for the 0 pF margin} 950 -960 0 0 0.2 0.2 {}
