@@ -1,5 +1,6 @@
 Davrin ac: transimpedance behind the 10 pF photodiode model
 .include ../spice/davrin_tia.spice
+.include nodeset_tia.spice
 
 * supply through its source resistance
 vsup sup 0 {vdd}

@@ -1,5 +1,6 @@
 Davrin loop: Tian's double injection in series with Rc at its vout end
 .include ../spice/davrin_tia.spice
+.include nodeset_loop.spice
 .param cin=10p
 
 vsup sup 0 {vdd}

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 # operating point window
-OP_SUPPLY_MIN_A = 10e-6
-OP_SUPPLY_MAX_A = 40e-6
+OP_SUPPLY_MIN_A = 5e-6
+OP_SUPPLY_MAX_A = 80e-6
 OP_VOUT_VREF_MAX_V = 20e-3
 OP_VREF_MIN_V = 0.15
 OP_VREF_MAX_V = 0.45

@@ -1,5 +1,7 @@
 Davrin noise: input-referred current, 100 Hz to 50 kHz, 10 pF input
 .include ../spice/davrin_tia.spice
+.include nodeset_tia.spice
+.include nodeset_net.spice
 .include johnson.spice
 
 vsup sup 0 {vdd}

@@ -1,5 +1,6 @@
 Davrin overload: 1 uA of light for 200 us, photodiode junction modelled
 .include ../spice/davrin_tia.spice
+.include nodeset_tia.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 10

@@ -1,5 +1,6 @@
 Davrin power: supply current averaged late in a transient
 .include ../spice/davrin_tia.spice
+.include nodeset_tia.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 10

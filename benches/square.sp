@@ -1,5 +1,7 @@
 Davrin square: 5 kHz triangle on the drive capacitor, 30 nA of light
 .include ../spice/davrin_tia.spice
+.include nodeset_tia.spice
+.include nodeset_net.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 10

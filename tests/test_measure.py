@@ -405,7 +405,8 @@ def test_post_ac(tmp_path):
 @pytest.mark.parametrize("supply, vout, vref, message", [
     (-1e-9, 0.300, 0.300, "supply current"),
     (+25e-6, 0.300, 0.300, "supply current"),
-    (-45e-6, 0.300, 0.300, "supply current"),
+    (-90e-6, 0.300, 0.300, "supply current"),
+    (-2e-6, 0.300, 0.300, "supply current"),
     (-25e-6, 0.325, 0.300, "vout"),
     (-25e-6, 0.275, 0.300, "vout"),
     (-25e-6, 0.100, 0.100, "vref"),

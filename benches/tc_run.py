@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Run a bench deck with res_xhigh_po's temperature coefficient put back, then its post."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RESISTORS = "models_resistors.spice"
+SUBCIRCUIT = "sky130_fd_pr__res_xhigh_po"
+
+
+class TcError(Exception):
+    pass
+
+
+def corrected(models, temp):
+    """The kit's resistor models with the body of res_xhigh_po scaled by its own tc1 and tc2 at temp.
+
+    ngspice drops the coefficients of a resistor whose value is an expression, and
+    the kit's sheet resistance can't be overridden by a parameter, so the body's
+    expression itself is multiplied out.
+    """
+    block = re.search(rf"(?ms)^\.subckt\s+{SUBCIRCUIT}\s.*?^\.ends\s+{SUBCIRCUIT}\s*$", models)
+    if not block:
+        raise TcError(f"no .subckt {SUBCIRCUIT} in the resistor models")
+    text = block[0]
+    model = re.search(r"(?m)^\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^}]*\}|\S+)\s+tc2\s*=\s*(\S+)\s+tnom\s*=\s*(\S+)\s*$", text)
+    body = re.search(r"(?m)^(rbody\s+t1\s+t2\s+resbody\s+r\s*=\s*\{)", text)
+    if not model or not body:
+        raise TcError(f"the body or its .model resbody in {SUBCIRCUIT} has an unknown form")
+    tc1, tc2, tnom = (part.strip("{}") for part in model.groups())
+    # written out as a product, since ngspice's ** is undefined for a negative base
+    delta = f"({float(temp):g} - {tnom})"
+    factor = f"(1 + ({tc1})*{delta} + ({tc2})*{delta}*{delta})*"
+    text = text[:body.end()] + factor + text[body.end():]
+    return models[:block.start()] + text + models[block.end():]
+
+
+def deck_body_file(path, seen):
+    if not path.is_file():
+        raise TcError(f"{path} is missing")
+    # an included file has no title line
+    return deck_body_lines(path.read_text().split("\n"), path, seen)
+
+
+def deck_body_lines(lines, path, seen):
+    out = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            out += deck_body_file((path.parent / match[1]).resolve(), (*seen, path))
+        elif line.strip().lower() != ".end":
+            out.append(line)
+    return out
+
+
+def main(bench):
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    temp = os.environ["SIGNOFF_TEMP"]
+
+    includes = re.findall(rf"(?m)^\.include\s+(\S*/{RESISTORS})\s*$", header)
+    if len(includes) != 1:
+        raise TcError(f"the header includes {RESISTORS} {len(includes)} times, not once")
+    copy = run / f"tc_{RESISTORS}"
+    copy.write_text(corrected(Path(includes[0]).read_text(), temp))
+    header = header.replace(includes[0], str(copy))
+
+    deck_path = ROOT / "benches" / f"{bench}.sp"
+    body = deck_body_lines(deck_path.read_text().split("\n")[1:], deck_path, ())
+    deck = run / f"{bench}_tc.sp"
+    # The last .param wins, so the corner's own come again after the deck's defaults.
+    params = re.findall(r"(?m)^\.param .*$", header)
+    deck.write_text(f"* {bench} with the resistor temperature coefficient restored\n{header}"
+                    f".include {netlist}\n" + "\n".join(body + params) + "\n.end\n")
+
+    with open(run / f"{bench}_tc.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    text = (run / f"{bench}_tc.log").read_text(errors="replace")
+    if done.returncode or re.search(r"(?m)^Error", text):
+        raise TcError(f"ngspice failed on {deck.name}; see {run / (bench + '_tc.log')}")
+
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench], cwd=ROOT,
+                          capture_output=True, text=True)
+    sys.stdout.write(post.stdout)
+    sys.stderr.write(post.stderr)
+    return post.returncode
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("ac", "loop", "noise"):
+        sys.exit("error: usage: tc_run.py ac|loop|noise")
+    try:
+        sys.exit(main(sys.argv[1]))
+    except (TcError, KeyError, OSError) as error:
+        sys.exit(f"error: {error}")
