@@ -141,7 +141,7 @@ N 1920 -970 1920 -950 {lab=su}
 C {devices/lab_pin.sym} 1920 -950 0 0 {name=l22 sig_type=std_logic lab=su}
 N 1920 -1000 1960 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 1960 -1000 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {weak pull-up, about 0.1 uA with MS4} 1970 -960 0 0 0.2 0.2 {}
+T {weak pull-up, about 0.3 uA with MS4} 1970 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -740 0 0 {name=MS4
 L=20
 W=0.42

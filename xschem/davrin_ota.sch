@@ -41,8 +41,8 @@ N 220 -1000 260 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 260 -1000 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {20 unit sources: 9 uA tail} 270 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -1000 0 0 {name=M1
-L=1
-W=90
+L=2
+W=180
 nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,10 +62,10 @@ N 560 -970 560 -950 {lab=f1}
 C {devices/lab_pin.sym} 560 -950 0 0 {name=l7 sig_type=std_logic lab=f1}
 N 560 -1000 600 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 600 -1000 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {gm1 about 85 uS in weak inversion, low 1/f and offset} 610 -960 0 0 0.2 0.2 {}
+T {W/L = 90 for gm1 of 80 uS; 360 um2 for offset and 1/f} 610 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M2
-L=1
-W=90
+L=2
+W=180
 nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,13 +275,13 @@ N 1900 -770 1900 -790 {lab=out1}
 C {devices/lab_pin.sym} 1900 -790 0 0 {name=l45 sig_type=std_logic lab=out1}
 N 1900 -710 1900 -690 {lab=vout}
 C {devices/lab_pin.sym} 1900 -690 0 0 {name=l46 sig_type=std_logic lab=vout}
-T {1.05 pF: ft about 13 MHz with gm1} 1970 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=CIN model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+T {1.05 pF: ft about 12 MHz with gm1} 1970 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=CIN model=cap_mim_m3_1 W=19.1 L=19.1 MF=1 spiceprefix=X}
 N 200 -510 200 -530 {lab=inp}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l47 sig_type=std_logic lab=inp}
 N 200 -450 200 -430 {lab=vss}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {1.2 pF: with the gate, about 1.6 pF on iin} 270 -440 0 0 0.2 0.2 {}
+T {0.74 pF: with the 0.63 pF gate, about 1.4 pF on iin} 270 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -480 0 0 {name=MCL
 L=4
 W=0.42

@@ -33,7 +33,7 @@ N 220 -970 220 -950 {lab=vss}
 C {devices/lab_pin.sym} 220 -950 0 0 {name=l3 sig_type=std_logic lab=vss}
 N 220 -1000 260 -1000 {lab=vss}
 C {devices/lab_pin.sym} 260 -1000 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {gm3 about 150 uS at 6 uA for the 2 pF load} 270 -960 0 0 0.2 0.2 {}
+T {gm3 about 135 uS at 6 uA for the 2 pF load} 270 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -1000 0 0 {name=M2
 L=4
 W=28

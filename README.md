@@ -1,6 +1,6 @@
 # Davrin
 
-Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at about 47 uW.
+Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 47 uW at the typical corner.
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
@@ -31,7 +31,7 @@ Everything here is transistor level, from the PDK's devices. Only SIGNOFF PASS f
 | Cell | Source | What it holds |
 |---|---|---|
 | davrin_bias | xschem/davrin_bias.sch | weak-inversion beta multiplier on res_xhigh_po, DC start-up, cascode and clamp biases, vref = 0.30 V behind a 10 MOhm, 20 pF filter with a timed start-up bypass |
-| davrin_ota | xschem/davrin_ota.sch | PMOS-input folded cascode (90 x 1 um pair), Cm1, about 1.6 pF on `iin`, input clamp |
+| davrin_ota | xschem/davrin_ota.sch | PMOS-input folded cascode (low-Vt pair, W/L = 180/2 um), Cm1, about 1.4 pF on `iin`, input clamp |
 | davrin_fbnet | xschem/davrin_fbnet.sch | Rf in 16 segments over a well tied to `fb`, Cfx, Rc, Rz, Cc |
 | davrin_core | xschem/davrin_core.sch | davrin_ota and davrin_fbnet, the unit that will be drawn |
 | davrin_gain | xschem/davrin_gain.sch | non-inverting common-source stage into a PMOS mirror, with the clamp that holds `out2` off vss |
@@ -51,24 +51,24 @@ Everything here is transistor level, from the PDK's devices. Only SIGNOFF PASS f
 
 Every figure below is from `signoff run signoff/davrin.toml` on the schematic (no layout is drawn yet), at the corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). The worst column names its corner. The rows marked TC are the same benches with res_xhigh_po's temperature coefficient put back, which ngspice drops.
 
-| Figure | Limit | tt | Worst |
-|---|---|---|---|
-| -3 dB bandwidth, 10 pF | >= 50 kHz | 87.3 kHz | 64.6 kHz (ss_cold) |
-| -3 dB bandwidth, 10 pF, TC | >= 50 kHz | 87.7 kHz | 54.6 kHz (ss_cold) |
-| Peaking, 10 pF | <= 1 dB | 0 dB | 0 dB |
-| Phase margin, 0 to 30 pF | >= 45 deg | 54.6 deg (30 pF) | 52.4 deg (ff_hot, 30 pF) |
-| Phase margin, 0 to 30 pF, TC | >= 45 deg | 54.6 deg (30 pF) | 51.9 deg (ff_hot, 30 pF) |
-| Input noise, 100 Hz to 50 kHz | <= 35 pA rms | 24.0 pA | 26.6 pA (ff_hot) |
-| Johnson floor of the network | stretch, no limit | 9.1 pA | 10.8 pA (ff_hot) |
-| Input offset, 3 sigma of 30 samples | <= 10 mV | -6.7 mV | -7.0 mV (ss_cold) |
-| Supply power | <= 60 uW at tt | 47.3 uW | |
-| Transimpedance, square response | 9.5 to 10.5 MOhm at tt | 10.005 MOhm | |
-| Transimpedance against the network's own resistance | <= 2 % | 0.10 % | 0.11 % (ss_cold) |
-| Start-up to within 5 mV | <= 100 us | 48.2 us | 48.2 us (tt) |
-| Recovery from 1 uA overload | stretch, <= 50 us | 38.2 us | 43.4 us (ss_cold) |
-| No phase inversion on overload | stretch | yes | yes |
+| Figure | Limit | tt | Worst | Run |
+|---|---|---|---|---|
+| -3 dB bandwidth, 10 pF | >= 50 kHz | 86.3 kHz | 63.7 kHz (ss_cold) | signoff run, schematic |
+| -3 dB bandwidth, 10 pF, TC | >= 50 kHz | 86.8 kHz | 53.9 kHz (ss_cold) | signoff run, schematic |
+| Peaking, 10 pF | <= 1 dB | 0 dB | 0 dB | signoff run, schematic |
+| Phase margin, 0 to 30 pF | >= 45 deg | 55.4 deg (30 pF) | 53.1 deg (ff_hot, 30 pF) | signoff run, schematic |
+| Phase margin, 0 to 30 pF, TC | >= 45 deg | 55.3 deg (30 pF) | 52.6 deg (ff_hot, 30 pF) | signoff run, schematic |
+| Input noise, 100 Hz to 50 kHz | <= 35 pA rms | 23.2 pA | 25.9 pA (ff_hot) | signoff run, schematic |
+| Johnson floor of the network | stretch, no limit | 9.1 pA | 10.8 pA (ff_hot) | signoff run, schematic |
+| Input offset, 3 sigma of 30 samples | <= 10 mV | -4.5 mV | -4.9 mV (ss_cold) | signoff run, schematic |
+| Supply power | <= 60 uW at tt | 47.3 uW | | signoff run, schematic |
+| Transimpedance, square response | 9.5 to 10.5 MOhm at tt | 10.005 MOhm | | signoff run, schematic |
+| Transimpedance against the network's own resistance | <= 2 % | 0.10 % | 0.11 % (ss_cold) | signoff run, schematic |
+| Start-up to within 5 mV | <= 100 us | 40.6 us | 41.8 us (ss_cold) | signoff run, schematic |
+| Recovery from 1 uA overload | stretch, <= 50 us | 41.0 us | 45.1 us (ss_cold) | signoff run, schematic |
+| No phase inversion on overload | stretch | none | none | signoff run, schematic |
 
-The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. The loop bench also prints the crossover (1.4 MHz at tt with no input capacitance) and the pole of the network node `fb` (about 5 MHz at tt).
+The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. The loop bench also prints the crossover (1.5 MHz at tt with no input capacitance) and the pole of the network node `fb` (5.3 MHz at tt), from the same run.
 
 ## Running it
 
