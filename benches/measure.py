@@ -147,6 +147,22 @@ def falling_crossing(freq, magnitude, level, name, start=0):
                        f"{freq[start]:.4g} and {freq[-1]:.4g} Hz")
 
 
+def transconductance(freq, current, at):
+    """|current| per volt of drive at the frequency at, log-interpolated."""
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"the sweep does not reach {at:.4g} Hz")
+    magnitude = np.abs(current)
+    if np.any(magnitude <= 0):
+        raise MeasureError("zero output current in the sweep")
+    return 10.0 ** np.interp(math.log10(at), np.log10(freq), np.log10(magnitude))
+
+
+def unity_crossing(freq, gain):
+    """First frequency where |gain| falls through 1."""
+    f_cross, _, _ = falling_crossing(freq, np.abs(gain), 1.0, "|gain|")
+    return f_cross
+
+
 def bandwidth(freq, response):
     magnitude = np.abs(response)
     if magnitude[0] <= 0:

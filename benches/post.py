@@ -14,6 +14,7 @@ from measure import MeasureError
 
 NOISE_LOW_HZ = 100.0
 NOISE_HIGH_HZ = 50e3
+OTA_GM_HZ = 10e3
 
 
 def environment(name):
@@ -80,6 +81,14 @@ def bench_noise(run, args):
     ]
 
 
+def bench_ota(run, args):
+    freq, (held, free) = measure.read_sweep(run / "ota.dat", 2, True)
+    return [
+        ("gm1_us", measure.transconductance(freq, held, OTA_GM_HZ) * 1e6),
+        ("ft_mhz", measure.unity_crossing(freq, free) / 1e6),
+    ]
+
+
 def bench_square(run, args):
     time, (vout,) = measure.read_transient(run / "square.dat", 1)
     resistance = measure.read_value(run / "rnet.dat")
@@ -143,7 +152,7 @@ def parser():
     benches = top.add_subparsers(dest="bench", required=True, parser_class=Parser)
 
     for name, handler in (("ac", bench_ac), ("loop", bench_loop), ("noise", bench_noise),
-                          ("offset", bench_offset)):
+                          ("offset", bench_offset), ("ota", bench_ota)):
         benches.add_parser(name).set_defaults(handler=handler)
 
     square = benches.add_parser("square")

@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - A 40 um pair at 4 uA a side gives gm1 near 78 uS and leaves too little zeta at 30 pF.
      - binding row pm at 30 pF
      - The pair keeps the planned aspect, W/L = 90, as 180 x 2 um low-Vt PMOS in 18 fingers (gm1 about 80 uS at 4.4 uA a side, tt), with Cm1 at 1.05 pF. The larger area is for offset (see the notes on design failures).
-     - loop bench at 30 pF (53.1 deg worst). The OTA's own open-loop bench is not written; the loop's crossover stands in for ft
+     - loop bench at 30 pF (53.1 deg worst); the OTA's own open-loop bench prints gm1 (77.5 uS at tt) and ft (11.5 MHz at tt)
    * - DR12
      - Both later stages common-source would make the outer Miller loop positive, and a grounded well under Rf turns the resistor into a delay line.
      - found while planning

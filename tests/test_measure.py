@@ -232,6 +232,20 @@ def make_power(run, supply=-20e-6):
     write_wrdata(run / "power.dat", time, [current])
 
 
+def ota_response(gm=80e-6, capacitance=1.1e-12):
+    # integrator driven by gm into the Miller capacitance, a second pole at 200 MHz
+    freq = sweep(low=1e3, high=1e9)
+    s = 2j * np.pi * freq
+    held = np.full(freq.size, gm, dtype=complex) / (1 + s / (2 * np.pi * 200e6))
+    free = gm / (s * capacitance) / (1 + s / (2 * np.pi * 200e6))
+    return freq, held, free
+
+
+def make_ota(run, **options):
+    freq, held, free = ota_response(**options)
+    write_wrdata(run / "ota.dat", freq, [held, free])
+
+
 BENCHES = {
     "ac": (make_ac, [], ["op.dat", "ac.dat"]),
     "loop": (make_loop, [], ["op.dat", "loop1.dat", "loop2.dat"]),
@@ -241,6 +255,7 @@ BENCHES = {
     "overload": (make_overload, OVERLOAD_ARGS, ["overload.dat"]),
     "offset": (make_offset, [], ["offset.dat"]),
     "power": (make_power, ["--vdd", "1.8"], ["power.dat"]),
+    "ota": (make_ota, [], ["ota.dat"]),
 }
 
 
@@ -748,3 +763,29 @@ def test_post_rejects(tmp_path):
 
     for result, text in zip(post_all(calls), texts):
         assert_fails(result, text)
+
+
+# ota
+
+@pytest.mark.parametrize("gm, capacitance", [(80e-6, 1.1e-12), (40e-6, 2.2e-12), (160e-6, 1.1e-12)])
+def test_ota_transconductance_and_ft(gm, capacitance):
+    freq, held, free = ota_response(gm, capacitance)
+    assert measure.transconductance(freq, held, 10e3) == pytest.approx(gm, rel=1e-6)
+    expected = gm / (2 * math.pi * capacitance)
+    # the 200 MHz pole lowers the crossing by a little
+    assert measure.unity_crossing(freq, free) == pytest.approx(expected, rel=0.01)
+
+
+def test_post_ota(tmp_path, post_inline):
+    make_ota(tmp_path)
+    values = figures(post_inline(tmp_path, "ota"))
+    assert values["gm1_us"] == pytest.approx(80.0, rel=1e-6)
+    assert values["ft_mhz"] == pytest.approx(80e-6 / (2 * math.pi * 1.1e-12) / 1e6, rel=0.01)
+
+
+def test_ota_fails_outside_the_sweep():
+    freq, held, free = ota_response()
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.transconductance(freq[150:], held[150:], 10e3)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.unity_crossing(freq, free * 1e6)
