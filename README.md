@@ -70,6 +70,12 @@ Every figure below is from `signoff run signoff/davrin.toml` on the schematic (n
 
 The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. The loop bench also prints the crossover (1.5 MHz at tt with no input capacitance) and the pole of the network node `fb` (5.3 MHz at tt), from the same run.
 
+![Transimpedance at the three corners](doc/transimpedance.png)
+
+![Loop gain at tt for 0 to 30 pF](doc/loop_gain.png)
+
+Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib) from the run folders of the same `signoff run`.
+
 ## Running it
 
 Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds and prints one verdict on its last line, and only SIGNOFF PASS is signed off. `.ci/run` installs the packages and checks that the tools are there.
