@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and again later by a second reading of the plan. Each finding below is a failing case that was worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second. "signoff run" means `signoff run signoff/davrin.toml` on the schematic at the three corners of the lock.
+The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading. "signoff run" means ``signoff run signoff/davrin.toml`` on the schematic at the three corners of the lock.
 
 .. list-table::
    :header-rows: 1
