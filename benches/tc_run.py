@@ -39,19 +39,16 @@ def corrected(models, temp):
     return models[:block.start()] + text + models[block.end():]
 
 
-def deck_body_file(path, seen):
-    if not path.is_file():
-        raise TcError(f"{path} is missing")
-    # an included file has no title line
-    return deck_body_lines(path.read_text().split("\n"), path, seen)
-
-
-def deck_body_lines(lines, path, seen):
+def deck_lines(lines, path):
+    """A deck's lines less .end, with the project's own includes read in from path's folder."""
     out = []
     for line in lines:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match:
-            out += deck_body_file((path.parent / match[1]).resolve(), (*seen, path))
+            other = (path.parent / match[1]).resolve()
+            if not other.is_file():
+                raise TcError(f"{other} is missing")
+            out += deck_lines(other.read_text().split("\n"), other)
         elif line.strip().lower() != ".end":
             out.append(line)
     return out
@@ -71,7 +68,8 @@ def main(bench):
     header = header.replace(includes[0], str(copy))
 
     deck_path = ROOT / "benches" / f"{bench}.sp"
-    body = deck_body_lines(deck_path.read_text().split("\n")[1:], deck_path, ())
+    # without its title line
+    body = deck_lines(deck_path.read_text().split("\n")[1:], deck_path)
     deck = run / f"{bench}_tc.sp"
     # The last .param wins, so the corner's own come again after the deck's defaults.
     params = re.findall(r"(?m)^\.param .*$", header)
