@@ -67,6 +67,8 @@ Every figure below is from `signoff run signoff/davrin.toml` on the schematic (n
 | Start-up to within 5 mV | <= 100 us | 40.6 us | 41.8 us (ss_cold) | signoff run, schematic |
 | Recovery from 1 uA overload | stretch, <= 50 us | 41.0 us | 45.1 us (ss_cold) | signoff run, schematic |
 | No phase inversion on overload | stretch | none | none | signoff run, schematic |
+| OTA gm1 at 10 kHz | printed, no limit | 77.5 uS | 63.4 uS (ss_cold) | signoff run, schematic |
+| OTA unity-gain frequency with Cm1 | printed, no limit | 11.5 MHz | 8.3 MHz (ss_cold) | signoff run, schematic |
 
 The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. The loop bench also prints the crossover (1.5 MHz at tt with no input capacitance) and the pole of the network node `fb` (5.3 MHz at tt), from the same run.
 
