@@ -1,7 +1,7 @@
 Davrin noise: input-referred current, 100 Hz to 50 kHz, 10 pF input
 .include ../spice/davrin_tia.spice
 .include nodeset_tia.spice
-.include nodeset_net.spice
+.include network.spice
 .include johnson.spice
 
 vsup sup 0 {vdd}
@@ -13,12 +13,6 @@ xdut vdd 0 iin vout davrin_tia
 cpd iin 0 10p
 isig 0 iin dc 0 ac 1
 cl vout 0 2p
-
-* The feedback network's own resistance, as the slope between 20 and 40 nA,
-* because the leakage of Rf's well puts an offset on a single reading.
-xnet nin nrc 0 davrin_fbnet
-vnin nin 0 0.3
-inet 0 nrc 20n
 
 * Johnson current of every res_xhigh_po: added, because the kit's are silent
 xj_rf1 iin xdut.xtia.xcore.xfb.r1 johnson l=197.4

@@ -1,7 +1,7 @@
 Davrin square: 5 kHz triangle on the drive capacitor, 30 nA of light
 .include ../spice/davrin_tia.spice
 .include nodeset_tia.spice
-.include nodeset_net.spice
+.include network.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 10
@@ -14,12 +14,6 @@ cdrv drv iin 1p
 vdrv drv 0 pwl(0 0 100u 1 200u 0) r=0
 ilight iin 0 dc 30n
 cl vout 0 2p
-
-* The feedback network's own resistance, as the slope between 20 and 40 nA,
-* because the leakage of Rf's well puts an offset on a single reading.
-xnet nin nrc 0 davrin_fbnet
-vnin nin 0 0.3
-inet 0 nrc 20n
 
 .save v(vout) v(nrc)
 
