@@ -2,7 +2,7 @@ Davrin ota: open-loop transconductance and unity-gain frequency of the OTA
 * Two copies of the core share the bias. In copy a, out1 is held by a source,
 * whose current gives the transconductance. In copy b, out1 is held at DC only,
 * through a large inductor, and carries Cm1 to vref, so its gain falls through
-* unity at the OTA's own ft. The inputs drive the feedback network's both ends,
+* unity at the OTA's own ft. The input drives both ends of the feedback network,
 * so no current flows in Rf.
 
 vsup sup 0 {vdd}

@@ -1,7 +1,7 @@
 False operating points of res_xhigh_po
 ======================================
 
-After the OTA's sinks were resized, the ac and power benches at tt found an operating point with Rf's segments at hundreds of volts and ``vout`` at 2.68 V, and some offset samples stopped with an arithmetic error in the resistor's equation.
+After the OTA's sinks were resized, the ac and power benches at tt (signoff run, schematic) found an operating point with Rf's segments at hundreds of volts and ``vout`` at 2.68 V, and some offset samples stopped with an arithmetic error in the resistor's equation.
 
 Cause: the PDK's res_xhigh_po is a behavioural resistor whose voltage coefficient turns its resistance negative across kilovolts. Newton's method from zero can converge there, and the circuit's high-impedance input node gives it little to hold on to.
 
