@@ -4,7 +4,7 @@
 * tied to vout (davrin_tia below); the loop bench breaks the main loop there.
 .subckt davrin_tia_rc vdd vss iin vout rc
 xbias vdd vss vbp vbn vcp vcn vcl vref davrin_bias
-xcore vdd vss iin vref out1 vout rc vbp vcp vbn vcn vcl davrin_core
+xcore vdd vss iin vref out1 vout rc vbp vcp vcn vcl davrin_core
 xgain vdd vss out1 out2 vbn davrin_gain
 xout vdd vss out2 vout vbp davrin_out
 

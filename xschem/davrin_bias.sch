@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 260 -480 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {one finger of M5 and M6 in the OTA} 270 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 540 -480 0 0 {name=RCN
 W=0.69
-L=160
+L=338
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -315,7 +315,7 @@ N 540 -450 540 -430 {lab=vss}
 C {devices/lab_pin.sym} 540 -430 0 0 {name=l53 sig_type=std_logic lab=vss}
 N 520 -480 480 -480 {lab=vss}
 C {devices/lab_pin.sym} 480 -480 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {505 k: 0.23 V across the OTA sinks} 610 -440 0 0 0.2 0.2 {}
+T {1.07 M: 0.47 V at the OTA's folding nodes, room for its degenerated sinks} 610 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 880 -480 0 0 {name=RCP
 W=0.69
 L=160

@@ -15,7 +15,6 @@ C {devices/ipin.sym} -200 -800 0 0 {name=p6 lab=vout}
 C {devices/iopin.sym} -200 -760 0 0 {name=p7 lab=rc}
 C {devices/ipin.sym} -200 -720 0 0 {name=p8 lab=vbp}
 C {devices/ipin.sym} -200 -680 0 0 {name=p9 lab=vcp}
-C {devices/ipin.sym} -200 -640 0 0 {name=p10 lab=vbn}
 C {devices/ipin.sym} -200 -600 0 0 {name=p11 lab=vcn}
 C {devices/ipin.sym} -200 -560 0 0 {name=p12 lab=vcl}
 C {davrin_ota.sym} 200 -1000 0 0 {name=xota}
@@ -35,8 +34,6 @@ N 100 -980 60 -980 {lab=vbp}
 C {devices/lab_pin.sym} 60 -980 0 0 {name=l7 sig_type=std_logic lab=vbp}
 N 100 -960 60 -960 {lab=vcp}
 C {devices/lab_pin.sym} 60 -960 0 0 {name=l8 sig_type=std_logic lab=vcp}
-N 100 -940 60 -940 {lab=vbn}
-C {devices/lab_pin.sym} 60 -940 0 0 {name=l9 sig_type=std_logic lab=vbn}
 N 100 -920 60 -920 {lab=vcn}
 C {devices/lab_pin.sym} 60 -920 0 0 {name=l10 sig_type=std_logic lab=vcn}
 N 100 -900 60 -900 {lab=vcl}

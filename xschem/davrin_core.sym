@@ -39,9 +39,6 @@ T {vbp} -75 24 0 0 0.15 0.15 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=vcp dir=in}
 L 4 -100 50 -80 50 {}
 T {vcp} -75 44 0 0 0.15 0.15 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=vbn dir=in}
-L 4 -100 70 -80 70 {}
-T {vbn} -75 64 0 0 0.15 0.15 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=vcn dir=in}
 L 4 -100 90 -80 90 {}
 T {vcn} -75 84 0 0 0.15 0.15 {}

@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 1560 -430 0 0 {name=l50 sig_type=std_logic lab=fb}
 T {0.26 pF across Rf, bottom plate on fb} 1630 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1900 -480 0 0 {name=RC
 W=0.69
-L=12.3
+L=15.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -235,10 +235,10 @@ N 1900 -450 1900 -430 {lab=fb}
 C {devices/lab_pin.sym} 1900 -430 0 0 {name=l52 sig_type=std_logic lab=fb}
 N 1880 -480 1840 -480 {lab=vss}
 C {devices/lab_pin.sym} 1840 -480 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {38.5 k: (RC + RZ) CC = Rf Cf,eff} 1970 -440 0 0 0.2 0.2 {}
+T {48 k: (RC + RZ) CC = Rf Cf,eff, RC takes what RZ gave up} 1970 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 -220 0 0 {name=RZ
 W=0.69
-L=34.1
+L=31
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -248,7 +248,7 @@ N 200 -190 200 -170 {lab=nz}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l55 sig_type=std_logic lab=nz}
 N 180 -220 140 -220 {lab=vss}
 C {devices/lab_pin.sym} 140 -220 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {107 k: RZ CC = 2.4 us sets the loop zero} 270 -180 0 0 0.2 0.2 {}
+T {97 k: RZ CC = 2.2 us sets the loop zero and the bandwidth} 270 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -220 0 0 {name=CC model=cap_mim_m3_1 W=106 L=106 MF=1 spiceprefix=X}
 N 540 -250 540 -270 {lab=nz}
 C {devices/lab_pin.sym} 540 -270 0 0 {name=l57 sig_type=std_logic lab=nz}

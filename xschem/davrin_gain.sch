@@ -11,7 +11,7 @@ C {devices/iopin.sym} -200 -960 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 -920 0 0 {name=p3 lab=in}
 C {devices/opin.sym} -200 -880 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -200 -840 0 0 {name=p5 lab=vbn}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1000 0 0 {name=M1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -1000 0 0 {name=M1
 L=1
 W=2
 nf=1
@@ -22,7 +22,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
 N 220 -1030 220 -1050 {lab=m2}
@@ -33,7 +33,7 @@ N 220 -970 220 -950 {lab=vss}
 C {devices/lab_pin.sym} 220 -950 0 0 {name=l3 sig_type=std_logic lab=vss}
 N 220 -1000 260 -1000 {lab=vss}
 C {devices/lab_pin.sym} 260 -1000 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {0.9 uA from out1 at about 0.6 V} 270 -960 0 0 0.2 0.2 {}
+T {thick oxide: 0.9 uA holds out1 near 0.85 V, above the OTA folding nodes} 270 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -1000 0 0 {name=M2
 L=2
 W=2

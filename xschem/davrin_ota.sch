@@ -14,7 +14,6 @@ C {devices/opin.sym} -200 -840 0 0 {name=p5 lab=out1}
 C {devices/ipin.sym} -200 -800 0 0 {name=p6 lab=vout}
 C {devices/ipin.sym} -200 -760 0 0 {name=p7 lab=vbp}
 C {devices/ipin.sym} -200 -720 0 0 {name=p8 lab=vcp}
-C {devices/ipin.sym} -200 -680 0 0 {name=p9 lab=vbn}
 C {devices/ipin.sym} -200 -640 0 0 {name=p10 lab=vcn}
 C {devices/ipin.sym} -200 -600 0 0 {name=p11 lab=vcl}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -1000 0 0 {name=MT
@@ -87,8 +86,8 @@ N 900 -1000 940 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 940 -1000 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {matches M1} 950 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -1000 0 0 {name=M3
-L=12
-W=20.8
+L=10
+W=11.05
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,16 +101,16 @@ spiceprefix=X
 }
 N 1240 -1030 1240 -1050 {lab=f1}
 C {devices/lab_pin.sym} 1240 -1050 0 0 {name=l13 sig_type=std_logic lab=f1}
-N 1200 -1000 1160 -1000 {lab=vbn}
-C {devices/lab_pin.sym} 1160 -1000 0 0 {name=l14 sig_type=std_logic lab=vbn}
-N 1240 -970 1240 -950 {lab=vss}
-C {devices/lab_pin.sym} 1240 -950 0 0 {name=l15 sig_type=std_logic lab=vss}
+N 1200 -1000 1160 -1000 {lab=vbs}
+C {devices/lab_pin.sym} 1160 -1000 0 0 {name=l14 sig_type=std_logic lab=vbs}
+N 1240 -970 1240 -950 {lab=s3}
+C {devices/lab_pin.sym} 1240 -950 0 0 {name=l15 sig_type=std_logic lab=s3}
 N 1240 -1000 1280 -1000 {lab=vss}
 C {devices/lab_pin.sym} 1280 -1000 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {13 unit sinks: long, so their gm and 1/f noise stay small} 1290 -960 0 0 0.2 0.2 {}
+T {13 fingers of MD: Vov 0.2 V over 0.2 V on RS3, so gm3 stays a third of gm1} 1290 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -1000 0 0 {name=M4
-L=12
-W=20.8
+L=10
+W=11.05
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,10 +124,10 @@ spiceprefix=X
 }
 N 1580 -1030 1580 -1050 {lab=f2}
 C {devices/lab_pin.sym} 1580 -1050 0 0 {name=l17 sig_type=std_logic lab=f2}
-N 1540 -1000 1500 -1000 {lab=vbn}
-C {devices/lab_pin.sym} 1500 -1000 0 0 {name=l18 sig_type=std_logic lab=vbn}
-N 1580 -970 1580 -950 {lab=vss}
-C {devices/lab_pin.sym} 1580 -950 0 0 {name=l19 sig_type=std_logic lab=vss}
+N 1540 -1000 1500 -1000 {lab=vbs}
+C {devices/lab_pin.sym} 1500 -1000 0 0 {name=l18 sig_type=std_logic lab=vbs}
+N 1580 -970 1580 -950 {lab=s4}
+C {devices/lab_pin.sym} 1580 -950 0 0 {name=l19 sig_type=std_logic lab=s4}
 N 1580 -1000 1620 -1000 {lab=vss}
 C {devices/lab_pin.sym} 1620 -1000 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {matches M3} 1630 -960 0 0 0.2 0.2 {}
@@ -270,18 +269,18 @@ C {devices/lab_pin.sym} 1580 -690 0 0 {name=l43 sig_type=std_logic lab=out1}
 N 1580 -740 1620 -740 {lab=vdd}
 C {devices/lab_pin.sym} 1620 -740 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {matches M9} 1630 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -740 0 0 {name=CM1 model=cap_mim_m3_1 W=22.8 L=22.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -740 0 0 {name=CM1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 1900 -770 1900 -790 {lab=out1}
 C {devices/lab_pin.sym} 1900 -790 0 0 {name=l45 sig_type=std_logic lab=out1}
 N 1900 -710 1900 -690 {lab=vout}
 C {devices/lab_pin.sym} 1900 -690 0 0 {name=l46 sig_type=std_logic lab=vout}
-T {1.05 pF: ft about 12 MHz with gm1} 1970 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=CIN model=cap_mim_m3_1 W=19.1 L=19.1 MF=1 spiceprefix=X}
+T {0.81 pF: ft about 15 MHz with gm1, for the bandwidth at -40 C} 1970 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=CIN model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 N 200 -510 200 -530 {lab=inp}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l47 sig_type=std_logic lab=inp}
 N 200 -450 200 -430 {lab=vss}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {0.74 pF: with the 0.63 pF gate, about 1.4 pF on iin} 270 -440 0 0 0.2 0.2 {}
+T {1.17 pF: with the 0.63 pF gate, about 1.8 pF on iin, which holds the 0 pF crossover down} 270 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -480 0 0 {name=MCL
 L=4
 W=0.42
@@ -305,3 +304,232 @@ C {devices/lab_pin.sym} 560 -430 0 0 {name=l51 sig_type=std_logic lab=inp}
 N 560 -480 600 -480 {lab=vss}
 C {devices/lab_pin.sym} 600 -480 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {input clamp: on below about 0 V, picoamperes at vref} 610 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -220 0 0 {name=MD
+L=10
+W=0.85
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 -250 220 -270 {lab=vbs}
+C {devices/lab_pin.sym} 220 -270 0 0 {name=l200 sig_type=std_logic lab=vbs}
+N 180 -220 140 -220 {lab=vbs}
+C {devices/lab_pin.sym} 140 -220 0 0 {name=l201 sig_type=std_logic lab=vbs}
+N 220 -190 220 -170 {lab=sd}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l202 sig_type=std_logic lab=sd}
+N 220 -220 260 -220 {lab=vss}
+C {devices/lab_pin.sym} 260 -220 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {sink diode, one finger of M3} 270 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -220 0 0 {name=MDP
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 560 -250 560 -270 {lab=vdd}
+C {devices/lab_pin.sym} 560 -270 0 0 {name=l204 sig_type=std_logic lab=vdd}
+N 520 -220 480 -220 {lab=vbp}
+C {devices/lab_pin.sym} 480 -220 0 0 {name=l205 sig_type=std_logic lab=vbp}
+N 560 -190 560 -170 {lab=vbs}
+C {devices/lab_pin.sym} 560 -170 0 0 {name=l206 sig_type=std_logic lab=vbs}
+N 560 -220 600 -220 {lab=vdd}
+C {devices/lab_pin.sym} 600 -220 0 1 {name=l207 sig_type=std_logic lab=vdd}
+T {unit source for MD} 610 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 880 -220 0 0 {name=RS3
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 880 -250 880 -270 {lab=s3}
+C {devices/lab_pin.sym} 880 -270 0 0 {name=l208 sig_type=std_logic lab=s3}
+N 880 -190 880 -170 {lab=vss}
+C {devices/lab_pin.sym} 880 -170 0 0 {name=l209 sig_type=std_logic lab=vss}
+N 860 -220 820 -220 {lab=vss}
+C {devices/lab_pin.sym} 820 -220 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {34 k, 0.2 V: degenerates M3, linear and not xhigh} 950 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1220 -220 0 0 {name=RS4
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 1220 -250 1220 -270 {lab=s4}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l211 sig_type=std_logic lab=s4}
+N 1220 -190 1220 -170 {lab=vss}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l212 sig_type=std_logic lab=vss}
+N 1200 -220 1160 -220 {lab=vss}
+C {devices/lab_pin.sym} 1160 -220 0 0 {name=l213 sig_type=std_logic lab=vss}
+T {matches RS3} 1290 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 40 0 0 {name=RD1
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 200 10 200 -10 {lab=sd}
+C {devices/lab_pin.sym} 200 -10 0 0 {name=l214 sig_type=std_logic lab=sd}
+N 200 70 200 90 {lab=d1}
+C {devices/lab_pin.sym} 200 90 0 0 {name=l215 sig_type=std_logic lab=d1}
+N 180 40 140 40 {lab=vss}
+C {devices/lab_pin.sym} 140 40 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {RD1 to RD13: 13 units of RS3 in series under MD} 270 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 540 40 0 0 {name=RD2
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 540 10 540 -10 {lab=d1}
+C {devices/lab_pin.sym} 540 -10 0 0 {name=l217 sig_type=std_logic lab=d1}
+N 540 70 540 90 {lab=d2}
+C {devices/lab_pin.sym} 540 90 0 0 {name=l218 sig_type=std_logic lab=d2}
+N 520 40 480 40 {lab=vss}
+C {devices/lab_pin.sym} 480 40 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 880 40 0 0 {name=RD3
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 880 10 880 -10 {lab=d2}
+C {devices/lab_pin.sym} 880 -10 0 0 {name=l220 sig_type=std_logic lab=d2}
+N 880 70 880 90 {lab=d3}
+C {devices/lab_pin.sym} 880 90 0 0 {name=l221 sig_type=std_logic lab=d3}
+N 860 40 820 40 {lab=vss}
+C {devices/lab_pin.sym} 820 40 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1220 40 0 0 {name=RD4
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 1220 10 1220 -10 {lab=d3}
+C {devices/lab_pin.sym} 1220 -10 0 0 {name=l223 sig_type=std_logic lab=d3}
+N 1220 70 1220 90 {lab=d4}
+C {devices/lab_pin.sym} 1220 90 0 0 {name=l224 sig_type=std_logic lab=d4}
+N 1200 40 1160 40 {lab=vss}
+C {devices/lab_pin.sym} 1160 40 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1560 40 0 0 {name=RD5
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 1560 10 1560 -10 {lab=d4}
+C {devices/lab_pin.sym} 1560 -10 0 0 {name=l226 sig_type=std_logic lab=d4}
+N 1560 70 1560 90 {lab=d5}
+C {devices/lab_pin.sym} 1560 90 0 0 {name=l227 sig_type=std_logic lab=d5}
+N 1540 40 1500 40 {lab=vss}
+C {devices/lab_pin.sym} 1500 40 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1900 40 0 0 {name=RD6
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 1900 10 1900 -10 {lab=d5}
+C {devices/lab_pin.sym} 1900 -10 0 0 {name=l229 sig_type=std_logic lab=d5}
+N 1900 70 1900 90 {lab=d6}
+C {devices/lab_pin.sym} 1900 90 0 0 {name=l230 sig_type=std_logic lab=d6}
+N 1880 40 1840 40 {lab=vss}
+C {devices/lab_pin.sym} 1840 40 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 300 0 0 {name=RD7
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 200 270 200 250 {lab=d6}
+C {devices/lab_pin.sym} 200 250 0 0 {name=l232 sig_type=std_logic lab=d6}
+N 200 330 200 350 {lab=d7}
+C {devices/lab_pin.sym} 200 350 0 0 {name=l233 sig_type=std_logic lab=d7}
+N 180 300 140 300 {lab=vss}
+C {devices/lab_pin.sym} 140 300 0 0 {name=l234 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 540 300 0 0 {name=RD8
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 540 270 540 250 {lab=d7}
+C {devices/lab_pin.sym} 540 250 0 0 {name=l235 sig_type=std_logic lab=d7}
+N 540 330 540 350 {lab=d8}
+C {devices/lab_pin.sym} 540 350 0 0 {name=l236 sig_type=std_logic lab=d8}
+N 520 300 480 300 {lab=vss}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 880 300 0 0 {name=RD9
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 880 270 880 250 {lab=d8}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l238 sig_type=std_logic lab=d8}
+N 880 330 880 350 {lab=d9}
+C {devices/lab_pin.sym} 880 350 0 0 {name=l239 sig_type=std_logic lab=d9}
+N 860 300 820 300 {lab=vss}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1220 300 0 0 {name=RD10
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 1220 270 1220 250 {lab=d9}
+C {devices/lab_pin.sym} 1220 250 0 0 {name=l241 sig_type=std_logic lab=d9}
+N 1220 330 1220 350 {lab=d10}
+C {devices/lab_pin.sym} 1220 350 0 0 {name=l242 sig_type=std_logic lab=d10}
+N 1200 300 1160 300 {lab=vss}
+C {devices/lab_pin.sym} 1160 300 0 0 {name=l243 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1560 300 0 0 {name=RD11
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 1560 270 1560 250 {lab=d10}
+C {devices/lab_pin.sym} 1560 250 0 0 {name=l244 sig_type=std_logic lab=d10}
+N 1560 330 1560 350 {lab=d11}
+C {devices/lab_pin.sym} 1560 350 0 0 {name=l245 sig_type=std_logic lab=d11}
+N 1540 300 1500 300 {lab=vss}
+C {devices/lab_pin.sym} 1500 300 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1900 300 0 0 {name=RD12
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 1900 270 1900 250 {lab=d11}
+C {devices/lab_pin.sym} 1900 250 0 0 {name=l247 sig_type=std_logic lab=d11}
+N 1900 330 1900 350 {lab=d12}
+C {devices/lab_pin.sym} 1900 350 0 0 {name=l248 sig_type=std_logic lab=d12}
+N 1880 300 1840 300 {lab=vss}
+C {devices/lab_pin.sym} 1840 300 0 0 {name=l249 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 560 0 0 {name=RD13
+W=0.69
+L=72.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 200 530 200 510 {lab=d12}
+C {devices/lab_pin.sym} 200 510 0 0 {name=l250 sig_type=std_logic lab=d12}
+N 200 590 200 610 {lab=vss}
+C {devices/lab_pin.sym} 200 610 0 0 {name=l251 sig_type=std_logic lab=vss}
+N 180 560 140 560 {lab=vss}
+C {devices/lab_pin.sym} 140 560 0 0 {name=l252 sig_type=std_logic lab=vss}

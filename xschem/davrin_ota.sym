@@ -36,9 +36,6 @@ T {vbp} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vcp dir=in}
 L 4 -100 40 -80 40 {}
 T {vcp} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vbn dir=in}
-L 4 -100 60 -80 60 {}
-T {vbn} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=vcn dir=in}
 L 4 -100 80 -80 80 {}
 T {vcn} -75 74 0 0 0.15 0.15 {}
