@@ -191,8 +191,24 @@ def loop_gain(va, vb, ip):
     return (voltage_ratio * current_ratio - 1.0) / denominator
 
 
-def phase_margin(freq, gain):
-    """Margin in degrees and crossover in Hz at the first unity crossing of |gain|."""
+def unity_crossings(freq, gain):
+    """Every crossing of |gain| through 1, as (frequency, unwrapped phase in degrees)."""
+    magnitude = np.abs(gain)
+    if np.any(magnitude <= 0):
+        raise MeasureError("|T| is zero in the sweep")
+    log_freq = np.log10(freq)
+    log_magnitude = np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    above = log_magnitude >= 0
+    crossings = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
+        crossings.append((10.0 ** (log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index])),
+                          phase[index] + fraction * (phase[index + 1] - phase[index])))
+    return crossings
+
+
+def loop_phase(freq, gain):
     phase = np.degrees(np.unwrap(np.angle(gain)))
 
     # A loop with a dominant pole far below the sweep starts near -90 deg, so
@@ -200,9 +216,35 @@ def phase_margin(freq, gain):
     if not -180.0 < phase[0] < 10.0:
         raise MeasureError(
             f"loop gain phase {phase[0]:.1f} deg at {freq[0]:.4g} Hz, not negative feedback")
-    f_cross, index, fraction = falling_crossing(freq, np.abs(gain), 1.0, "|T|")
-    phase_cross = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return 180.0 + phase_cross, f_cross
+    return phase
+
+
+def phase_margin(freq, gain):
+    """Least margin in degrees over every unity crossing of |gain|, and the crossover in Hz.
+
+    The crossover is the last crossing, where |gain| falls below 1 for good.
+    """
+    loop_phase(freq, gain)
+    crossings = unity_crossings(freq, gain)
+    if not crossings or abs(gain[0]) < 1:
+        raise MeasureError(f"|T| never falls through 1 between {freq[0]:.4g} and {freq[-1]:.4g} Hz")
+    if abs(gain[-1]) >= 1:
+        raise MeasureError(f"|T| still at or above 1 at {freq[-1]:.4g} Hz, the end of the sweep")
+    margin = min(180.0 + phase for _, phase in crossings)
+    return margin, crossings[-1][0]
+
+
+def phase_clearance(freq, gain):
+    """Least distance in degrees of the phase from -180 (or +180) wherever |gain| is 1 or more.
+
+    Negative once the phase has passed -180 there: such a loop is only
+    conditionally stable, and saturation can make it oscillate.
+    """
+    phase = loop_phase(freq, gain)
+    loud = np.abs(gain) >= 1
+    if not np.any(loud):
+        raise MeasureError("|T| is below 1 across the sweep")
+    return float(np.min(np.minimum(phase[loud] + 180.0, 180.0 - phase[loud])))
 
 
 def feedback_pole(freq, vfb, vb, reference_hz=300e3):
@@ -238,6 +280,91 @@ def band_rms(freq, density, low, high):
     band_freq = np.concatenate(([low], freq[inside], [high]))
     band_density = np.concatenate(([edges[0]], density[inside], [edges[1]]))
     return math.sqrt(trapezoid(band_density ** 2, band_freq))
+
+
+def read_raw(path):
+    """Names and values of a real ASCII rawfile written by ngspice's write command."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not an ASCII rawfile") from None
+    lines = text.splitlines()
+
+    def header(key):
+        found = [line.split(":", 1)[1].strip() for line in lines if line.startswith(key + ":")]
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {len(found)} '{key}' lines, expected one")
+        return found[0]
+
+    if header("Flags") != "real":
+        raise MeasureError(f"{path}: flags {header('Flags')!r}, expected real")
+    try:
+        count = int(header("No. Variables"))
+        points = int(header("No. Points"))
+    except ValueError:
+        raise MeasureError(f"{path}: variable or point count is not a number") from None
+    if "Variables:" not in lines or "Values:" not in lines:
+        raise MeasureError(f"{path}: no Variables or Values section")
+    start = lines.index("Variables:") + 1
+    names = []
+    for number, line in enumerate(lines[start:start + count], start=start + 1):
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != str(len(names)):
+            raise MeasureError(f"{path}: line {number}: not variable {len(names)}")
+        names.append(fields[1])
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated variable names")
+
+    tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(tokens)} values, expected {points * (count + 1)}")
+    values = np.empty((points, count + 1))
+    for index, token in enumerate(tokens):
+        if not _NUMBER.fullmatch(token):
+            raise MeasureError(f"{path}: not a number: {token!r}")
+        values.flat[index] = float(token)
+    if not np.array_equal(values[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: point numbers out of order")
+    return names, values[:, 1:]
+
+
+def device_totals(names, prefix):
+    """Per-device totals among names that start with prefix, leaving out their parts.
+
+    ngspice lists each noise generator's total and then its parts, whose
+    names add a suffix after '.' or '_' (.id, .1overf, _thermal).
+    """
+    candidates = [name for name in names if name.startswith(prefix)]
+    known = set(candidates)
+
+    def is_part(name):
+        return any(name[cut] in "._" and name[:cut] in known for cut in range(len(prefix), len(name)))
+    return [name for name in candidates if not is_part(name)]
+
+
+def noise_groups(freq, inoise, onoise, contributions, classify, low, high):
+    """Input-referred RMS of each group of output noise contributions over [low, high].
+
+    contributions maps a generator's name to its output density; classify
+    names its group. The groups must add up to onoise at every frequency.
+    """
+    if np.any(inoise <= 0) or np.any(onoise <= 0):
+        raise MeasureError("noise density not positive")
+    gain = onoise / inoise
+    power = {}
+    for name, density in contributions.items():
+        group = classify(name)
+        power[group] = power.get(group, 0.0) + np.asarray(density, dtype=float) ** 2
+    if not power:
+        raise MeasureError("no noise contributions")
+    total = sum(power.values())
+    error = np.max(np.abs(np.sqrt(total) / onoise - 1.0))
+    if error > 1e-3:
+        raise MeasureError(f"contributions add up to onoise only within {error:.3g}")
+    return {group: band_rms(freq, np.sqrt(value) / gain, low, high) for group, value in power.items()}
 
 
 def thermal_current_noise(resistance, temp_c, low, high):

@@ -46,9 +46,11 @@ alter inet dc=40n
 op
 let rnet = (op2.v(nrc) - op1.v(nrc))/20e-9
 wrdata rnet.dat rnet
-noise v(vout) isig dec 40 10 1meg
+* each generator's own density too, for the breakdown
+noise v(vout) isig dec 40 10 1meg 1
 setplot previous
-wrdata noise.dat inoise_spectrum onoise_spectrum
+set filetype=ascii
+write noise.raw
 echo "note: in_rms_pa includes the Johnson noise of every res_xhigh_po, added by johnson sources"
 .endc
 .end

@@ -12,11 +12,11 @@ cdrv drv iin 1p
 vdrv drv 0 dc 0
 cl vout 0 2p
 
-.save v(iin) v(xdut.xtia.vref)
+.save v(iin) v(xdut.xtia.vref) v(vout) i(vsup)
 .tran 0.1u 250u 0 0.2u uic
 
 .control
 run
-wrdata offset.dat v(iin) v(xdut.xtia.vref)
+wrdata offset.dat v(iin) v(xdut.xtia.vref) v(vout) i(vsup)
 .endc
 .end

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -63,22 +64,71 @@ def bench_loop(run, args):
     margin, crossover = measure.phase_margin(freq, gain)
     return [
         ("pm_deg", margin),
+        ("clear_deg", measure.phase_clearance(freq, gain)),
         ("fc_mhz", crossover / 1e6),
         ("fbpole_mhz", measure.feedback_pole(freq, vfb, vb) / 1e6),
     ]
 
 
+# groups of the noise breakdown: "ota" is the OTA less its input pair
+NOISE_GROUPS = ("pair", "ota", "vref", "rf", "network", "rest")
+
+# Johnson sources of the noise bench, by the resistors that they copy
+JOHNSON_GROUPS = (
+    ("rf", re.compile(r"xj_rf\d+")),
+    ("network", re.compile(r"xj_r[cz]")),
+    ("vref", re.compile(r"xj_(rb|rcn|rcp|rv|rfil)")),
+)
+
+
+def noise_group(name):
+    """The group of one noise generator of the noise bench, from its instance path."""
+    path = re.sub(r"^onoise[._]", "", name)
+    johnson = re.fullmatch(r"r\.(xj_\w+)\.rplain", path)
+    if johnson:
+        for group, pattern in JOHNSON_GROUPS:
+            if pattern.fullmatch(johnson[1]):
+                return group
+        raise MeasureError(f"Johnson source {johnson[1]} belongs to no group")
+    if ".xdut.xtia.xbias." in f".{path}":
+        return "vref"
+    if ".xdut.xtia.xcore." in f".{path}":
+        # res_xhigh_po's heads are the network's; the core keeps no other one
+        if ".xcore.xfb." in path or re.search(r"\.rend[12]$", path):
+            return "network"
+        # the input pair is the core's only low-Vt PMOS
+        return "pair" if "pfet_01v8_lvt" in path else "ota"
+    return "rest"
+
+
 def bench_noise(run, args):
     operating_point(run)
-    freq, (inoise, _) = measure.read_sweep(run / "noise.dat", 2, False)
+    names, values = measure.read_raw(run / "noise.raw")
+    columns = dict(zip(names, values.T))
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in columns:
+            raise MeasureError(f"{run / 'noise.raw'}: no vector {needed}")
+    freq = columns["frequency"]
+    if freq.size < measure.MIN_SWEEP_ROWS or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{run / 'noise.raw'}: frequency not positive and increasing")
+    inoise, onoise = columns["inoise_spectrum"], columns["onoise_spectrum"]
+    contributions = {name: columns[name] for name in measure.device_totals(names, "onoise")
+                     if name != "onoise_spectrum"}
+    groups = measure.noise_groups(freq, inoise, onoise, contributions, noise_group,
+                                  NOISE_LOW_HZ, NOISE_HIGH_HZ)
+
     resistance = measure.read_value(run / "rnet.dat")
     temp_c = environment_float("SIGNOFF_TEMP")
     noise = measure.band_rms(freq, inoise, NOISE_LOW_HZ, NOISE_HIGH_HZ)
     floor = measure.thermal_current_noise(resistance, temp_c, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+    missing = sorted(set(NOISE_GROUPS) - set(groups))
+    if missing:
+        raise MeasureError(f"no noise contribution in group {', '.join(missing)}")
     return [
         ("in_rms_pa", noise * 1e12),
         ("rf_floor_pa", floor * 1e12),
-    ]
+        ("ota_pa", math.hypot(groups["pair"], groups["ota"]) * 1e12),
+    ] + [(f"{group}_pa", groups[group] * 1e12) for group in NOISE_GROUPS if group != "ota"]
 
 
 def bench_ota(run, args):
@@ -121,8 +171,16 @@ def bench_overload(run, args):
     ]
 
 
+def settled_state(time, supply, vout, vref):
+    """The operating-point check on the last half of a transient."""
+    def late(values):
+        return measure.last_half_mean(time, values)
+    measure.check_operating_point(late(supply), late(vout), late(vref))
+
+
 def bench_offset(run, args):
-    time, (iin, vref) = measure.read_transient(run / "offset.dat", 2)
+    time, (iin, vref, vout, supply) = measure.read_transient(run / "offset.dat", 4)
+    settled_state(time, supply, vout, vref)
     return [("vos_mv", measure.last_half_mean(time, iin - vref) * 1e3)]
 
 
@@ -130,12 +188,9 @@ def bench_power(run, args):
     vdd = args.vdd if args.vdd is not None else environment_float("SIGNOFF_VDD")
     if not vdd > 0:
         raise MeasureError(f"vdd {vdd:g} V not positive")
-    time, (supply,) = measure.read_transient(run / "power.dat", 1)
-    power = -measure.last_half_mean(time, supply) * vdd
-    if not power > 0:
-        raise MeasureError(f"supply power {power * 1e6:.4g} uW not positive "
-                           "(drawn current reads negative)")
-    return [("power_uw", power * 1e6)]
+    time, (supply, vout, vref) = measure.read_transient(run / "power.dat", 3)
+    settled_state(time, supply, vout, vref)
+    return [("power_uw", -measure.last_half_mean(time, supply) * vdd * 1e6)]
 
 
 # command line

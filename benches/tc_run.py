@@ -16,26 +16,46 @@ class TcError(Exception):
     pass
 
 
+def body_factor(models, temp):
+    """The factor that res_xhigh_po's own tc1 and tc2 give its body at temp, as an expression.
+
+    The models hold the coefficients of the combined models, tc1 = -1.47e-3 -
+    5e-7 rs, which is -2.47e-3/K at 2000 Ohm/sq. The model under libs.ref scales
+    the second term by the process variation and gives -1.47e-3/K at nominal;
+    we keep the larger one, because it is the pessimistic case for the
+    bandwidth at -40 C.
+    """
+    block = _block(models)
+    model = re.search(r"(?m)^\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^}]*\}|\S+)\s+tc2\s*=\s*(\S+)\s+tnom\s*=\s*(\S+)\s*$", block[0])
+    if not model:
+        raise TcError(f"the .model resbody in {SUBCIRCUIT} has an unknown form")
+    tc1, tc2, tnom = (part.strip("{}") for part in model.groups())
+    # written out as a product, since ngspice's ** is undefined for a negative base
+    delta = f"({float(temp):g} - {tnom})"
+    return f"(1 + ({tc1})*{delta} + ({tc2})*{delta}*{delta})"
+
+
+def _block(models):
+    block = re.search(rf"(?ms)^\.subckt\s+{SUBCIRCUIT}\s.*?^\.ends\s+{SUBCIRCUIT}\s*$", models)
+    if not block:
+        raise TcError(f"no .subckt {SUBCIRCUIT} in the resistor models")
+    return block
+
+
 def corrected(models, temp):
-    """The kit's resistor models with the body of res_xhigh_po scaled by its own tc1 and tc2 at temp.
+    """The kit's resistor models with the body of res_xhigh_po scaled by body_factor at temp.
 
     ngspice drops the coefficients of a resistor whose value is an expression, and
     the kit's sheet resistance can't be overridden by a parameter, so the body's
     expression itself is multiplied out.
     """
-    block = re.search(rf"(?ms)^\.subckt\s+{SUBCIRCUIT}\s.*?^\.ends\s+{SUBCIRCUIT}\s*$", models)
-    if not block:
-        raise TcError(f"no .subckt {SUBCIRCUIT} in the resistor models")
+    factor = body_factor(models, temp)
+    block = _block(models)
     text = block[0]
-    model = re.search(r"(?m)^\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^}]*\}|\S+)\s+tc2\s*=\s*(\S+)\s+tnom\s*=\s*(\S+)\s*$", text)
     body = re.search(r"(?m)^(rbody\s+t1\s+t2\s+resbody\s+r\s*=\s*\{)", text)
-    if not model or not body:
-        raise TcError(f"the body or its .model resbody in {SUBCIRCUIT} has an unknown form")
-    tc1, tc2, tnom = (part.strip("{}") for part in model.groups())
-    # written out as a product, since ngspice's ** is undefined for a negative base
-    delta = f"({float(temp):g} - {tnom})"
-    factor = f"(1 + ({tc1})*{delta} + ({tc2})*{delta}*{delta})*"
-    text = text[:body.end()] + factor + text[body.end():]
+    if not body:
+        raise TcError(f"the body in {SUBCIRCUIT} has an unknown form")
+    text = text[:body.end()] + factor + "*" + text[body.end():]
     return models[:block.start()] + text + models[block.end():]
 
 
@@ -63,16 +83,18 @@ def main(bench):
     includes = re.findall(rf"(?m)^\.include\s+(\S*/{RESISTORS})\s*$", header)
     if len(includes) != 1:
         raise TcError(f"the header includes {RESISTORS} {len(includes)} times, not once")
+    models = Path(includes[0]).read_text()
     copy = run / f"tc_{RESISTORS}"
-    copy.write_text(corrected(Path(includes[0]).read_text(), temp))
+    copy.write_text(corrected(models, temp))
     header = header.replace(includes[0], str(copy))
 
     deck_path = ROOT / "benches" / f"{bench}.sp"
     # without its title line
     body = deck_lines(deck_path.read_text().split("\n")[1:], deck_path)
     deck = run / f"{bench}_tc.sp"
-    # The last .param wins, so the corner's own come again after the deck's defaults.
-    params = re.findall(r"(?m)^\.param .*$", header)
+    # The last .param wins, so the corner's own come again after the deck's defaults,
+    # and the noise bench's Johnson sources take the body's factor too.
+    params = re.findall(r"(?m)^\.param .*$", header) + [f".param johnson_tc = {{{body_factor(models, temp)}}}"]
     deck.write_text(f"* {bench} with the resistor temperature coefficient restored\n{header}"
                     f".include {netlist}\n" + "\n".join(body + params) + "\n.end\n")
 

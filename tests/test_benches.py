@@ -71,7 +71,7 @@ def test_johnson_source_gives_thermal_noise(tmp_path, section):
     expected = math.sqrt(4 * BOLTZMANN * (27 + 273.15) * resistance)
     # the resistor's own pole is far above 100 kHz, so the density is flat
     assert resistance == pytest.approx(622e3 * {"tt": 1, "hh": 1.15, "ll": 0.85}[section], rel=0.03)
-    assert np.allclose(density, expected, rtol=0.01)
+    assert np.allclose(density, expected, rtol=0.01, atol=0)
 
 
 def test_kit_resistor_is_silent_without_the_source(tmp_path):
@@ -87,18 +87,81 @@ def test_kit_resistor_is_silent_without_the_source(tmp_path):
 
 # the noise bench's list
 
-def resistor_lengths(text):
-    return Counter(float(length) for length in
-                   re.findall(r"(?im)^x\S+ .*sky130_fd_pr__res_xhigh_po_0p69\s.*?\bl=([\d.]+)", text))
+KIT_RESISTOR = "sky130_fd_pr__res_xhigh_po_0p69"
 
 
-def test_noise_bench_adds_every_resistor():
+def subcircuits(text):
+    """Ports and device lines of every subcircuit in netlist text, xschem's commented leaf headers included."""
+    found = {}
+    current = None
+    for line in text.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower().lstrip("*")
+        if head == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            current = None
+        elif current and words[0][0] in "xX":
+            found[current][1].append(words)
+    return found
+
+
+def resistor_pairs(definitions, cell, nets, prefix):
+    """(pair of top-level nodes, length) of every res_xhigh_po below cell, its ports wired to nets."""
+    ports, devices = definitions[cell]
+    local = dict(zip(ports, nets))
+
+    def node(name):
+        return local.get(name, f"{prefix}{name}")
+    found = []
+    for words in devices:
+        parameters = {word.split("=")[0].lower(): word.split("=")[1] for word in words if "=" in word}
+        plain = [word for word in words if "=" not in word]
+        model = plain[-1]
+        if model == KIT_RESISTOR:
+            found.append((frozenset((node(plain[1]), node(plain[2]))), float(parameters["l"])))
+        elif model in definitions:
+            name = plain[0].lower()
+            found += resistor_pairs(definitions, model, [node(net) for net in plain[1:-1]], f"{prefix}{name}.")
+    return found
+
+
+def johnson_pairs(text):
+    found = []
+    for match in re.finditer(r"(?im)^xj_\S+ (\S+) (\S+) johnson l=([\d.]+)\s*$", text):
+        found.append((frozenset(match[i].lower() for i in (1, 2)), float(match[3])))
+    return found
+
+
+def design_pairs():
     netlists = sorted((ROOT / "build" / "xschem").glob("davrin_*.spice"))
-    assert netlists, "run make netlists first"
-    # davrin_core carries the feedback network, so davrin_fbnet is counted once
-    text = "\n".join(path.read_text() for path in netlists)
-    found = resistor_lengths(text)
-    bench = Counter(float(length) for length in
-                    re.findall(r"(?im)^xj_\S+ .* johnson l=([\d.]+)\s*$", (ROOT / "benches" / "noise.sp").read_text()))
+    if not netlists:
+        pytest.fail("run make netlists first")
+    text = "\n".join(path.read_text() for path in netlists + [ROOT / "spice" / "davrin_tia.spice"])
+    definitions = subcircuits(text)
+    # the noise bench's instance: xdut vdd 0 iin vout davrin_tia
+    pairs = resistor_pairs(definitions, "davrin_tia", ["vdd", "0", "iin", "vout"], "xdut.")
+    return Counter((frozenset("0" if node == "xdut.xtia.vss" else node for node in pair), length)
+                   for pair, length in pairs)
+
+
+def test_noise_bench_adds_every_resistor_on_its_nodes():
+    found = design_pairs()
+    bench = Counter(johnson_pairs((ROOT / "benches" / "noise.sp").read_text()))
     assert sum(found.values()) == 23
     assert bench == found
+
+
+def test_node_pairs_catch_a_source_on_the_wrong_nodes():
+    # Rf's third and fourth segments have the same length; a source put across
+    # the wrong one keeps every length and must still be found.
+    text = (ROOT / "benches" / "noise.sp").read_text()
+    wrong = text.replace("xj_rf3 xdut.xtia.xcore.xfb.r2 xdut.xtia.xcore.xfb.r3",
+                         "xj_rf3 xdut.xtia.xcore.xfb.r3 xdut.xtia.xcore.xfb.r4")
+    assert wrong != text
+    assert Counter(johnson_pairs(wrong)) != design_pairs()
+    assert Counter(length for _, length in johnson_pairs(wrong)) == Counter(
+        length for _, length in design_pairs().elements())

@@ -155,11 +155,58 @@ def make_loop(run, dc_gain=LOOP_GAIN):
     write_wrdata(run / "loop2.dat", freq, [ip])
 
 
-def make_noise(run, density=50e-15, high=1e6):
+def write_raw(path, freq, vectors):
+    """A real rawfile as ngspice's write command leaves it with filetype=ascii."""
+    names = ["frequency"] + list(vectors)
+    lines = ["Title: * noise", "Date: Wed Dec 23 05:36:12  2026", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {freq.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency grid=3' if index == 0 else 'voltage-density'}"
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(freq.size):
+        lines.append(f" {point}\t{freq[point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# input-referred densities of each group's generators, in fA/rtHz, named as ngspice names them
+NOISE_GENERATORS = {
+    "onoise.m.xdut.xtia.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt": ("pair", 24.0),
+    "onoise.m.xdut.xtia.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt": ("pair", 18.0),
+    "onoise.m.xdut.xtia.xcore.xota.xm3.msky130_fd_pr__nfet_01v8": ("ota", 12.0),
+    "onoise_r.xdut.xtia.xcore.xota.xrs3.x0.rbody": ("ota", 5.0),
+    "onoise.m.xdut.xtia.xbias.xmb1.msky130_fd_pr__nfet_01v8": ("vref", 6.0),
+    "onoise_r.xj_rfil.rplain": ("vref", 8.0),
+    "onoise_r.xj_rf1.rplain": ("rf", 30.0),
+    "onoise_r.xj_rf2.rplain": ("rf", 40.0),
+    "onoise_r.xj_rc.rplain": ("network", 3.0),
+    "onoise_r.xdut.xtia.xcore.xfb.xrz.x0.rend1": ("network", 4.0),
+    "onoise.m.xdut.xtia.xout.xm1.msky130_fd_pr__nfet_01v8": ("rest", 1.0),
+    "onoise_rsup": ("rest", 0.0),
+}
+NOISE_EXPECTED_FA = {"pair": 30.0, "ota": 13.0, "vref": 10.0, "rf": 50.0, "network": 5.0, "rest": 1.0}
+
+
+def noise_vectors(freq, generators=NOISE_GENERATORS, skew=1.0):
+    """Each generator's output density with two parts of its own, and the two spectra."""
+    vectors = {}
+    power = np.zeros(freq.size)
+    for name, (_, density) in generators.items():
+        total = np.full(freq.size, density * 1e-15 * RNET)
+        vectors[name] = total
+        separator = "_" if name.startswith("onoise_") else "."
+        vectors[name + separator + "thermal"] = total * 0.6
+        vectors[name + separator + "1overf"] = total * 0.8
+        power += total ** 2
+    vectors["onoise_spectrum"] = np.sqrt(power) * skew
+    vectors["inoise_spectrum"] = np.sqrt(power) / RNET
+    return vectors
+
+
+def make_noise(run, high=1e6, **options):
     write_op(run)
     freq = sweep(10.0, high, 20)
-    inoise = np.full(freq.size, density)
-    write_wrdata(run / "noise.dat", freq, [inoise, inoise * RNET])
+    write_raw(run / "noise.raw", freq, noise_vectors(freq, **options))
     write_value(run / "rnet.dat", RNET)
 
 
@@ -219,17 +266,18 @@ def make_overload(run, **options):
     write_wrdata(run / "overload.dat", time, [vout])
 
 
-def make_offset(run, offset=1.5e-3):
+def make_offset(run, offset=1.5e-3, supply=-26e-6, vout=0.302):
     time = np.linspace(0, 100e-6, 501)
     vref = np.full(time.size, 0.3)
     iin = vref + offset + 0.2 * np.exp(-time / 2e-6) * (time < 40e-6)
-    write_wrdata(run / "offset.dat", time, [iin, vref])
+    write_wrdata(run / "offset.dat", time, [iin, vref, np.full(time.size, vout),
+                                            np.full(time.size, supply)])
 
 
-def make_power(run, supply=-20e-6):
+def make_power(run, supply=-20e-6, vout=0.301, vref=0.3):
     time = np.linspace(0, 100e-6, 501)
     current = np.where(time < 40e-6, -1e-3, supply)
-    write_wrdata(run / "power.dat", time, [current])
+    write_wrdata(run / "power.dat", time, [current, np.full(time.size, vout), np.full(time.size, vref)])
 
 
 def ota_response(gm=80e-6, capacitance=1.1e-12):
@@ -249,7 +297,7 @@ def make_ota(run, **options):
 BENCHES = {
     "ac": (make_ac, [], ["op.dat", "ac.dat"]),
     "loop": (make_loop, [], ["op.dat", "loop1.dat", "loop2.dat"]),
-    "noise": (make_noise, [], ["op.dat", "noise.dat", "rnet.dat"]),
+    "noise": (make_noise, [], ["op.dat", "noise.raw", "rnet.dat"]),
     "square": (make_square, SQUARE_ARGS, ["square.dat", "rnet.dat"]),
     "startup": (make_startup, STARTUP_ARGS, ["startup.dat"]),
     "overload": (make_overload, OVERLOAD_ARGS, ["overload.dat"]),
@@ -461,7 +509,8 @@ def test_two_pole_phase_margin():
 
 
 @pytest.mark.parametrize("first, second", [(120.0, 150.0), (150.0, 120.0)])
-def test_phase_margin_at_first_crossing(first, second):
+def test_phase_margin_takes_worst_crossing(first, second):
+    # |T| falls through 1 at 10^3.15, rises at 10^3.9 and falls for good at 10^4.75
     freq = sweep()
     magnitude_db = log_profile(freq, [(1, 40), (2.9, 10), (3.4, -10), (4.4, 10), (5.1, -10),
                                       (9, -80)])
@@ -469,8 +518,42 @@ def test_phase_margin_at_first_crossing(first, second):
                                (9, -second)])
     gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
     margin, crossover = measure.phase_margin(freq, gain)
-    assert margin == pytest.approx(180 - first, abs=1e-6)
-    assert crossover == pytest.approx(10 ** 3.15, rel=1e-6)
+    assert margin == pytest.approx(180 - max(first, second), abs=1e-6)
+    assert crossover == pytest.approx(10 ** 4.75, rel=1e-6)
+    crossings = measure.unity_crossings(freq, gain)
+    assert [math.log10(f) for f, _ in crossings] == pytest.approx([3.15, 3.9, 4.75], abs=1e-6)
+
+
+def test_phase_margin_at_a_rising_crossing():
+    # the gain rises back through 1 where the phase is already past -180
+    freq = sweep()
+    magnitude_db = log_profile(freq, [(1, 40), (3, -10), (4, -5), (5, 5), (6, -40), (9, -80)])
+    phase = log_profile(freq, [(1, -90), (3, -120), (4.5, -200), (5.5, -120), (9, -120)])
+    gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    margin, _ = measure.phase_margin(freq, gain)
+    # rising crossing at 10^4.5, phase -200 there; the grid misses the corner a little
+    assert margin == pytest.approx(-20, abs=0.5)
+
+
+@pytest.mark.parametrize("dip, expected", [(-170.0, 10.0), (-176.0, 4.0), (-190.0, -10.0)])
+def test_phase_clearance_below_crossover(dip, expected):
+    # the phase dips towards -180 at 10^4 while |T| is still 20 dB, and goes
+    # past it at 10^6, where |T| is already below 1, which must not count
+    freq = sweep()
+    magnitude_db = log_profile(freq, [(1, 80), (4, 20), (5.3, 0), (9, -80)])
+    phase = log_profile(freq, [(1, -90), (4, dip), (5, -120), (5.3, -130), (6, -200), (9, -200)])
+    gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    # taken on the sweep's points, which miss the corner at 10^4 by a little
+    assert measure.phase_clearance(freq, gain) == pytest.approx(expected, abs=0.3)
+    assert measure.phase_margin(freq, gain)[0] == pytest.approx(50, abs=0.3)
+
+
+def test_phase_clearance_fails_without_loop_gain():
+    freq = sweep()
+    with pytest.raises(MeasureError, match="below 1"):
+        measure.phase_clearance(freq, 0.5 / (1 + 1j * freq / 1e3))
+    with pytest.raises(MeasureError, match="negative feedback"):
+        measure.phase_clearance(freq, -two_pole(freq, 1e4, 100.0, 1e6))
 
 
 def test_phase_margin_unwraps_past_180():
@@ -509,6 +592,9 @@ def test_post_loop(tmp_path, post_inline):
     divider = LOOP_LOAD / (LOOP_DRIVER + LOOP_LOAD)
     margin, crossover = two_pole_margin(LOOP_GAIN * divider, *LOOP_POLES)
     assert values["pm_deg"] == pytest.approx(margin, abs=0.1)
+    # the last point above unity sits just below the crossover
+    assert values["clear_deg"] == pytest.approx(margin, abs=0.5)
+    assert values["clear_deg"] >= values["pm_deg"]
     assert values["fc_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
     # the shelf below 1 kHz must not count, the reference is 300 kHz
     reference = 0.3 / (FB_POLE / 1e6)
@@ -541,9 +627,88 @@ def test_thermal_floor():
 def test_post_noise(tmp_path, post_inline):
     make_noise(tmp_path)
     values = figures(post_inline(tmp_path, "noise"))
-    assert values["in_rms_pa"] == pytest.approx(50e-3 * math.sqrt(50e3 - 100), rel=1e-5)
+    band = math.sqrt(50e3 - 100) * 1e-3
+    total = math.sqrt(sum(value ** 2 for value in NOISE_EXPECTED_FA.values()))
+    assert values["in_rms_pa"] == pytest.approx(total * band, rel=1e-5)
     assert values["rf_floor_pa"] == pytest.approx(9.094757, rel=1e-5)
+    assert values["ota_pa"] == pytest.approx(math.hypot(30, 13) * band, rel=1e-5)
+    for group in ("pair", "vref", "rf", "network", "rest"):
+        assert values[f"{group}_pa"] == pytest.approx(NOISE_EXPECTED_FA[group] * band, rel=1e-5)
     assert figures(post_inline(tmp_path, "noise", SIGNOFF_TEMP="-40"))["rf_floor_pa"] < 9.0
+
+
+def test_noise_groups_of_extracted_names():
+    # an extracted core has no xota or xfb level, and its devices are renumbered
+    assert post_script.noise_group("onoise.m.xdut.xtia.xcore.x7.msky130_fd_pr__nfet_01v8") == "ota"
+    assert post_script.noise_group("onoise.m.xdut.xtia.xcore.x2.msky130_fd_pr__pfet_01v8_lvt") == "pair"
+    assert post_script.noise_group("onoise_r.xdut.xtia.xcore.x31.x0.rend2") == "network"
+    assert post_script.noise_group("onoise_r.xdut.xtia.xcore.x40.x0.rhead") == "ota"
+    assert post_script.noise_group("onoise.m.xdut.xtia.xbias.xmb4.msky130_fd_pr__pfet_01v8") == "vref"
+    assert post_script.noise_group("onoise_r.xj_rz.rplain") == "network"
+    assert post_script.noise_group("onoise_r.xj_rf16.rplain") == "rf"
+    assert post_script.noise_group("onoise_d.xnet.xdnw.dsky130_fd_pr__photodiode") == "rest"
+
+
+@pytest.mark.parametrize("label, options, text", [
+    ("unknown", {"generators": NOISE_GENERATORS | {"onoise_r.xj_rbogus.rplain": ("vref", 2.0)}},
+     "belongs to no group"),
+    ("skewed", {"skew": 1.01}, "add up"),
+    ("missing", {"generators": {name: value for name, value in NOISE_GENERATORS.items()
+                                if value[0] != "network"}}, "group network"),
+])
+def test_post_noise_breakdown_refuses(tmp_path, label, options, text):
+    make_noise(tmp_path, **options)
+    assert_fails(post(tmp_path, "noise"), text)
+
+
+@pytest.mark.parametrize("how, text", [
+    ("binary", "flags"),
+    ("count", "values"),
+    ("word", "not a number"),
+    ("nan", "not a number"),
+    ("order", "out of order"),
+    ("novalues", "Values"),
+])
+def test_read_raw_garbled(tmp_path, how, text):
+    freq = sweep(10.0, 1e6, 5)
+    write_raw(tmp_path / "n.raw", freq, {"inoise_spectrum": freq * 0 + 1e-14, "onoise_spectrum": freq * 0 + 1e-7})
+    raw = (tmp_path / "n.raw").read_text()
+    if how == "binary":
+        raw = raw.replace("Flags: real", "Flags: complex")
+    elif how == "count":
+        raw = raw.replace("No. Points: 26", "No. Points: 27")
+    elif how == "word":
+        raw = raw.replace("\t1.000000000000000e-07", "\t1.0e-07V", 1)
+    elif how == "nan":
+        raw = raw.replace("\t1.000000000000000e-07", "\tnan", 1)
+    elif how == "order":
+        raw = raw.replace("\n 1\t", "\n 7\t", 1)
+    elif how == "novalues":
+        raw = raw.replace("Values:", "Data:")
+    assert raw != (tmp_path / "n.raw").read_text()
+    (tmp_path / "n.raw").write_text(raw)
+    with pytest.raises(MeasureError, match=text):
+        measure.read_raw(tmp_path / "n.raw")
+
+
+def test_read_raw_ngspice_names(tmp_path):
+    freq = sweep(10.0, 1e6, 5)
+    write_raw(tmp_path / "n.raw", freq, {"a": freq * 2, "b.c": -freq})
+    names, values = measure.read_raw(tmp_path / "n.raw")
+    assert names == ["frequency", "a", "b.c"]
+    assert np.allclose(values[:, 0], freq) and np.allclose(values[:, 1], 2 * freq)
+    assert np.allclose(values[:, 2], -freq)
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+def test_device_totals_leave_parts_out():
+    names = ["frequency", "onoise_spectrum", "onoise_r.xj_rf1.rplain", "onoise_r.xj_rf1.rplain_thermal",
+             "onoise_r.xj_rf10.rplain", "onoise.m.x1.msky130_fd_pr__nfet_01v8",
+             "onoise.m.x1.msky130_fd_pr__nfet_01v8.id", "onoise_rsup", "onoise_rsup_1overf"]
+    assert measure.device_totals(names, "onoise") == [
+        "onoise_spectrum", "onoise_r.xj_rf1.rplain", "onoise_r.xj_rf10.rplain",
+        "onoise.m.x1.msky130_fd_pr__nfet_01v8", "onoise_rsup"]
 
 
 # square
@@ -679,7 +844,7 @@ GARBLED = [
     ("ac", "ac.dat", "columns"),
     ("loop", "loop1.dat", "text"),
     ("loop", "loop1.dat", "scale"),
-    ("noise", "noise.dat", "nan"),
+    ("noise", "rnet.dat", "text"),
     ("noise", "rnet.dat", "rows"),
     ("square", "square.dat", "columns"),
     ("startup", "startup.dat", "text"),
@@ -709,6 +874,13 @@ def assert_no_figure(result, text):
     lines = result.stdout.splitlines()
     assert len(lines) == 1 and lines[0].startswith("not measured:"), context
     assert " = " not in lines[0] and text in lines[0], context
+
+
+@pytest.mark.parametrize("make, bench, args", [(make_offset, "offset", []), (make_power, "power", [])])
+@pytest.mark.parametrize("options", [{"supply": -2e-12}, {"supply": 20e-6}, {"vout": 0.0}, {"vout": 1.79}])
+def test_post_settled_state_refuses_a_dead_circuit(tmp_path, make, bench, args, options):
+    make(tmp_path, **options)
+    assert_no_figure(post(tmp_path, bench, *args), "operating point")
 
 
 @pytest.mark.parametrize("bench", ["ac", "loop", "noise"])
@@ -752,7 +924,6 @@ def test_post_rejects(tmp_path):
                                              "--start", "1.2e-3"], "whole period"))
     make_startup(case("startup_short", "startup", STARTUP_ARGS, "need 200 us"), stop=1.15e-3)
     make_overload(case("overload_short", "overload", OVERLOAD_ARGS, "too short"), stop=360e-6)
-    make_power(case("power_sign", "power", text="not positive"), supply=20e-6)
     make_power(case("vdd", "power", text="SIGNOFF_VDD", SIGNOFF_VDD=None))
 
     make_offset(case("no_dir", "offset", text="SIGNOFF_DIR", SIGNOFF_DIR=None))
