@@ -4,7 +4,7 @@ LEAVES := davrin_bias davrin_core davrin_gain davrin_out
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists sim check test plots clean
+.PHONY: all netlists sim check test plots crossings clean
 
 all: netlists
 
@@ -24,6 +24,10 @@ test: netlists
 check: test
 	@status=0; signoff run signoff/davrin.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# the crossings of the ranges, once, outside CI; the table lands in build/crossings
+crossings: netlists
+	python3 scripts/crossings.py
 
 # needs matplotlib and a finished signoff run
 plots:
