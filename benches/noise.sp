@@ -33,11 +33,11 @@ xj_rf15 xdut.xtia.xcore.xfb.r14 xdut.xtia.xcore.xfb.r15 johnson l=197.4
 xj_rf16 xdut.xtia.xcore.xfb.r15 xdut.xtia.xcore.xfb.fb johnson l=197.4
 xj_rc vout xdut.xtia.xcore.xfb.fb johnson l=12.3
 xj_rz xdut.xtia.xcore.xfb.fb xdut.xtia.xcore.xfb.nz johnson l=34.1
-xj_rb xdut.xtia.xbias.nr 0 johnson l=50
+xj_rb xdut.xtia.xbias.nr 0 johnson l=48
 xj_rcn xdut.xtia.xbias.ncr 0 johnson l=160
 xj_rcp vdd xdut.xtia.xbias.pcr johnson l=160
 xj_rv xdut.xtia.xbias.vraw 0 johnson l=21.4
-xj_rfil xdut.xtia.xbias.vraw xdut.xtia.vref johnson l=3170
+xj_rfil xdut.xtia.xbias.vraw xdut.xtia.vref johnson l=10350
 
 .control
 op

@@ -15,9 +15,9 @@ C {devices/opin.sym} -200 -800 0 0 {name=p6 lab=vcn}
 C {devices/opin.sym} -200 -760 0 0 {name=p7 lab=vcl}
 C {devices/opin.sym} -200 -720 0 0 {name=p8 lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1000 0 0 {name=MB1
-L=1
-W=5
-nf=1
+L=4
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,11 +36,11 @@ N 220 -970 220 -950 {lab=vss}
 C {devices/lab_pin.sym} 220 -950 0 0 {name=l3 sig_type=std_logic lab=vss}
 N 220 -1000 260 -1000 {lab=vss}
 C {devices/lab_pin.sym} 260 -1000 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {weak inversion at 0.45 uA, so gm follows 1/RB} 270 -960 0 0 0.2 0.2 {}
+T {weak inversion at 0.45 uA, so gm follows 1/RB; 4 um long for low 1/f noise} 270 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -1000 0 0 {name=MB2
-L=1
-W=40
-nf=8
+L=4
+W=160
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,18 +51,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 560 -1030 560 -1050 {lab=vbp}
-C {devices/lab_pin.sym} 560 -1050 0 0 {name=l5 sig_type=std_logic lab=vbp}
+N 560 -1030 560 -1050 {lab=nc}
+C {devices/lab_pin.sym} 560 -1050 0 0 {name=l5 sig_type=std_logic lab=nc}
 N 520 -1000 480 -1000 {lab=nb}
 C {devices/lab_pin.sym} 480 -1000 0 0 {name=l6 sig_type=std_logic lab=nb}
 N 560 -970 560 -950 {lab=nr}
 C {devices/lab_pin.sym} 560 -950 0 0 {name=l7 sig_type=std_logic lab=nr}
 N 560 -1000 600 -1000 {lab=vss}
 C {devices/lab_pin.sym} 600 -1000 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {8 fingers of MB1: K = 8 sets I = n UT ln8 / RB} 610 -960 0 0 0.2 0.2 {}
+T {8 times MB1: K = 8 sets I = n UT ln8 / RB} 610 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 880 -1000 0 0 {name=RB
 W=0.69
-L=50
+L=48
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -72,7 +72,7 @@ N 880 -970 880 -950 {lab=vss}
 C {devices/lab_pin.sym} 880 -950 0 0 {name=l10 sig_type=std_logic lab=vss}
 N 860 -1000 820 -1000 {lab=vss}
 C {devices/lab_pin.sym} 820 -1000 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {158 k: 0.45 uA unit current} 950 -960 0 0 0.2 0.2 {}
+T {151 k: 0.45 uA unit current with MC2 in place} 950 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 -1000 0 0 {name=MB3
 L=4
 W=2
@@ -166,9 +166,9 @@ N 220 -740 260 -740 {lab=vdd}
 C {devices/lab_pin.sym} 260 -740 0 1 {name=l27 sig_type=std_logic lab=vdd}
 T {second half of the pull-up} 270 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -740 0 0 {name=MS2
-L=1
-W=10
-nf=2
+L=4
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -443,7 +443,7 @@ N 560 -190 560 -170 {lab=vraw}
 C {devices/lab_pin.sym} 560 -170 0 0 {name=l76 sig_type=std_logic lab=vraw}
 N 560 -220 600 -220 {lab=vdd}
 C {devices/lab_pin.sym} 600 -220 0 1 {name=l77 sig_type=std_logic lab=vdd}
-T {10 unit sources: RV CFIL = 1.35 us during start-up} 610 -180 0 0 0.2 0.2 {}
+T {10 unit sources: RV CFIL = 4 us during start-up} 610 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 880 -220 0 0 {name=RV
 W=0.69
 L=21.4
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 820 -220 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {67.5 k: vref = 0.30 V at tt} 950 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1220 -220 0 0 {name=RFIL
 W=0.69
-L=3170
+L=10350
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -469,13 +469,13 @@ N 1220 -190 1220 -170 {lab=vref}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l82 sig_type=std_logic lab=vref}
 N 1200 -220 1160 -220 {lab=vss}
 C {devices/lab_pin.sym} 1160 -220 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {10 MOhm: vref noise under 5 pA with CFIL} 1290 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -220 0 0 {name=CFIL model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+T {33 MOhm: pole at 81 Hz with CFIL, which holds the 1/f noise of the bias off vref} 1290 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -220 0 0 {name=CFIL model=cap_mim_m3_1 W=173.1 L=173.1 MF=1 spiceprefix=X}
 N 1560 -250 1560 -270 {lab=vref}
 C {devices/lab_pin.sym} 1560 -270 0 0 {name=l84 sig_type=std_logic lab=vref}
 N 1560 -190 1560 -170 {lab=vss}
 C {devices/lab_pin.sym} 1560 -170 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {20 pF: R C^2 = 4e-15 Ohm F^2} 1630 -180 0 0 0.2 0.2 {}
+T {60 pF: R C^2 = 1.2e-13 Ohm F^2 for RFIL's own Johnson noise} 1630 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -220 0 0 {name=MBYP
 L=0.5
 W=1
@@ -527,7 +527,7 @@ N 540 10 540 -10 {lab=tmr}
 C {devices/lab_pin.sym} 540 -10 0 0 {name=l94 sig_type=std_logic lab=tmr}
 N 540 70 540 90 {lab=vss}
 C {devices/lab_pin.sym} 540 90 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {5 pF: bypass held for about 50 us, past the output recovery} 610 80 0 0 0.2 0.2 {}
+T {5 pF: bypass held for about 45 us after the supply check passes} 610 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 40 0 0 {name=MT2
 L=1
 W=1
@@ -574,3 +574,187 @@ C {devices/lab_pin.sym} 1240 90 0 0 {name=l102 sig_type=std_logic lab=vss}
 N 1240 40 1280 40 {lab=vss}
 C {devices/lab_pin.sym} 1280 40 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {timer inverter} 1290 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=MC2
+L=1
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 530 220 510 {lab=vbp}
+C {devices/lab_pin.sym} 220 510 0 0 {name=l104 sig_type=std_logic lab=vbp}
+N 180 560 140 560 {lab=vcn}
+C {devices/lab_pin.sym} 140 560 0 0 {name=l105 sig_type=std_logic lab=vcn}
+N 220 590 220 610 {lab=nc}
+C {devices/lab_pin.sym} 220 610 0 0 {name=l106 sig_type=std_logic lab=nc}
+N 220 560 260 560 {lab=vss}
+C {devices/lab_pin.sym} 260 560 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {cascode of MB2: holds its drain as vdd moves, for line regulation} 270 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 540 560 0 0 {name=MG1
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 560 530 560 510 {lab=vdd}
+C {devices/lab_pin.sym} 560 510 0 0 {name=l108 sig_type=std_logic lab=vdd}
+N 520 560 480 560 {lab=vbp}
+C {devices/lab_pin.sym} 480 560 0 0 {name=l109 sig_type=std_logic lab=vbp}
+N 560 590 560 610 {lab=sq}
+C {devices/lab_pin.sym} 560 610 0 0 {name=l110 sig_type=std_logic lab=sq}
+N 560 560 600 560 {lab=vdd}
+C {devices/lab_pin.sym} 600 560 0 1 {name=l111 sig_type=std_logic lab=vdd}
+T {unit source of the supply check} 610 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 560 0 0 {name=MG2
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 900 530 900 510 {lab=sq}
+C {devices/lab_pin.sym} 900 510 0 0 {name=l112 sig_type=std_logic lab=sq}
+N 860 560 820 560 {lab=vraw}
+C {devices/lab_pin.sym} 820 560 0 0 {name=l113 sig_type=std_logic lab=vraw}
+N 900 590 900 610 {lab=sok}
+C {devices/lab_pin.sym} 900 610 0 0 {name=l114 sig_type=std_logic lab=sok}
+N 900 560 940 560 {lab=sq}
+C {devices/lab_pin.sym} 940 560 0 1 {name=l115 sig_type=std_logic lab=sq}
+T {conducts once vbp clears vraw, at vdd of about 1.45 V} 950 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 560 0 0 {name=MG3
+L=4
+W=15
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1240 530 1240 510 {lab=sok}
+C {devices/lab_pin.sym} 1240 510 0 0 {name=l116 sig_type=std_logic lab=sok}
+N 1200 560 1160 560 {lab=nb}
+C {devices/lab_pin.sym} 1160 560 0 0 {name=l117 sig_type=std_logic lab=nb}
+N 1240 590 1240 610 {lab=vss}
+C {devices/lab_pin.sym} 1240 610 0 0 {name=l118 sig_type=std_logic lab=vss}
+N 1240 560 1280 560 {lab=vss}
+C {devices/lab_pin.sym} 1280 560 0 1 {name=l119 sig_type=std_logic lab=vss}
+T {one finger of MB1: a quarter of the unit current} 1290 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 560 0 0 {name=MI1
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1580 530 1580 510 {lab=vdd}
+C {devices/lab_pin.sym} 1580 510 0 0 {name=l120 sig_type=std_logic lab=vdd}
+N 1540 560 1500 560 {lab=sok}
+C {devices/lab_pin.sym} 1500 560 0 0 {name=l121 sig_type=std_logic lab=sok}
+N 1580 590 1580 610 {lab=sbad}
+C {devices/lab_pin.sym} 1580 610 0 0 {name=l122 sig_type=std_logic lab=sbad}
+N 1580 560 1620 560 {lab=vdd}
+C {devices/lab_pin.sym} 1620 560 0 1 {name=l123 sig_type=std_logic lab=vdd}
+T {supply low flag} 1630 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 560 0 0 {name=MI2
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1920 530 1920 510 {lab=sbad}
+C {devices/lab_pin.sym} 1920 510 0 0 {name=l124 sig_type=std_logic lab=sbad}
+N 1880 560 1840 560 {lab=sok}
+C {devices/lab_pin.sym} 1840 560 0 0 {name=l125 sig_type=std_logic lab=sok}
+N 1920 590 1920 610 {lab=vss}
+C {devices/lab_pin.sym} 1920 610 0 0 {name=l126 sig_type=std_logic lab=vss}
+N 1920 560 1960 560 {lab=vss}
+C {devices/lab_pin.sym} 1960 560 0 1 {name=l127 sig_type=std_logic lab=vss}
+T {supply low flag} 1970 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 820 0 0 {name=MR1
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 790 220 770 {lab=tmr}
+C {devices/lab_pin.sym} 220 770 0 0 {name=l128 sig_type=std_logic lab=tmr}
+N 180 820 140 820 {lab=sbad}
+C {devices/lab_pin.sym} 140 820 0 0 {name=l129 sig_type=std_logic lab=sbad}
+N 220 850 220 870 {lab=vss}
+C {devices/lab_pin.sym} 220 870 0 0 {name=l130 sig_type=std_logic lab=vss}
+N 220 820 260 820 {lab=vss}
+C {devices/lab_pin.sym} 260 820 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {restarts the timer while the supply is low} 270 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 820 0 0 {name=MR2
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 560 790 560 770 {lab=tmr}
+C {devices/lab_pin.sym} 560 770 0 0 {name=l132 sig_type=std_logic lab=tmr}
+N 520 820 480 820 {lab=su}
+C {devices/lab_pin.sym} 480 820 0 0 {name=l133 sig_type=std_logic lab=su}
+N 560 850 560 870 {lab=vss}
+C {devices/lab_pin.sym} 560 870 0 0 {name=l134 sig_type=std_logic lab=vss}
+N 560 820 600 820 {lab=vss}
+C {devices/lab_pin.sym} 600 820 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {holds the timer while the start-up acts} 610 860 0 0 0.2 0.2 {}
