@@ -298,12 +298,34 @@ def last_exit(time, vout, target, tol, start):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def ready_time(time, vout, final_from, tol, final_span=200e-6):
+def ready_time(time, vout, final_from, tol, origin=None, final_span=200e-6, drift=0.1):
+    """Time from origin until vout stays within tol of its mean from final_from on."""
+    if origin is None:
+        origin = time[0]
+    if not time[0] - TIME_SLACK <= origin < final_from:
+        raise MeasureError(f"origin {origin:.6g} s not between the start of the run "
+                           f"({time[0]:.6g} s) and final_from ({final_from:.6g} s)")
     if time[-1] - final_from < final_span - TIME_SLACK:
         raise MeasureError(f"run ends {(time[-1] - final_from) * 1e6:.4g} us after "
                            f"{final_from:.6g} s, need {final_span * 1e6:g} us")
     final = window_mean(time, vout, final_from, time[-1])
-    return last_exit(time, vout, final, tol, time[0])
+
+    # A final window that still moves by a tenth of the band means the run
+    # ends before the vref filter's residual has decayed.
+    middle = 0.5 * (final_from + time[-1])
+    moved = window_mean(time, vout, middle, time[-1]) - window_mean(time, vout, final_from, middle)
+    if abs(moved) > drift * tol:
+        raise MeasureError(f"vout still moves {moved * 1e3:.3g} mV across the final window "
+                           f"from {final_from:.6g} s, run too short")
+
+    # A run in which vout never leaves the band has nothing to time, but one
+    # that settles before the origin is ready at the origin.
+    if not np.any(np.abs(vout - final) > tol):
+        raise MeasureError(f"vout never outside {tol:g} V of {final:.4g} V, nothing to time")
+    late = (time >= origin) & (np.abs(vout - final) > tol)
+    if not np.any(late):
+        return 0.0
+    return last_exit(time, vout, final, tol, origin) - origin
 
 
 def overload_recovery(time, vout, on, off, tol, dark_span=20e-6, late_span=50e-6,

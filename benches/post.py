@@ -109,7 +109,8 @@ def bench_startup(run, args):
         return measure.window_mean(time, values, args.final_from, time[-1])
     measure.check_operating_point(final(supply), final(vout), final(vref))
 
-    return [("ready_us", measure.ready_time(time, vout, args.final_from, args.tol) * 1e6)]
+    ready = measure.ready_time(time, vout, args.final_from, args.tol, origin=args.origin)
+    return [("ready_us", ready * 1e6)]
 
 
 def bench_overload(run, args):
@@ -162,6 +163,7 @@ def parser():
     square.set_defaults(handler=bench_square)
 
     startup = benches.add_parser("startup")
+    startup.add_argument("--origin", type=float, required=True, help="time from which ready_us counts")
     startup.add_argument("--final-from", type=float, required=True)
     startup.add_argument("--tol", type=float, required=True)
     startup.set_defaults(handler=bench_startup)

@@ -22,7 +22,8 @@ from measure import MeasureError  # noqa: E402
 
 RNET = 10e6
 SQUARE_ARGS = ["--period", "200e-6", "--step", "20e-9", "--start", "400e-6"]
-STARTUP_ARGS = ["--final-from", "1.0e-3", "--tol", "5e-3"]
+STARTUP_ARGS = ["--origin", "0", "--final-from", "1.0e-3", "--tol", "5e-3"]
+DIP_ARGS = ["--origin", "1.0e-3", "--final-from", "2.0e-3", "--tol", "5e-3"]
 OVERLOAD_ARGS = ["--on", "100e-6", "--off", "300e-6", "--tol", "5e-3"]
 
 
@@ -185,11 +186,18 @@ def make_square(run, **options):
 STARTUP_TAU = 20e-6
 
 
-def startup_wave(stop=1.5e-3, glitches=()):
+def startup_wave(stop=1.5e-3, glitches=(), dip=None, drift=0.0):
     time = np.arange(0, stop + 1e-12, 0.1e-6)
     vout = 0.3 * (1 - np.exp(-time / STARTUP_TAU))
+    if dip is not None:
+        # vout falls to zero during the dip and starts afresh at its end
+        begin, end = dip
+        vout[(time >= begin) & (time < end)] = 0.0
+        after = time >= end
+        vout[after] = 0.3 * (1 - np.exp(-(time[after] - end) / STARTUP_TAU))
     for center, height in glitches:
         vout += height * np.clip(1 - np.abs(time - center) / 2e-6, 0, None)
+    vout += drift * time / stop
     return time, vout
 
 
@@ -604,6 +612,56 @@ def test_post_startup_fails_on_dead_final_state(tmp_path, options):
     assert_no_figure(post(tmp_path, "startup", *STARTUP_ARGS), "operating point")
 
 
+def test_ready_time_from_origin():
+    time, vout = startup_wave(stop=2.5e-3, dip=(980e-6, 1.0e-3), glitches=[(500e-6, 20e-3)])
+    expected = STARTUP_TAU * math.log(0.3 / 5e-3)
+    assert measure.ready_time(time, vout, 2.0e-3, 5e-3, origin=1.0e-3) == pytest.approx(
+        expected, abs=0.05e-6)
+    assert measure.ready_time(time, vout, 2.0e-3, 5e-3) == pytest.approx(
+        1.0e-3 + expected, abs=0.05e-6)
+
+
+def test_ready_time_ignores_what_comes_before_the_origin():
+    time, vout = startup_wave(glitches=[(300e-6, 20e-3)])
+    assert measure.ready_time(time, vout, 1.0e-3, 5e-3, origin=400e-6) == 0.0
+    expected = 300e-6 + 2e-6 * (1 - 5e-3 / 20e-3) - 200e-6
+    assert measure.ready_time(time, vout, 1.0e-3, 5e-3, origin=200e-6) == pytest.approx(
+        expected, abs=0.05e-6)
+
+
+@pytest.mark.parametrize("origin", [1.0e-3, 1.2e-3, -10e-6])
+def test_ready_time_rejects_origin_outside_the_run(origin):
+    time, vout = startup_wave()
+    with pytest.raises(MeasureError, match="origin"):
+        measure.ready_time(time, vout, 1.0e-3, 5e-3, origin=origin)
+
+
+@pytest.mark.parametrize("drift", [4e-3, -4e-3])
+def test_ready_time_refuses_final_value_still_moving(drift):
+    time, vout = startup_wave(drift=drift)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.ready_time(time, vout, 1.0e-3, 5e-3)
+    # a tenth of that drift counts as settled, and moves the answer a little
+    time, vout = startup_wave(drift=drift / 10)
+    assert measure.ready_time(time, vout, 1.0e-3, 5e-3) == pytest.approx(
+        STARTUP_TAU * math.log(0.3 / 5e-3), rel=0.03)
+
+
+def test_post_startup_after_dip(tmp_path, post_inline):
+    make_startup(tmp_path, stop=2.5e-3, dip=(980e-6, 1.0e-3))
+    values = figures(post_inline(tmp_path, "startup", *DIP_ARGS))
+    assert values["ready_us"] == pytest.approx(20 * math.log(60), abs=0.05)
+    args = ["--origin", "0"] + DIP_ARGS[2:]
+    assert figures(post_inline(tmp_path, "startup", *args))["ready_us"] == pytest.approx(
+        1000 + 20 * math.log(60), abs=0.05)
+
+
+@pytest.mark.parametrize("options", [{"final_vout": 0.1}, {"supply": -1e-9}])
+def test_post_startup_after_dip_fails_on_dead_final_state(tmp_path, options):
+    make_startup(tmp_path, stop=2.5e-3, dip=(980e-6, 1.0e-3), **options)
+    assert_no_figure(post(tmp_path, "startup", *DIP_ARGS), "operating point")
+
+
 def test_ready_time_fails_when_flat_or_unsettled():
     time = np.linspace(0, 1.5e-3, 1501)
     with pytest.raises(MeasureError, match="never outside"):
@@ -751,6 +809,9 @@ def test_post_rejects(tmp_path):
     make_square(case("no_period", "square", ["--period", "200e-6", "--step", "20e-9",
                                              "--start", "1.2e-3"], "whole period"))
     make_startup(case("startup_short", "startup", STARTUP_ARGS, "need 200 us"), stop=1.15e-3)
+    make_startup(case("startup_late_origin", "startup", ["--origin", "1.1e-3"] + STARTUP_ARGS[2:],
+                      "origin"))
+    case("startup_no_origin", "startup", STARTUP_ARGS[2:], "required")
     make_overload(case("overload_short", "overload", OVERLOAD_ARGS, "too short"), stop=360e-6)
     make_power(case("power_sign", "power", text="not positive"), supply=20e-6)
     make_power(case("vdd", "power", text="SIGNOFF_VDD", SIGNOFF_VDD=None))
