@@ -11,7 +11,7 @@ vdrv drv 0 dc 0
 cl vout 0 2p
 
 * The final value is taken from 2 ms on, about one time constant of the vref
-* filter (1.8 ms at tt) after its bypass lets go, so the residual has decayed.
+* filter (2 ms at tt) after its bypass lets go, so the residual has decayed.
 .save v(vout) v(xdut.xtia.vref) i(vsup)
 .tran 0.1u 2.3m 0 0.2u
 
