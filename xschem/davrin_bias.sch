@@ -619,7 +619,7 @@ N 560 590 560 610 {lab=sq}
 C {devices/lab_pin.sym} 560 610 0 0 {name=l110 sig_type=std_logic lab=sq}
 N 560 560 600 560 {lab=vdd}
 C {devices/lab_pin.sym} 600 560 0 1 {name=l111 sig_type=std_logic lab=vdd}
-T {unit source of the supply check} 610 600 0 0 0.2 0.2 {}
+T {unit source of the supply check, as MB4} 610 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 560 0 0 {name=MG2
 L=4
 W=2
@@ -642,7 +642,7 @@ N 900 590 900 610 {lab=sok}
 C {devices/lab_pin.sym} 900 610 0 0 {name=l114 sig_type=std_logic lab=sok}
 N 900 560 940 560 {lab=sq}
 C {devices/lab_pin.sym} 940 560 0 1 {name=l115 sig_type=std_logic lab=sq}
-T {conducts once vbp clears vraw, at vdd of about 1.45 V} 950 600 0 0 0.2 0.2 {}
+T {conducts once vbp clears vraw: vdd above 1.46 to 1.53 V over the corners} 950 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 560 0 0 {name=MG3
 L=4
 W=15
@@ -665,7 +665,7 @@ N 1240 590 1240 610 {lab=vss}
 C {devices/lab_pin.sym} 1240 610 0 0 {name=l118 sig_type=std_logic lab=vss}
 N 1240 560 1280 560 {lab=vss}
 C {devices/lab_pin.sym} 1280 560 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {one finger of MB1: a quarter of the unit current} 1290 600 0 0 0.2 0.2 {}
+T {three fingers of MB1: 3/4 of the unit current, so a starved bias reads low} 1290 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 560 0 0 {name=MI1
 L=1
 W=1
