@@ -662,6 +662,16 @@ def test_post_startup_after_dip_fails_on_dead_final_state(tmp_path, options):
     assert_no_figure(post(tmp_path, "startup", *DIP_ARGS), "operating point")
 
 
+@pytest.mark.parametrize("how", ["missing", "text", "columns", "nan"])
+def test_post_startup_after_dip_fails_on_broken_file(tmp_path, how):
+    make_startup(tmp_path, stop=2.5e-3, dip=(980e-6, 1.0e-3))
+    if how == "missing":
+        (tmp_path / "startup.dat").unlink()
+    else:
+        garble(tmp_path / "startup.dat", how)
+    assert_fails(post(tmp_path, "startup", *DIP_ARGS), "startup.dat")
+
+
 def test_ready_time_fails_when_flat_or_unsettled():
     time = np.linspace(0, 1.5e-3, 1501)
     with pytest.raises(MeasureError, match="never outside"):
