@@ -249,19 +249,84 @@ C {devices/lab_pin.sym} 200 -170 0 0 {name=l55 sig_type=std_logic lab=nz}
 N 180 -220 140 -220 {lab=vss}
 C {devices/lab_pin.sym} 140 -220 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {107 k: RZ CC = 2.4 us sets the loop zero} 270 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -220 0 0 {name=CC model=cap_mim_m3_1 W=106 L=106 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -220 0 0 {name=CC1 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
 N 540 -250 540 -270 {lab=nz}
 C {devices/lab_pin.sym} 540 -270 0 0 {name=l57 sig_type=std_logic lab=nz}
 N 540 -190 540 -170 {lab=vss}
 C {devices/lab_pin.sym} 540 -170 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {22.5 pF: keeps RC || RZ low for the fb pole} 610 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/photodiode.sym} 880 -220 0 0 {name=DNW
-model=photodiode
-area=7000
-perim=470
-spiceprefix=X}
-N 880 -190 880 -170 {lab=vss}
-C {devices/lab_pin.sym} 880 -170 0 0 {name=l59 sig_type=std_logic lab=vss}
-N 880 -250 880 -270 {lab=fb}
-C {devices/lab_pin.sym} 880 -270 0 0 {name=l60 sig_type=std_logic lab=fb}
-T {n-well under Rf, 35 x 200 um, tied to fb} 950 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -220 0 0 {name=CC2 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 640 -250 640 -270 {lab=nz}
+C {devices/lab_pin.sym} 640 -270 0 0 {name=l61 sig_type=std_logic lab=nz}
+N 640 -190 640 -170 {lab=vss}
+C {devices/lab_pin.sym} 640 -170 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -220 0 0 {name=CC3 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 740 -250 740 -270 {lab=nz}
+C {devices/lab_pin.sym} 740 -270 0 0 {name=l63 sig_type=std_logic lab=nz}
+N 740 -190 740 -170 {lab=vss}
+C {devices/lab_pin.sym} 740 -170 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -220 0 0 {name=CC4 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 840 -250 840 -270 {lab=nz}
+C {devices/lab_pin.sym} 840 -270 0 0 {name=l65 sig_type=std_logic lab=nz}
+N 840 -190 840 -170 {lab=vss}
+C {devices/lab_pin.sym} 840 -170 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -220 0 0 {name=CC5 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 940 -250 940 -270 {lab=nz}
+C {devices/lab_pin.sym} 940 -270 0 0 {name=l67 sig_type=std_logic lab=nz}
+N 940 -190 940 -170 {lab=vss}
+C {devices/lab_pin.sym} 940 -170 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -220 0 0 {name=CC6 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 1040 -250 1040 -270 {lab=nz}
+C {devices/lab_pin.sym} 1040 -270 0 0 {name=l69 sig_type=std_logic lab=nz}
+N 1040 -190 1040 -170 {lab=vss}
+C {devices/lab_pin.sym} 1040 -170 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -220 0 0 {name=CC7 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 1140 -250 1140 -270 {lab=nz}
+C {devices/lab_pin.sym} 1140 -270 0 0 {name=l71 sig_type=std_logic lab=nz}
+N 1140 -190 1140 -170 {lab=vss}
+C {devices/lab_pin.sym} 1140 -170 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -220 0 0 {name=CC8 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 1240 -250 1240 -270 {lab=nz}
+C {devices/lab_pin.sym} 1240 -270 0 0 {name=l73 sig_type=std_logic lab=nz}
+N 1240 -190 1240 -170 {lab=vss}
+C {devices/lab_pin.sym} 1240 -170 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -40 0 0 {name=CC9 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 540 -70 540 -90 {lab=nz}
+C {devices/lab_pin.sym} 540 -90 0 0 {name=l75 sig_type=std_logic lab=nz}
+N 540 -10 540 10 {lab=vss}
+C {devices/lab_pin.sym} 540 10 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -40 0 0 {name=CC10 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 640 -70 640 -90 {lab=nz}
+C {devices/lab_pin.sym} 640 -90 0 0 {name=l77 sig_type=std_logic lab=nz}
+N 640 -10 640 10 {lab=vss}
+C {devices/lab_pin.sym} 640 10 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -40 0 0 {name=CC11 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 740 -70 740 -90 {lab=nz}
+C {devices/lab_pin.sym} 740 -90 0 0 {name=l79 sig_type=std_logic lab=nz}
+N 740 -10 740 10 {lab=vss}
+C {devices/lab_pin.sym} 740 10 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -40 0 0 {name=CC12 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 840 -70 840 -90 {lab=nz}
+C {devices/lab_pin.sym} 840 -90 0 0 {name=l81 sig_type=std_logic lab=nz}
+N 840 -10 840 10 {lab=vss}
+C {devices/lab_pin.sym} 840 10 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -40 0 0 {name=CC13 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 940 -70 940 -90 {lab=nz}
+C {devices/lab_pin.sym} 940 -90 0 0 {name=l83 sig_type=std_logic lab=nz}
+N 940 -10 940 10 {lab=vss}
+C {devices/lab_pin.sym} 940 10 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -40 0 0 {name=CC14 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 1040 -70 1040 -90 {lab=nz}
+C {devices/lab_pin.sym} 1040 -90 0 0 {name=l85 sig_type=std_logic lab=nz}
+N 1040 -10 1040 10 {lab=vss}
+C {devices/lab_pin.sym} 1040 10 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -40 0 0 {name=CC15 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 1140 -70 1140 -90 {lab=nz}
+C {devices/lab_pin.sym} 1140 -90 0 0 {name=l87 sig_type=std_logic lab=nz}
+N 1140 -10 1140 10 {lab=vss}
+C {devices/lab_pin.sym} 1140 10 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -40 0 0 {name=CC16 model=cap_mim_m3_1 W=26.38 L=26.38 MF=1 spiceprefix=X}
+N 1240 -70 1240 -90 {lab=nz}
+C {devices/lab_pin.sym} 1240 -90 0 0 {name=l89 sig_type=std_logic lab=nz}
+N 1240 -10 1240 10 {lab=vss}
+C {devices/lab_pin.sym} 1240 10 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {22.5 pF in 16 equal units, each at most 30 um for the MIM: keeps RC || RZ low for the fb pole} 540 160 0 0 0.2 0.2 {}
