@@ -1,0 +1,424 @@
+# davrin_core: davrin_ota with davrin_fbnet, drawn with the kit's generators
+
+# Device sizes (um), as in xschem/davrin_ota.sch and xschem/davrin_fbnet.sch
+set tail   {w 40 l 4 nf 20}
+set pair   {w 180 l 2 nf 18}
+set sink   {w 20.8 l 12 nf 13}
+set casn   {w 6 l 1 nf 3}
+set mirror {w 6 l 1 nf 3}
+set casp   {w 6 l 1 nf 3}
+set clamp  {w 0.42 l 4 nf 1}
+set cm1 22.8
+set cin 19.1
+set cfx 11.25
+set cc_side 26.38
+set cc_columns 4
+set cc_rows 4
+set rf_l 197.4
+set rf_segments 16
+set rc_l 12.3
+set rz_l 34.1
+
+# Placement
+set sink_columns 7
+set rf_spacing 0.21
+set unit_gap 0.7
+set ring_margin 0.6
+set bus_pitch 0.8
+set stub_width 0.23
+set trunk_nets {vss iin vdd vref vbp vcp vbn vcn vcl vout out1 tail f1 f2 nd1 pa pb}
+set ports {vdd vss iin vref out1 vout vbp vcp vbn vcn vcl}
+
+# Helpers, in um
+proc um {value} { format %.3fum $value }
+proc at {x0 y0 x1 y1} { box values [um $x0] [um $y0] [um $x1] [um $y1] }
+proc fill {layer x0 y0 x1 y1} { at $x0 $y0 $x1 $y1; paint $layer }
+proc hwire {layer y x0 x1 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    fill $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+proc vwire {layer x y0 y1 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    fill $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+proc via {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
+    at [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
+}
+proc stack {x y from to} {
+    foreach {kind level} {mcon 0 via1 1 via2 2 via3 3} {
+        if {$level >= $from && $level < $to} { via $kind $x $y }
+    }
+    # a lone via2 and via3 pair leaves too little metal3
+    if {$from < 3 && $to > 3} { fill m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
+}
+
+# Bounding box of the given layers inside a region, searched through the cells below
+proc extent {layers x0 y0 x1 y1} {
+    at $x0 $y0 $x1 $y1
+    select clear
+    select area $layers
+    set found [lmap value [select bbox] {expr {$value / 200.0}}]
+    select clear
+    lassign $found fx0 fy0 fx1 fy1
+    if {$fx0 < $x0 - 0.001 || $fy0 < $y0 - 0.001 || $fx1 > $x1 + 0.001 || $fy1 > $y1 + 0.001} {
+        error "no $layers in $x0 $y0 $x1 $y1"
+    }
+    return $found
+}
+
+# Place a generated device with its lower left corner at x y; returns its box
+proc device {name kind x y args} {
+    at $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
+    select cell $name
+    set placed [lmap value [box values] {expr {$value / 200.0}}]
+    select clear
+    return $placed
+}
+
+# Trunks: one vertical metal3 line for each net, left of the transistor rows
+set trunk_x [dict create]
+set trunk_y [dict create]
+proc trunk {net y} {
+    global trunk_x trunk_y
+    dict lappend trunk_y $net $y
+    return [dict get $trunk_x $net]
+}
+proc bus {net y xs} {
+    set x [trunk $net $y]
+    hwire m2 $y [tcl::mathfunc::min $x {*}$xs] [tcl::mathfunc::max $x {*}$xs]
+    via via2 $x $y
+}
+proc jumper {net x y} {
+    set trunk [trunk $net $y]
+    hwire m4 $y $x $trunk
+    via via3 $trunk $y
+}
+
+# Interleaved placement of two devices of count units each, in rows of columns
+proc interleave {count columns} {
+    set left [dict create A $count B $count]
+    set rows {}
+    for {set r 0} {[dict get $left A] + [dict get $left B] > 0} {incr r} {
+        set row {}
+        for {set c 0} {$c < $columns && [dict get $left A] + [dict get $left B] > 0} {incr c} {
+            set key [expr {($r + $c) % 2 ? "B" : "A"}]
+            if {[dict get $left $key] == 0} { set key [expr {$key eq "A" ? "B" : "A"}] }
+            dict incr left $key -1
+            lappend row $key
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# One row of MOS units in a guard ring. Units are {kind w l nf gate drain source}
+# with w the width of one finger;
+# gates are wired to buses above the row and drains and sources to buses below,
+# each bus running left to its trunk. Returns the top of the row.
+set unit_count 0
+set rows_right 0.0
+proc row {units pattern x floor} {
+    global unit_gap ring_margin bus_pitch stub_width unit_count rows_right
+    set kind [lindex [dict get $units [lindex $pattern 0]] 0]
+    set supply [expr {[string match nfet* $kind] ? "vss" : "vdd"}]
+    set below [list $supply]
+    set above {}
+    foreach key $pattern {
+        lassign [dict get $units $key] - - - - gate drain source
+        foreach net [list $drain $source] { if {$net ni $below} { lappend below $net } }
+        if {$gate ni $above} { lappend above $gate }
+    }
+
+    # units, bottom aligned
+    set y [expr {$floor + [llength $below] * $bus_pitch + 1.2 + $ring_margin}]
+    set cx $x
+    set top $y
+    set stubs {}
+    foreach key $pattern {
+        lassign [dict get $units $key] kind w l nf gate drain source
+        lassign [device unit[incr unit_count] $kind $cx $y w $w l $l nf $nf guard 0 botc 0] x0 y0 x1 y1
+        lassign [extent m1 $x0 $y0 $x1 $y1] - sy0 - gy1
+        lassign [extent m1 $x0 $sy0 $x1 [expr {$sy0 + 0.01}]] a - b -
+        lassign [extent m1 $a $sy0 [expr {$a + ($b - $a) / (2.0 * $nf)}] [expr {$sy0 + 0.01}]] - - c -
+        set width [expr {$c - $a}]
+        set pitch [expr {($b - $a - $width) / $nf}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set sx [expr {$a + $width / 2.0 + $i * $pitch}]
+            lappend stubs $sx [expr {$sy0 + 0.1}] [expr {$i % 2 ? $source : $drain}] below
+            if {$i < $nf} { lappend stubs [expr {$sx + $pitch / 2.0}] [expr {$gy1 - 0.1}] $gate above }
+        }
+        set cx [expr {$x1 + $unit_gap}]
+        set top [expr {max($top, $y1)}]
+    }
+
+    # guard ring, tied at its lower corners
+    set rx0 [expr {$x - $ring_margin}]
+    set ry0 [expr {$y - $ring_margin}]
+    set rx1 [expr {$cx - $unit_gap + $ring_margin}]
+    set ry1 [expr {$top + $ring_margin}]
+    set rows_right [expr {max($rows_right, $rx1)}]
+    at $rx0 $ry0 $rx1 $ry1
+    if {$supply eq "vss"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    foreach rx [list $rx0 $rx1] {
+        via mcon $rx $ry0
+        lappend stubs $rx $ry0 $supply below
+    }
+
+    # stubs and buses
+    set level(below) [expr {$ry0 - 1.2}]
+    set level(above) [expr {$ry1 + 1.2}]
+    set step(below) [expr {-$bus_pitch}]
+    set step(above) $bus_pitch
+    foreach side {below above} {
+        foreach net [set $side] {
+            set xs {}
+            foreach {sx sy snet sside} $stubs {
+                if {$snet ne $net || $sside ne $side} continue
+                vwire m1 $sx $sy $level($side) $stub_width
+                via via1 $sx $level($side)
+                lappend xs $sx
+            }
+            bus $net $level($side) $xs
+            set level($side) [expr {$level($side) + $step($side)}]
+        }
+    }
+    return [expr {$level(above) - $bus_pitch + 0.2}]
+}
+
+# Move a placed cell so that its lower left corner is at x y; returns its box
+proc shift {name x y} {
+    select cell $name
+    move to [um $x] [um $y]
+    set placed [lmap value [box values] {expr {$value / 200.0}}]
+    select clear
+    return $placed
+}
+
+# The parts of a placed MIM capacitor: its box, its top plate and the metal4
+# strap on its bottom plate
+proc mim {name} {
+    select cell $name
+    set box [lmap value [box values] {expr {$value / 200.0}}]
+    select clear
+    lassign [extent capm {*}$box] cx0 cy0 cx1 cy1
+    set plate [extent m4 $cx0 $cy0 $cx1 $cy1]
+    set strap [extent m4 [expr {$cx1 + 0.01}] [lindex $box 1] [lindex $box 2] [lindex $box 3]]
+    return [list $box $plate $strap]
+}
+
+proc value {dictionary key} { dict get $dictionary $key }
+
+load davrin_core -silent
+snap internal
+drc off
+
+set rf_pitch [expr {0.69 + $rf_spacing}]
+set rf_x 0.0
+set rf_y 16.0
+
+# Feedback network: Rf in segments over one well tied to fb, a dummy segment at
+# each end with both ends on the well, and no metal over the segments
+set rf_count [expr {$rf_segments + 2}]
+set box [device rf res_xhigh_po_0p69 $rf_x $rf_y w 0.69 l $rf_l nx $rf_count guard 1 n_guard 1 res_spacing $rf_spacing]
+lassign $box bx0 by0 bx1 by1
+lassign [extent li {*}$box] lx0 ly0 lx1 ly1
+set ring_bottom [expr {$ly0 + 0.085}]
+set ring_top [expr {$ly1 - 0.085}]
+set quarter [expr {($by1 - $by0) / 4.0}]
+lassign [extent m1 $bx0 $by0 $bx1 [expr {$by0 + $quarter}]] a pad_bottom b -
+lassign [extent m1 $bx0 [expr {$by1 - $quarter}] $bx1 $by1] - - - pad_top
+set pad_width [expr {$b - $a - ($rf_count - 1) * $rf_pitch}]
+set segment_x {}
+for {set i 0} {$i < $rf_count} {incr i} { lappend segment_x [expr {$a + $pad_width / 2.0 + $i * $rf_pitch}] }
+set pad_low [expr {$pad_bottom + 0.3}]
+set pad_high [expr {$pad_top - 0.3}]
+
+# series connection, alternating at the top and the bottom
+for {set i 1} {$i < $rf_segments} {incr i 2} {
+    hwire m1 $pad_high [lindex $segment_x $i] [lindex $segment_x [expr {$i + 1}]]
+}
+for {set i 2} {$i < $rf_segments} {incr i 2} {
+    hwire m1 $pad_low [lindex $segment_x $i] [lindex $segment_x [expr {$i + 1}]]
+}
+
+# junction labels, named as in the extracted netlist, so that benches reach them
+for {set i 1} {$i < $rf_segments} {incr i} {
+    set x [expr {([lindex $segment_x $i] + [lindex $segment_x [expr {$i + 1}]]) / 2.0}]
+    set y [expr {$i % 2 ? $pad_high : $pad_low}]
+    at $x $y $x $y
+    label xfb_r$i c m1
+}
+
+# dummies, both ends on the well's ring
+foreach i [list 0 [expr {$rf_count - 1}]] {
+    set x [lindex $segment_x $i]
+    vwire m1 $x $pad_high $ring_top $stub_width
+    via mcon $x $ring_top
+    vwire m1 $x $pad_low $ring_bottom $stub_width
+    via mcon $x $ring_bottom
+}
+
+# fb: last segment, the well, Rc, Rz and Cfx's bottom plate, on one short bus
+set fb_y [expr {$ring_bottom - 1.4}]
+set vss_y [expr {$fb_y - $bus_pitch}]
+set fb_x [lindex $segment_x $rf_segments]
+vwire m1 $fb_x $pad_low $fb_y $stub_width
+via mcon $fb_x $ring_bottom
+via via1 $fb_x $fb_y
+set fb_xs [list $fb_x]
+
+# iin: first segment down to Cfx's top plate
+set iin_x [lindex $segment_x 1]
+vwire m1 $iin_x $pad_low $fb_y $stub_width
+stack $iin_x $fb_y 1 4
+
+# Cfx below Rf
+device cfx cap_mim_m3_1 $rf_x 0 w $cfx l $cfx
+lassign [mim cfx] box
+shift cfx [expr {$iin_x - 1.0}] [expr {$fb_y - 2.0 - ([lindex $box 3] - [lindex $box 1])}]
+lassign [mim cfx] box plate strap
+vwire m4 $iin_x $fb_y [expr {[lindex $plate 3] - 0.3}]
+set strap_x [expr {([lindex $strap 0] + [lindex $strap 2]) / 2.0}]
+stack $strap_x $fb_y 2 4
+vwire m4 $strap_x $fb_y [expr {[lindex $strap 3] - 0.3}]
+via via2 $strap_x $fb_y
+lappend fb_xs $strap_x
+set low_y [expr {[lindex $box 1] - 1.0}]
+vwire m4 $iin_x [expr {[lindex $plate 1] + 0.3}] $low_y
+
+# Rz and Rc beside Rf, on the substrate; rc is a port
+set x [expr {$lx1 + 2.0}]
+foreach name {rz rc} length [list $rz_l $rc_l] {
+    set box [device $name res_xhigh_po_0p69 $x $rf_y w 0.69 l $length guard 1]
+    lassign $box bx0 by0 bx1 by1
+    lassign [extent li {*}$box] gx0 gy0 gx1 gy1
+    set middle [expr {($by0 + $by1) / 2.0}]
+    lassign [extent m1 $bx0 $by0 $bx1 $middle] px0 pad_bottom px1 -
+    lassign [extent m1 $bx0 $middle $bx1 $by1] - - - pad_top
+    set px [expr {($px0 + $px1) / 2.0}]
+    vwire m1 $px [expr {$pad_bottom + 0.3}] $fb_y $stub_width
+    via via1 $px $fb_y
+    lappend fb_xs $px
+    set end($name) [list $px [expr {$gy1 + 1.2}]]
+    vwire m1 $px [expr {$pad_top - 0.3}] [expr {$gy1 + 1.2}] $stub_width
+    set tap_x [expr {$gx1 - 0.085}]
+    via mcon $tap_x [expr {$gy0 + 0.085}]
+    vwire m1 $tap_x [expr {$gy0 + 0.085}] $vss_y $stub_width
+    via via1 $tap_x $vss_y
+    lappend vss_xs $tap_x
+    set x [expr {$gx1 + 1.5}]
+}
+set network_right [expr {$x - 1.5}]
+hwire m2 $fb_y [tcl::mathfunc::min {*}$fb_xs] [tcl::mathfunc::max {*}$fb_xs]
+lassign $end(rc) x y
+at $x $y $x $y
+label rc c m1
+lassign $end(rz) nz_x nz_y
+stack $nz_x $nz_y 1 4
+
+# Trunks between the network and the rows
+set channel [expr {$network_right + 1.5}]
+set i 0
+foreach net $trunk_nets {
+    dict set trunk_x $net [expr {$channel + 0.2 + $i * $bus_pitch}]
+    incr i
+}
+set rows_x [expr {$channel + [llength $trunk_nets] * $bus_pitch + 1.5}]
+jumper iin $iin_x $low_y
+bus vss $vss_y $vss_xs
+
+# Transistor rows, from the sinks up
+set units [dict create \
+    A [list nfet_01v8 [expr {[value $sink w] / [value $sink nf]}] [value $sink l] 1 vbn f1 vss] \
+    B [list nfet_01v8 [expr {[value $sink w] / [value $sink nf]}] [value $sink l] 1 vbn f2 vss]]
+set floor 0.0
+foreach pattern [interleave [value $sink nf] $sink_columns] {
+    set floor [row $units $pattern $rows_x $floor]
+}
+
+set units [dict create \
+    A [list nfet_01v8 [expr {[value $casn w] / [value $casn nf]}] [value $casn l] 1 vcn nd1 f1] \
+    B [list nfet_01v8 [expr {[value $casn w] / [value $casn nf]}] [value $casn l] 1 vcn out1 f2] \
+    C [list nfet_01v8 [expr {[value $clamp w] / [value $clamp nf]}] [value $clamp l] [value $clamp nf] vcl vdd iin]]
+set floor [row $units [concat [lindex [interleave [value $casn nf] 99] 0] C] $rows_x $floor]
+
+set half [expr {[value $pair nf] / 2}]
+set finger [expr {[value $pair w] / [value $pair nf]}]
+set units [dict create \
+    D [list pfet_01v8_lvt $finger [value $pair l] 1 vdd vdd vdd] \
+    A [list pfet_01v8_lvt $finger [value $pair l] $half iin f1 tail] \
+    B [list pfet_01v8_lvt $finger [value $pair l] $half vref f2 tail]]
+set floor [row $units {D A B B A D} $rows_x $floor]
+
+set units [dict create T [list pfet_01v8 [expr {[value $tail w] / [value $tail nf]}] [value $tail l] [value $tail nf] vbp tail vdd]]
+set floor [row $units {T} $rows_x $floor]
+
+set units [dict create \
+    A [list pfet_01v8 [expr {[value $casp w] / [value $casp nf]}] [value $casp l] 1 vcp nd1 pa] \
+    B [list pfet_01v8 [expr {[value $casp w] / [value $casp nf]}] [value $casp l] 1 vcp out1 pb] \
+    C [list pfet_01v8 [expr {[value $mirror w] / [value $mirror nf]}] [value $mirror l] 1 nd1 pa vdd] \
+    D [list pfet_01v8 [expr {[value $mirror w] / [value $mirror nf]}] [value $mirror l] 1 nd1 pb vdd]]
+set pattern [concat [lindex [interleave [value $casp nf] 99] 0] [string map {A C B D} [lindex [interleave [value $mirror nf] 99] 0]]]
+set floor [row $units $pattern $rows_x $floor]
+set ota_top $floor
+
+
+# CIN and CM1 right of the rows
+set x [expr {$rows_right + 3.0}]
+set y 1.0
+foreach name {cin cm1} side [list $cin $cm1] top {iin out1} bottom {vss vout} {
+    device $name cap_mim_m3_1 $x $y w $side l $side
+    lassign [mim $name] box plate strap
+    jumper $top [expr {[lindex $plate 0] + 0.5}] [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}]
+    set sx [expr {([lindex $strap 0] + [lindex $strap 2]) / 2.0}]
+    set sy [expr {[lindex $box 3] + 1.0}]
+    vwire m4 $sx [expr {[lindex $strap 3] - 0.3}] $sy
+    jumper $bottom $sx $sy
+    set y [expr {$sy + 2.0}]
+}
+set mim_top $y
+
+# Cc as equal units above the rows: bottom plates on one metal3 sheet that the
+# vss trunk reaches, top plates joined in columns and to nz below the array
+set cc_x [expr {$nz_x + 1.5}]
+set cc_y [expr {max($ota_top, $mim_top) + 4.0}]
+set nz_bar [expr {$cc_y - 1.2}]
+set x $cc_x
+set plate_xs {}
+for {set c 0} {$c < $cc_columns} {incr c} {
+    set y $cc_y
+    set below $nz_bar
+    for {set r 0} {$r < $cc_rows} {incr r} {
+        device cc_${r}_$c cap_mim_m3_1 $x $y w $cc_side l $cc_side
+        lassign [mim cc_${r}_$c] box plate strap
+        set px [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
+        vwire m4 $px $below [expr {[lindex $plate 1] + 0.3}] 0.6
+        set below [expr {[lindex $plate 3] - 0.3}]
+        set y [expr {[lindex $box 3] + 1.5}]
+    }
+    lappend plate_xs $px
+    set x [expr {[lindex $box 2] + 1.5}]
+}
+fill m3 $cc_x $cc_y [lindex $box 2] [lindex $box 3]
+vwire m4 $nz_x $nz_y $nz_bar
+hwire m4 $nz_bar $nz_x [lindex $plate_xs end] 0.6
+trunk vss [expr {$cc_y + 1.0}]
+
+# Trunks, with the ports labelled at their tops
+set label_y [expr {max($ota_top, $mim_top) + 1.0}]
+foreach net $ports { if {$net ne "vss"} { trunk $net $label_y } }
+dict for {net ys} $trunk_y {
+    set y0 [tcl::mathfunc::min {*}$ys]
+    vwire m3 [dict get $trunk_x $net] $y0 [expr {max($y0 + 0.6, [tcl::mathfunc::max {*}$ys])}]
+}
+foreach net $ports {
+    set x [dict get $trunk_x $net]
+    at $x $label_y $x $label_y
+    label $net c m3
+}
+
+gds write davrin_core
+quit -noprompt
