@@ -3,7 +3,6 @@ Davrin loop on the drawn core: the loop bench with davrin_core extracted and the
 .include ../build/subckt/davrin_gain.spice
 .include ../build/subckt/davrin_out.spice
 .include ../spice/davrin_tia.spice
-.include nodeset_loop_core.spice
 .param cin=10p
 
 vsup sup 0 {vdd}
@@ -12,7 +11,8 @@ rsup sup vdd 10
 xdut vdd 0 iin vout rc davrin_tia_rc
 
 * Probe as in loop.sp. The extracted core names its inner nets flat, so fb is
-* xcore.xfb_fb here.
+* xcore.xfb_fb here. No initial guesses: on the extracted core at ff_hot they
+* drove a segment of Rf out of its model's range during source stepping.
 vprobe rc vout dc 0 ac 1
 iprobe 0 rc dc 0 ac 0
 
