@@ -345,6 +345,7 @@ set units [dict create \
     C [list nfet_01v8 [expr {[value $clamp w] / [value $clamp nf]}] [value $clamp l] [value $clamp nf] vcl vdd iin]]
 set floor [row $units [concat [lindex [interleave [value $casn nf] 99] 0] C] $rows_x $floor]
 
+if {[value $pair nf] % 2} { error "the pair's finger count must be even for its A B B A units" }
 set half [expr {[value $pair nf] / 2}]
 set finger [expr {[value $pair w] / [value $pair nf]}]
 set units [dict create \

@@ -3,20 +3,19 @@
 
 import pya
 
-# layer, datatype, colour
+# layer, datatype, colour, stipple (0 solid, 1 outline)
 LAYERS = [
-    (64, 20, 0xd8d8d8),  # nwell
-    (65, 20, 0x40a040),  # diff
-    (65, 44, 0x207020),  # tap
-    (66, 20, 0xc83030),  # poly
-    (67, 20, 0x9050c0),  # li1
-    (68, 20, 0x3060e0),  # met1
-    (69, 20, 0xe08020),  # met2
-    (70, 20, 0x20a0a0),  # met3
-    (89, 44, 0xb0b000),  # capm
-    (71, 20, 0x707070),  # met4
+    (64, 20, 0xe4e4e4, 0),  # nwell
+    (89, 44, 0xf4eea0, 0),  # capm
+    (65, 20, 0x40a040, 0),  # diff
+    (65, 44, 0x207020, 1),  # tap
+    (66, 20, 0xc83030, 0),  # poly
+    (68, 20, 0x3060e0, 1),  # met1
+    (69, 20, 0xe08020, 1),  # met2
+    (70, 20, 0x20a0a0, 1),  # met3
+    (71, 20, 0x606060, 1),  # met4
 ]
-WIDTH = 700
+WIDTH = 800
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -24,12 +23,11 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(gds, 0)
 view.clear_layers()
-for layer, datatype, colour in LAYERS:
+for layer, datatype, colour, stipple in LAYERS:
     node = pya.LayerPropertiesNode()
     node.source = f"{layer}/{datatype}@1"
     node.fill_color = node.frame_color = colour
-    node.dither_pattern = 1
-    node.transparent = True
+    node.dither_pattern = stipple
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
