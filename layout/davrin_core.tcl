@@ -1,6 +1,8 @@
 # davrin_core: davrin_ota with davrin_fbnet, drawn with the kit's generators
 
-# Device sizes (um), as in xschem/davrin_ota.sch and xschem/davrin_fbnet.sch
+# Device sizes (um), as in xschem/davrin_ota.sch and xschem/davrin_fbnet.sch:
+# w is a transistor's whole width and nf its fingers. Cc is drawn as equal units
+# of cc_side, and davrin_fbnet must repeat the same units (CC1 to CC16).
 set tail   {w 40 l 4 nf 20}
 set pair   {w 180 l 2 nf 18}
 set sink   {w 20.8 l 12 nf 13}
@@ -61,6 +63,7 @@ proc extent {layers x0 y0 x1 y1} {
     select area $layers
     set found [lmap value [select bbox] {expr {$value / 200.0}}]
     select clear
+    # an empty selection gives a box at the origin, which this check refuses
     lassign $found fx0 fy0 fx1 fy1
     if {$fx0 < $x0 - 0.001 || $fy0 < $y0 - 0.001 || $fx1 > $x1 + 0.001 || $fy1 > $y1 + 0.001} {
         error "no $layers in $x0 $y0 $x1 $y1"
@@ -114,10 +117,10 @@ proc interleave {count columns} {
     return $rows
 }
 
-# One row of MOS units in a guard ring. Units are {kind w l nf gate drain source}
-# with w the width of one finger;
-# gates are wired to buses above the row and drains and sources to buses below,
-# each bus running left to its trunk. Returns the top of the row.
+# One row of MOS units in a guard ring. A unit is {kind w l nf gate drain source},
+# with w the width of one finger, since the generator takes that. Gates go to
+# buses above the row and drains and sources to buses below, each bus running
+# left to its trunk. Returns the top of the row.
 set unit_count 0
 set rows_right 0.0
 proc row {units pattern x floor} {
