@@ -1,4 +1,7 @@
 Davrin loop: Tian's double injection in series with Rc at its vout end
+.include ../build/subckt/davrin_bias.spice
+.include ../build/subckt/davrin_gain.spice
+.include ../build/subckt/davrin_out.spice
 .include ../spice/davrin_tia.spice
 .include nodeset_loop.spice
 .param cin=10p
@@ -23,7 +26,7 @@ wrdata op.dat i(vsup) v(vout) v(xdut.vref)
 
 * voltage injection
 ac dec 40 0.1 100meg
-wrdata loop1.dat v(vout) v(rc) v(xdut.xcore.xfb.fb)
+wrdata loop1.dat v(vout) v(rc) v(xdut.xcore.fb)
 
 * current injection
 alter @vprobe[acmag]=0

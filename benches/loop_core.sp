@@ -24,7 +24,7 @@ op
 wrdata op.dat i(vsup) v(vout) v(xdut.vref)
 
 ac dec 40 0.1 100meg
-wrdata loop1.dat v(vout) v(rc) v(xdut.xcore.xfb_fb)
+wrdata loop1.dat v(vout) v(rc) v(xdut.xcore.fb)
 
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1

@@ -1,13 +1,15 @@
 * Second instance of the feedback network, for its own resistance
 * The resistance is the slope between 20 and 40 nA (inet is altered in the
-* deck's control section), because the leakage of Rf's well puts an offset on
-* a single reading.
-xnet nin nrc 0 davrin_fbnet
+* deck's control section), so that a leakage current puts no offset on it.
+* davrin_fbnet_ref is the schematic of davrin_fbnet under a name of its own,
+* written by make, because an extracted core leaves davrin_fbnet undefined.
+.include ../build/subckt/davrin_fbnet_ref.spice
+xnet nin nrc 0 nfb nnz n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 davrin_fbnet_ref
 vnin nin 0 0.3
 inet 0 nrc 20n
 
 * initial guesses, as in nodeset_tia.spice
-.nodeset v(nrc)=0.5 v(xnet.fb)=0.5
-.nodeset v(xnet.r1)=0.4 v(xnet.r2)=0.4 v(xnet.r3)=0.4 v(xnet.r4)=0.4 v(xnet.r5)=0.4
-.nodeset v(xnet.r6)=0.4 v(xnet.r7)=0.4 v(xnet.r8)=0.4 v(xnet.r9)=0.4 v(xnet.r10)=0.4
-.nodeset v(xnet.r11)=0.4 v(xnet.r12)=0.4 v(xnet.r13)=0.4 v(xnet.r14)=0.4 v(xnet.r15)=0.4
+.nodeset v(nrc)=0.5 v(nfb)=0.5
+.nodeset v(n1)=0.4 v(n2)=0.4 v(n3)=0.4 v(n4)=0.4 v(n5)=0.4
+.nodeset v(n6)=0.4 v(n7)=0.4 v(n8)=0.4 v(n9)=0.4 v(n10)=0.4
+.nodeset v(n11)=0.4 v(n12)=0.4 v(n13)=0.4 v(n14)=0.4 v(n15)=0.4

@@ -15,24 +15,24 @@ isig 0 iin dc 0 ac 1
 cl vout 0 2p
 
 * Johnson current of every res_xhigh_po: added, because the kit's are silent
-xj_rf1 iin xdut.xtia.xcore.xfb.r1 johnson l=197.4
-xj_rf2 xdut.xtia.xcore.xfb.r1 xdut.xtia.xcore.xfb.r2 johnson l=197.4
-xj_rf3 xdut.xtia.xcore.xfb.r2 xdut.xtia.xcore.xfb.r3 johnson l=197.4
-xj_rf4 xdut.xtia.xcore.xfb.r3 xdut.xtia.xcore.xfb.r4 johnson l=197.4
-xj_rf5 xdut.xtia.xcore.xfb.r4 xdut.xtia.xcore.xfb.r5 johnson l=197.4
-xj_rf6 xdut.xtia.xcore.xfb.r5 xdut.xtia.xcore.xfb.r6 johnson l=197.4
-xj_rf7 xdut.xtia.xcore.xfb.r6 xdut.xtia.xcore.xfb.r7 johnson l=197.4
-xj_rf8 xdut.xtia.xcore.xfb.r7 xdut.xtia.xcore.xfb.r8 johnson l=197.4
-xj_rf9 xdut.xtia.xcore.xfb.r8 xdut.xtia.xcore.xfb.r9 johnson l=197.4
-xj_rf10 xdut.xtia.xcore.xfb.r9 xdut.xtia.xcore.xfb.r10 johnson l=197.4
-xj_rf11 xdut.xtia.xcore.xfb.r10 xdut.xtia.xcore.xfb.r11 johnson l=197.4
-xj_rf12 xdut.xtia.xcore.xfb.r11 xdut.xtia.xcore.xfb.r12 johnson l=197.4
-xj_rf13 xdut.xtia.xcore.xfb.r12 xdut.xtia.xcore.xfb.r13 johnson l=197.4
-xj_rf14 xdut.xtia.xcore.xfb.r13 xdut.xtia.xcore.xfb.r14 johnson l=197.4
-xj_rf15 xdut.xtia.xcore.xfb.r14 xdut.xtia.xcore.xfb.r15 johnson l=197.4
-xj_rf16 xdut.xtia.xcore.xfb.r15 xdut.xtia.xcore.xfb.fb johnson l=197.4
-xj_rc vout xdut.xtia.xcore.xfb.fb johnson l=15.4
-xj_rz xdut.xtia.xcore.xfb.fb xdut.xtia.xcore.xfb.nz johnson l=31
+xj_rf1 iin xdut.xtia.xcore.r1 johnson l=197.4
+xj_rf2 xdut.xtia.xcore.r1 xdut.xtia.xcore.r2 johnson l=197.4
+xj_rf3 xdut.xtia.xcore.r2 xdut.xtia.xcore.r3 johnson l=197.4
+xj_rf4 xdut.xtia.xcore.r3 xdut.xtia.xcore.r4 johnson l=197.4
+xj_rf5 xdut.xtia.xcore.r4 xdut.xtia.xcore.r5 johnson l=197.4
+xj_rf6 xdut.xtia.xcore.r5 xdut.xtia.xcore.r6 johnson l=197.4
+xj_rf7 xdut.xtia.xcore.r6 xdut.xtia.xcore.r7 johnson l=197.4
+xj_rf8 xdut.xtia.xcore.r7 xdut.xtia.xcore.r8 johnson l=197.4
+xj_rf9 xdut.xtia.xcore.r8 xdut.xtia.xcore.r9 johnson l=197.4
+xj_rf10 xdut.xtia.xcore.r9 xdut.xtia.xcore.r10 johnson l=197.4
+xj_rf11 xdut.xtia.xcore.r10 xdut.xtia.xcore.r11 johnson l=197.4
+xj_rf12 xdut.xtia.xcore.r11 xdut.xtia.xcore.r12 johnson l=197.4
+xj_rf13 xdut.xtia.xcore.r12 xdut.xtia.xcore.r13 johnson l=197.4
+xj_rf14 xdut.xtia.xcore.r13 xdut.xtia.xcore.r14 johnson l=197.4
+xj_rf15 xdut.xtia.xcore.r14 xdut.xtia.xcore.r15 johnson l=197.4
+xj_rf16 xdut.xtia.xcore.r15 xdut.xtia.xcore.fb johnson l=197.4
+xj_rc vout xdut.xtia.xcore.fb johnson l=15.4
+xj_rz xdut.xtia.xcore.fb xdut.xtia.xcore.nz johnson l=31
 xj_rb xdut.xtia.xbias.nr 0 johnson l=48
 xj_rcn xdut.xtia.xbias.ncr 0 johnson l=338
 xj_rcp vdd xdut.xtia.xbias.pcr johnson l=160

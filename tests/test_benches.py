@@ -159,8 +159,8 @@ def test_node_pairs_catch_a_source_on_the_wrong_nodes():
     # Rf's third and fourth segments have the same length; a source put across
     # the wrong one keeps every length and must still be found.
     text = (ROOT / "benches" / "noise.sp").read_text()
-    wrong = text.replace("xj_rf3 xdut.xtia.xcore.xfb.r2 xdut.xtia.xcore.xfb.r3",
-                         "xj_rf3 xdut.xtia.xcore.xfb.r3 xdut.xtia.xcore.xfb.r4")
+    wrong = text.replace("xj_rf3 xdut.xtia.xcore.r2 xdut.xtia.xcore.r3",
+                         "xj_rf3 xdut.xtia.xcore.r3 xdut.xtia.xcore.r4")
     assert wrong != text
     assert Counter(johnson_pairs(wrong)) != design_pairs()
     assert Counter(length for _, length in johnson_pairs(wrong)) == Counter(

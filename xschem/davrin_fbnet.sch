@@ -9,6 +9,23 @@ T {davrin_fbnet} -200 -1120 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 -1000 0 0 {name=p1 lab=iin}
 C {devices/iopin.sym} -200 -960 0 0 {name=p2 lab=rc}
 C {devices/iopin.sym} -200 -920 0 0 {name=p3 lab=vss}
+C {devices/iopin.sym} -200 -880 0 0 {name=p4 lab=fb}
+C {devices/iopin.sym} -200 -840 0 0 {name=p5 lab=nz}
+C {devices/iopin.sym} -200 -800 0 0 {name=p6 lab=r1}
+C {devices/iopin.sym} -200 -760 0 0 {name=p7 lab=r2}
+C {devices/iopin.sym} -200 -720 0 0 {name=p8 lab=r3}
+C {devices/iopin.sym} -200 -680 0 0 {name=p9 lab=r4}
+C {devices/iopin.sym} -200 -640 0 0 {name=p10 lab=r5}
+C {devices/iopin.sym} -200 -600 0 0 {name=p11 lab=r6}
+C {devices/iopin.sym} -200 -560 0 0 {name=p12 lab=r7}
+C {devices/iopin.sym} -200 -520 0 0 {name=p13 lab=r8}
+C {devices/iopin.sym} -200 -480 0 0 {name=p14 lab=r9}
+C {devices/iopin.sym} -200 -440 0 0 {name=p15 lab=r10}
+C {devices/iopin.sym} -200 -400 0 0 {name=p16 lab=r11}
+C {devices/iopin.sym} -200 -360 0 0 {name=p17 lab=r12}
+C {devices/iopin.sym} -200 -320 0 0 {name=p18 lab=r13}
+C {devices/iopin.sym} -200 -280 0 0 {name=p19 lab=r14}
+C {devices/iopin.sym} -200 -240 0 0 {name=p20 lab=r15}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 -1000 0 0 {name=RF1
 W=0.69
 L=197.4
