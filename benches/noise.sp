@@ -38,6 +38,7 @@ xj_rcn xdut.xtia.xbias.ncr 0 johnson l=160
 xj_rcp vdd xdut.xtia.xbias.pcr johnson l=160
 xj_rv xdut.xtia.xbias.vraw 0 johnson l=21.4
 xj_rfil xdut.xtia.xbias.vraw xdut.xtia.vref johnson l=3170
+xj_rcl xdut.xtia.xbias.ncl 0 johnson l=70
 
 .control
 op

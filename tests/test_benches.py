@@ -100,5 +100,5 @@ def test_noise_bench_adds_every_resistor():
     found = resistor_lengths(text)
     bench = Counter(float(length) for length in
                     re.findall(r"(?im)^xj_\S+ .* johnson l=([\d.]+)\s*$", (ROOT / "benches" / "noise.sp").read_text()))
-    assert sum(found.values()) == 23
+    assert sum(found.values()) == 24
     assert bench == found

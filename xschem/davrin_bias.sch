@@ -376,7 +376,7 @@ N 1580 -480 1620 -480 {lab=vss}
 C {devices/lab_pin.sym} 1620 -480 0 1 {name=l65 sig_type=std_logic lab=vss}
 T {unit sink} 1630 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -480 0 0 {name=MB11
-L=20
+L=4
 W=2
 nf=1
 mult=1
@@ -397,7 +397,7 @@ N 1920 -450 1920 -430 {lab=vcl}
 C {devices/lab_pin.sym} 1920 -430 0 0 {name=l68 sig_type=std_logic lab=vcl}
 N 1920 -480 1960 -480 {lab=vdd}
 C {devices/lab_pin.sym} 1960 -480 0 1 {name=l69 sig_type=std_logic lab=vdd}
-T {about 0.1 uA for the input clamp reference} 1970 -440 0 0 0.2 0.2 {}
+T {unit source for the clamp replica; MDET in the OTA takes it in normal operation} 1970 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -220 0 0 {name=MB12
 L=1
 W=1
@@ -416,11 +416,11 @@ N 220 -250 220 -270 {lab=vcl}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l70 sig_type=std_logic lab=vcl}
 N 180 -220 140 -220 {lab=vcl}
 C {devices/lab_pin.sym} 140 -220 0 0 {name=l71 sig_type=std_logic lab=vcl}
-N 220 -190 220 -170 {lab=vss}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l72 sig_type=std_logic lab=vss}
+N 220 -190 220 -170 {lab=ncl}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l72 sig_type=std_logic lab=ncl}
 N 220 -220 260 -220 {lab=vss}
 C {devices/lab_pin.sym} 260 -220 0 1 {name=l73 sig_type=std_logic lab=vss}
-T {clamp replica, ten times MCL in the OTA} 270 -180 0 0 0.2 0.2 {}
+T {clamp replica: one finger of MCL in the OTA at half its overload current} 270 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -220 0 0 {name=MB13
 L=4
 W=20
@@ -574,3 +574,16 @@ C {devices/lab_pin.sym} 1240 90 0 0 {name=l102 sig_type=std_logic lab=vss}
 N 1240 40 1280 40 {lab=vss}
 C {devices/lab_pin.sym} 1280 40 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {timer inverter} 1290 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 -220 0 0 {name=RCL
+W=0.69
+L=70
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+N 2800 -250 2800 -270 {lab=ncl}
+C {devices/lab_pin.sym} 2800 -270 0 0 {name=lcl1 sig_type=std_logic lab=ncl}
+N 2800 -190 2800 -170 {lab=vss}
+C {devices/lab_pin.sym} 2800 -170 0 0 {name=lcl2 sig_type=std_logic lab=vss}
+N 2780 -220 2740 -220 {lab=vss}
+C {devices/lab_pin.sym} 2740 -220 0 0 {name=lcl3 sig_type=std_logic lab=vss}
+T {222 k: 0.1 V, a third of vref, so iin is held about 0.2 V below vref} 2870 -180 0 0 0.2 0.2 {}

@@ -283,8 +283,31 @@ N 200 -450 200 -430 {lab=vss}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {0.74 pF: with the 0.63 pF gate, about 1.4 pF on iin} 270 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -480 0 0 {name=MCL
-L=4
-W=0.42
+L=1
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 560 -510 560 -530 {lab=inp}
+C {devices/lab_pin.sym} 560 -530 0 0 {name=l49 sig_type=std_logic lab=inp}
+N 520 -480 480 -480 {lab=vcl}
+C {devices/lab_pin.sym} 480 -480 0 0 {name=l50 sig_type=std_logic lab=vcl}
+N 560 -450 560 -430 {lab=vdd}
+C {devices/lab_pin.sym} 560 -430 0 0 {name=l51 sig_type=std_logic lab=vdd}
+N 560 -480 600 -480 {lab=vss}
+C {devices/lab_pin.sym} 600 -480 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {input clamp: two fingers of MB12, off until MDET lets vcl rise; iin on the shared middle diffusion, 0.7 pA of junction at 85 C} 610 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -480 0 0 {name=MDET
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -296,12 +319,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 560 -510 560 -530 {lab=vdd}
-C {devices/lab_pin.sym} 560 -530 0 0 {name=l49 sig_type=std_logic lab=vdd}
-N 520 -480 480 -480 {lab=vcl}
-C {devices/lab_pin.sym} 480 -480 0 0 {name=l50 sig_type=std_logic lab=vcl}
-N 560 -450 560 -430 {lab=inp}
-C {devices/lab_pin.sym} 560 -430 0 0 {name=l51 sig_type=std_logic lab=inp}
-N 560 -480 600 -480 {lab=vss}
-C {devices/lab_pin.sym} 600 -480 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {input clamp: on below about 0 V, picoamperes at vref} 610 -440 0 0 0.2 0.2 {}
+N 2820 -510 2820 -530 {lab=vcl}
+C {devices/lab_pin.sym} 2820 -530 0 0 {name=lcl1 sig_type=std_logic lab=vcl}
+N 2780 -480 2740 -480 {lab=out1}
+C {devices/lab_pin.sym} 2740 -480 0 0 {name=lcl2 sig_type=std_logic lab=out1}
+N 2820 -450 2820 -430 {lab=vss}
+C {devices/lab_pin.sym} 2820 -430 0 0 {name=lcl3 sig_type=std_logic lab=vss}
+N 2820 -480 2860 -480 {lab=vss}
+C {devices/lab_pin.sym} 2860 -480 0 1 {name=lcl4 sig_type=std_logic lab=vss}
+T {overload detector: holds vcl near 0 V while out1 is up, lets go when out1 falls to its rail} 2870 -440 0 0 0.2 0.2 {}
