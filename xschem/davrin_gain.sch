@@ -103,10 +103,10 @@ C {devices/lab_pin.sym} 1240 -950 0 0 {name=l15 sig_type=std_logic lab=vss}
 N 1240 -1000 1280 -1000 {lab=vss}
 C {devices/lab_pin.sym} 1280 -1000 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {2 unit sinks, 0.9 uA} 1290 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -1000 0 0 {name=M5
-L=2
-W=0.42
-nf=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -1000 0 0 {name=M5
+L=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -114,7 +114,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 1580 -1030 1580 -1050 {lab=vdd}
@@ -125,4 +125,4 @@ N 1580 -970 1580 -950 {lab=out}
 C {devices/lab_pin.sym} 1580 -950 0 0 {name=l19 sig_type=std_logic lab=out}
 N 1580 -1000 1620 -1000 {lab=vss}
 C {devices/lab_pin.sym} 1620 -1000 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {clamp: holds out2 off vss on overload} 1630 -960 0 0 0.2 0.2 {}
+T {clamp: low Vt and wide, so from vbn it holds out2 at 0.2 to 0.3 V on overload and M4 stays saturated} 1630 -960 0 0 0.2 0.2 {}
