@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 220 -950 0 0 {name=l3 sig_type=std_logic lab=vss}
 N 220 -1000 260 -1000 {lab=vss}
 C {devices/lab_pin.sym} 260 -1000 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {gm3 about 135 uS at 6 uA for the 2 pF load} 270 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -1000 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 540 -1000 0 0 {name=M2
 L=4
-W=28
-nf=14
+W=56
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 560 -1030 560 -1050 {lab=vdd}
@@ -56,7 +56,7 @@ N 560 -970 560 -950 {lab=out}
 C {devices/lab_pin.sym} 560 -950 0 0 {name=l7 sig_type=std_logic lab=out}
 N 560 -1000 600 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 600 -1000 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {14 unit sources, 6 uA, 0.25 V headroom at 1.45 V out} 610 -960 0 0 0.2 0.2 {}
+T {high Vt at twice the unit width: 6 uA from vbp in weaker inversion, Vdsat 0.15 V, room to 1.5 V at 1.7 V} 610 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -1000 0 0 {name=CM2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 880 -1030 880 -1050 {lab=in}
 C {devices/lab_pin.sym} 880 -1050 0 0 {name=l9 sig_type=std_logic lab=in}
