@@ -306,6 +306,10 @@ def ready_time(time, vout, final_from, tol, final_span=200e-6):
     return last_exit(time, vout, final, tol, time[0])
 
 
+def dark_level(time, vout, on, dark_span=20e-6):
+    return window_mean(time, vout, on - dark_span, on)
+
+
 def overload_recovery(time, vout, on, off, tol, dark_span=20e-6, late_span=50e-6,
                       settle=20e-6, swing=0.5):
     """Recovery time in s after off and whether vout swung high during the overload."""
@@ -313,7 +317,7 @@ def overload_recovery(time, vout, on, off, tol, dark_span=20e-6, late_span=50e-6
         raise MeasureError("overload window too short")
     if time[-1] - late_span < off:
         raise MeasureError(f"run ends at {time[-1]:.6g} s, too close to off at {off:.6g} s")
-    dark = window_mean(time, vout, on - dark_span, on)
+    dark = dark_level(time, vout, on, dark_span)
     late = window_mean(time, vout, time[-1] - late_span, time[-1])
     if abs(late - dark) > tol:
         raise MeasureError(f"dark level {dark:.4g} V before on and {late:.4g} V at the end "
@@ -325,6 +329,42 @@ def overload_recovery(time, vout, on, off, tol, dark_span=20e-6, late_span=50e-6
         raise MeasureError("no samples during the overload")
     polarity_ok = bool(np.all(vout[during] > dark + swing))
     return recovered - off, polarity_ok
+
+
+def overload_ring(time, vout, on, off, tol, dark_span=20e-6, settle=20e-6):
+    """How vout comes back past the dark level after off.
+
+    Returns the largest excursion beyond the dark level on the far side from the
+    overload, in V, and the number of times vout leaves the tol band on the side
+    opposite to its previous excursion. The count starts once vout has crossed the
+    dark level, so a slow approach from the overload's side reads 0.
+    """
+    if not on + settle < off:
+        raise MeasureError("overload window too short")
+    dark = dark_level(time, vout, on, dark_span)
+    during = window_mean(time, vout, on + settle, off)
+    if abs(during - dark) <= tol:
+        raise MeasureError(f"vout {during:.4g} V during the overload is within {tol:g} V "
+                           f"of its dark level {dark:.4g} V")
+    side = 1.0 if during > dark else -1.0
+
+    after = time > off
+    deviation = side * (vout[after] - dark)
+    crossed = np.nonzero(deviation <= 0)[0]
+    if crossed.size == 0:
+        return 0.0, 0
+    deviation = deviation[crossed[0]:]
+
+    excursion = max(0.0, float(-deviation.min()))
+    count = 0
+    last = 1.0
+    for value in deviation:
+        if abs(value) > tol:
+            current = 1.0 if value > 0 else -1.0
+            if current != last:
+                count += 1
+                last = current
+    return excursion, count
 
 
 def last_half_mean(time, values):

@@ -15,6 +15,7 @@ from measure import MeasureError
 NOISE_LOW_HZ = 100.0
 NOISE_HIGH_HZ = 50e3
 OTA_GM_HZ = 10e3
+OVERLOAD_SETTLE = 20e-6
 
 
 def environment(name):
@@ -113,11 +114,16 @@ def bench_startup(run, args):
 
 
 def bench_overload(run, args):
-    time, (vout,) = measure.read_transient(run / "overload.dat", 1)
+    time, (vout, iin, vref) = measure.read_transient(run / "overload.dat", 3)
     recovery, polarity_ok = measure.overload_recovery(time, vout, args.on, args.off, args.tol)
+    ring, reversals = measure.overload_ring(time, vout, args.on, args.off, args.tol)
+    drop = measure.window_mean(time, vref - iin, args.on + OVERLOAD_SETTLE, args.off)
     return [
         ("recovery_us", recovery * 1e6),
         ("polarity_ok", int(polarity_ok)),
+        ("ring_mv", ring * 1e3),
+        ("ring_count", reversals),
+        ("iin_drop_mv", drop * 1e3),
     ]
 
 

@@ -204,19 +204,28 @@ def make_startup(run, final_vout=0.3, supply=-22e-6, **options):
 OVERLOAD_TAU = 10e-6
 
 
-def overload_wave(stop=600e-6, sign=1.0, bump=0.0):
+def overload_wave(stop=600e-6, sign=1.0, bump=0.0, ring=()):
     time = np.arange(0, stop + 1e-12, 0.2e-6)
     dark = 0.3
     excess = np.where(time >= 100e-6, 1 - np.exp(-(time - 100e-6) / 2e-6), 0.0)
     release = np.exp(-np.clip(time - 300e-6, 0, None) / OVERLOAD_TAU)
     vout = dark + sign * 1.2 * excess * release
     vout += bump * np.clip(1 - np.abs(time - 450e-6) / 5e-6, 0, None)
+    # (centre, height) triangles 4 us wide, on top of the return
+    for centre, height in ring:
+        vout += height * np.clip(1 - np.abs(time - centre) / 2e-6, 0, None)
     return time, vout
 
 
-def make_overload(run, **options):
+OVERLOAD_DROP = 0.2
+
+
+def make_overload(run, drop=OVERLOAD_DROP, **options):
     time, vout = overload_wave(**options)
-    write_wrdata(run / "overload.dat", time, [vout])
+    vref = np.full(time.size, 0.3)
+    # held through off, back within 5 us
+    iin = vref - drop * np.clip((time - 100e-6) / 1e-6, 0, 1) * np.clip(1 - (time - 300e-6) / 5e-6, 0, 1)
+    write_wrdata(run / "overload.dat", time, [vout, iin, vref])
 
 
 def make_offset(run, offset=1.5e-3):
@@ -633,11 +642,79 @@ def test_overload_recovery_takes_last_exit(bump):
     assert recovery == pytest.approx(150e-6 + 5e-6 * 0.75, abs=0.05e-6)
 
 
+# Past the dark level from 340 us: the exponential return is 0.11 mV above it there.
+RING = [(380e-6, -0.040), (395e-6, 0.012), (410e-6, -0.003)]
+
+
+def test_overload_ring():
+    time, vout = overload_wave()
+    assert measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3) == (0.0, 0)
+
+    time, vout = overload_wave(ring=RING)
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    assert excursion == pytest.approx(0.040, abs=0.5e-3)
+    assert count == 2
+    # a band tighter than the last dip counts it too
+    assert measure.overload_ring(time, vout, 100e-6, 300e-6, 2e-3)[1] == 3
+
+
+@pytest.mark.parametrize("first, second", [(-0.040, -0.015), (-0.015, -0.040)])
+def test_overload_ring_takes_largest_dip(first, second):
+    time, vout = overload_wave(ring=[(380e-6, first), (420e-6, second)])
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    assert excursion == pytest.approx(0.040, abs=0.5e-3)
+    # two dips on the same side are one excursion
+    assert count == 1
+
+
+def test_overload_ring_follows_the_overload_side():
+    # an overload that drives vout low has its far side above the dark level
+    time, vout = overload_wave(sign=-1.0, ring=[(380e-6, 0.030), (395e-6, -0.010)])
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    assert excursion == pytest.approx(0.030, abs=0.5e-3)
+    assert count == 2
+
+    # the same shape after a high overload is a rebound on its own side
+    time, vout = overload_wave(ring=[(380e-6, 0.030), (395e-6, -0.010)])
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    assert excursion == pytest.approx(0.010, abs=0.5e-3)
+    assert count == 1
+
+
+def test_overload_ring_counts_a_long_ring():
+    time, vout = overload_wave()
+    start = 400e-6
+    ring = 0.2 * np.exp(-(time - start) / 40e-6) * np.sin(2 * math.pi * (time - start) / 20e-6)
+    vout = vout - np.where(time > start, ring, 0.0)
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    # peaks every 10 us from 4.75 us on, 0.177 V at first and falling by exp(-1/4)
+    # each: the 15th is the last above 5 mV
+    assert count == 15
+    assert excursion == pytest.approx(0.2 * math.exp(-4.75 / 40) * math.sin(math.atan(4 * math.pi)),
+                                      rel=0.01)
+
+
+def test_overload_ring_fails_without_an_overload():
+    time = np.arange(0, 600e-6, 0.2e-6)
+    with pytest.raises(MeasureError, match="dark level"):
+        measure.overload_ring(time, np.full(time.size, 0.3), 100e-6, 300e-6, 5e-3)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.overload_ring(time, np.full(time.size, 0.3), 100e-6, 110e-6, 5e-3)
+
+
 def test_post_overload(tmp_path, post_inline):
     make_overload(tmp_path)
     values = figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))
     assert values["recovery_us"] == pytest.approx(10 * math.log(240), abs=0.05)
     assert values["polarity_ok"] == 1
+    assert values["ring_mv"] == 0 and values["ring_count"] == 0
+    assert values["iin_drop_mv"] == pytest.approx(200, rel=1e-6)
+
+    make_overload(tmp_path, ring=RING, drop=0.15)
+    values = figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))
+    assert values["ring_mv"] == pytest.approx(40, abs=0.5)
+    assert values["ring_count"] == 2
+    assert values["iin_drop_mv"] == pytest.approx(150, rel=1e-6)
 
     make_overload(tmp_path, sign=-1.0)
     assert figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))["polarity_ok"] == 0
@@ -684,6 +761,7 @@ GARBLED = [
     ("square", "square.dat", "columns"),
     ("startup", "startup.dat", "text"),
     ("overload", "overload.dat", "nan"),
+    ("overload", "overload.dat", "columns"),
     ("offset", "offset.dat", "rows"),
     ("power", "power.dat", "rows"),
     ("ac", "op.dat", "nan"),
