@@ -54,7 +54,7 @@ def deck_lines(lines, path):
     return out
 
 
-def main(bench):
+def main(bench, post_args=()):
     run = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -82,17 +82,17 @@ def main(bench):
     if done.returncode or re.search(r"(?m)^Error", text):
         raise TcError(f"ngspice failed on {deck.name}; see {run / (bench + '_tc.log')}")
 
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench], cwd=ROOT,
-                          capture_output=True, text=True)
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench, *post_args],
+                          cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(post.stdout)
     sys.stderr.write(post.stderr)
     return post.returncode
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("ac", "loop", "noise"):
-        sys.exit("error: usage: tc_run.py ac|loop|noise")
+    if len(sys.argv) < 2 or sys.argv[1] not in ("ac", "loop", "noise", "overload"):
+        sys.exit("error: usage: tc_run.py ac|loop|noise|overload [post.py arguments]")
     try:
-        sys.exit(main(sys.argv[1]))
+        sys.exit(main(sys.argv[1], sys.argv[2:]))
     except (TcError, KeyError, OSError) as error:
         sys.exit(f"error: {error}")
