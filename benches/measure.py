@@ -12,6 +12,7 @@ OP_SUPPLY_MAX_A = 80e-6
 OP_VOUT_VREF_MAX_V = 20e-3
 OP_VREF_MIN_V = 0.15
 OP_VREF_MAX_V = 0.45
+OP_IIN_VREF_MAX_V = 5e-3
 
 # physical constants
 BOLTZMANN = 1.380649e-23
@@ -126,6 +127,23 @@ def check_operating_point(supply_current, vout, vref):
         raise CircuitFailure(
             f"operating point: vout - vref is {(vout - vref) * 1e3:.3g} mV, "
             f"limit {OP_VOUT_VREF_MAX_V * 1e3:g} mV")
+
+
+def check_linear_point(light, supply_current, vout, iin, vref, vdd):
+    """A working state at one light level: bias alive, iin held at vref, vout inside the rails."""
+    drawn = -supply_current
+    where = f"at {light * 1e9:.4g} nA"
+    if not OP_SUPPLY_MIN_A <= drawn <= OP_SUPPLY_MAX_A:
+        raise CircuitFailure(f"{where}: supply current {drawn * 1e6:.3g} uA outside "
+                             f"{OP_SUPPLY_MIN_A * 1e6:g} to {OP_SUPPLY_MAX_A * 1e6:g} uA")
+    if not OP_VREF_MIN_V < vref < OP_VREF_MAX_V:
+        raise CircuitFailure(f"{where}: vref {vref:.4g} V outside {OP_VREF_MIN_V:g} to "
+                             f"{OP_VREF_MAX_V:g} V")
+    if not abs(iin - vref) < OP_IIN_VREF_MAX_V:
+        raise CircuitFailure(f"{where}: iin - vref is {(iin - vref) * 1e3:.3g} mV, "
+                             f"limit {OP_IIN_VREF_MAX_V * 1e3:g} mV")
+    if not 0.0 < vout < vdd:
+        raise CircuitFailure(f"{where}: vout {vout:.4g} V outside the rails 0 to {vdd:g} V")
 
 
 # frequency response
@@ -365,6 +383,40 @@ def overload_ring(time, vout, on, off, tol, dark_span=20e-6, settle=20e-6):
                 count += 1
                 last = current
     return excursion, count
+
+
+# linearity
+
+def linearity(light, vout, at, span, top):
+    """Chord of vout from light at to the level that puts vout at top, against the slope at at.
+
+    Returns the chord's error in parts (chord / local - 1), the full-scale level in A,
+    and the local slope in ohms, taken as a central difference over at +- span.
+    """
+    if not span > 0:
+        raise MeasureError("span must be positive")
+    if light.size < 3 or np.any(np.diff(light) <= 0):
+        raise MeasureError("light levels not increasing")
+    if not light[0] <= at - span or not at + span <= light[-1]:
+        raise MeasureError(f"light levels {light[0]:.4g} to {light[-1]:.4g} A miss "
+                           f"{at:.4g} +- {span:.4g} A")
+    above = np.nonzero(vout >= top)[0]
+    if above.size == 0:
+        raise MeasureError(f"vout never reaches {top:g} V, largest {vout.max():.4g} V")
+    last = above[0]
+    if last == 0 or light[last - 1] < at + span:
+        raise MeasureError(f"vout reaches {top:g} V at {light[last]:.4g} A, "
+                           f"below {at + span:.4g} A")
+    if np.any(np.diff(vout[:last + 1]) <= 0):
+        raise MeasureError(f"vout not rising with light below {top:g} V")
+
+    rising = slice(0, last + 1)
+    low, middle, high = np.interp([at - span, at, at + span], light[rising], vout[rising])
+    local = (high - low) / (2 * span)
+    fraction = (top - vout[last - 1]) / (vout[last] - vout[last - 1])
+    full_scale = light[last - 1] + fraction * (light[last] - light[last - 1])
+    chord = (top - middle) / (full_scale - at)
+    return chord / local - 1.0, full_scale, local
 
 
 def last_half_mean(time, values):

@@ -127,6 +127,28 @@ def bench_overload(run, args):
     ]
 
 
+def bench_linearity(run, args):
+    vdd = environment_float("SIGNOFF_VDD")
+    _, (light, vout, iin, vref, supply) = measure.read_wrdata(run / "linearity.dat", 5, False,
+                                                          min_rows=measure.MIN_SWEEP_ROWS)
+    measure.check_operating_point(supply[0], vout[0], vref[0])
+
+    # Every level up to the first at the top must be a working state, since the
+    # kit's resistor admits false operating points.
+    above = np.nonzero(vout >= args.top)[0]
+    last = above[0] if above.size else light.size - 1
+    for index in range(last + 1):
+        measure.check_linear_point(light[index], supply[index], vout[index], iin[index],
+                                   vref[index], vdd)
+
+    error, full_scale, local = measure.linearity(light, vout, args.at, args.span, args.top)
+    return [
+        ("error_pct", abs(error) * 100.0),
+        ("full_scale_na", full_scale * 1e9),
+        ("zt_local_mohm", local / 1e6),
+    ]
+
+
 def bench_offset(run, args):
     time, (iin, vref) = measure.read_transient(run / "offset.dat", 2)
     return [("vos_mv", measure.last_half_mean(time, iin - vref) * 1e3)]
@@ -177,6 +199,12 @@ def parser():
     overload.add_argument("--off", type=float, required=True)
     overload.add_argument("--tol", type=float, required=True)
     overload.set_defaults(handler=bench_overload)
+
+    linear = benches.add_parser("linearity")
+    linear.add_argument("--at", type=float, required=True)
+    linear.add_argument("--span", type=float, required=True)
+    linear.add_argument("--top", type=float, required=True)
+    linear.set_defaults(handler=bench_linearity)
 
     power = benches.add_parser("power")
     power.add_argument("--vdd", type=float, help="supply voltage, default SIGNOFF_VDD")

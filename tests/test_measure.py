@@ -24,6 +24,7 @@ RNET = 10e6
 SQUARE_ARGS = ["--period", "200e-6", "--step", "20e-9", "--start", "400e-6"]
 STARTUP_ARGS = ["--final-from", "1.0e-3", "--tol", "5e-3"]
 OVERLOAD_ARGS = ["--on", "100e-6", "--off", "300e-6", "--tol", "5e-3"]
+LINEARITY_ARGS = ["--at", "30e-9", "--span", "5e-9", "--top", "1.45"]
 
 
 # file writers
@@ -235,6 +236,43 @@ def make_offset(run, offset=1.5e-3):
     write_wrdata(run / "offset.dat", time, [iin, vref])
 
 
+LINEAR_ZT = 10e6
+
+
+def linearity_curve(curvature=0.0, zt=LINEAR_ZT, rail=1.7):
+    """vout = 0.3 V + zt i + curvature i^2 on a 5 nA grid, flat at the rail beyond."""
+    light = np.arange(33) * 5e-9
+    vout = np.minimum(0.3 + zt * light + curvature * light ** 2, rail)
+    return light, vout
+
+
+def expected_linearity(curvature, zt=LINEAR_ZT, at=30e-9, top=1.45):
+    if curvature == 0:
+        full_scale = (top - 0.3) / zt
+    else:
+        full_scale = (-zt + math.sqrt(zt ** 2 + 4 * curvature * (top - 0.3))) / (2 * curvature)
+    local = zt + 2 * curvature * at
+    chord = zt + curvature * (at + full_scale)
+    return chord / local - 1, full_scale, local
+
+
+def make_linearity(run, curvature=0.0, zt=LINEAR_ZT, supply=-25e-6, iin_error=None,
+                   vout_at=None):
+    light, vout = linearity_curve(curvature, zt)
+    vref = np.full(light.size, 0.3)
+    iin = vref + 20e-6
+    # saturated beyond full scale: iin leaves vref, which must not count there
+    iin[vout >= 1.7] = 0.25
+    if iin_error is not None:
+        index, error = iin_error
+        iin[index] = vref[index] + error
+    if vout_at is not None:
+        index, value = vout_at
+        vout[index] = value
+    supply = np.full(light.size, supply)
+    write_wrdata(run / "linearity.dat", np.full(light.size, 1.8), [light, vout, iin, vref, supply])
+
+
 def make_power(run, supply=-20e-6):
     time = np.linspace(0, 100e-6, 501)
     current = np.where(time < 40e-6, -1e-3, supply)
@@ -265,6 +303,7 @@ BENCHES = {
     "offset": (make_offset, [], ["offset.dat"]),
     "power": (make_power, ["--vdd", "1.8"], ["power.dat"]),
     "ota": (make_ota, [], ["ota.dat"]),
+    "linearity": (make_linearity, LINEARITY_ARGS, ["linearity.dat"]),
 }
 
 
@@ -720,6 +759,74 @@ def test_post_overload(tmp_path, post_inline):
     assert figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))["polarity_ok"] == 0
 
 
+# linearity
+
+BEND = 5.9e11
+
+
+def test_linearity_of_a_straight_line():
+    light, vout = linearity_curve()
+    error, full_scale, local = measure.linearity(light, vout, 30e-9, 5e-9, 1.45)
+    assert abs(error) < 1e-9
+    assert full_scale == pytest.approx(115e-9, rel=1e-9)
+    assert local == pytest.approx(LINEAR_ZT, rel=1e-9)
+
+
+@pytest.mark.parametrize("curvature", [BEND, -BEND])
+def test_linearity_of_a_bent_line(curvature):
+    light, vout = linearity_curve(curvature)
+    error, full_scale, local = measure.linearity(light, vout, 30e-9, 5e-9, 1.45)
+    expected_error, expected_full_scale, expected_local = expected_linearity(curvature)
+    # about 0.5 %, rising for an expanding line and falling for a compressing one
+    assert 4e-3 < abs(expected_error) < 6e-3
+    assert math.copysign(1, error) == math.copysign(1, curvature)
+    assert error == pytest.approx(expected_error, rel=1e-3)
+    assert full_scale == pytest.approx(expected_full_scale, rel=1e-5)
+    assert local == pytest.approx(expected_local, rel=1e-9)
+
+
+def test_linearity_fails():
+    light, vout = linearity_curve()
+    with pytest.raises(MeasureError, match="never reaches"):
+        measure.linearity(light, vout * 0.5, 30e-9, 5e-9, 1.45)
+    with pytest.raises(MeasureError, match="below"):
+        measure.linearity(light, vout, 30e-9, 5e-9, 0.55)
+    with pytest.raises(MeasureError, match="not rising"):
+        bent = vout.copy()
+        bent[[10, 11]] = bent[[11, 10]]
+        measure.linearity(light, bent, 30e-9, 5e-9, 1.45)
+    with pytest.raises(MeasureError, match="not increasing"):
+        measure.linearity(light[::-1], vout[::-1], 30e-9, 5e-9, 1.45)
+    with pytest.raises(MeasureError, match="miss"):
+        measure.linearity(light[8:], vout[8:], 30e-9, 5e-9, 1.45)
+
+
+@pytest.mark.parametrize("curvature", [BEND, -BEND])
+def test_post_linearity(tmp_path, post_inline, curvature):
+    make_linearity(tmp_path, curvature)
+    values = figures(post_inline(tmp_path, "linearity", *LINEARITY_ARGS))
+    error, full_scale, local = expected_linearity(curvature)
+    assert values["error_pct"] == pytest.approx(abs(error) * 100, rel=1e-3)
+    assert values["full_scale_na"] == pytest.approx(full_scale * 1e9, rel=1e-5)
+    assert values["zt_local_mohm"] == pytest.approx(local / 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("options, text", [
+    ({"iin_error": (10, 8e-3)}, "iin - vref"),
+    ({"iin_error": (20, -8e-3)}, "iin - vref"),
+    ({"vout_at": (21, 1.95)}, "rails"),
+    ({"supply": -1e-9}, "operating point"),
+])
+def test_post_linearity_refuses_a_false_point(tmp_path, options, text):
+    make_linearity(tmp_path, **options)
+    assert_no_figure(post(tmp_path, "linearity", *LINEARITY_ARGS), text)
+
+
+def test_post_linearity_ignores_points_past_full_scale(tmp_path, post_inline):
+    make_linearity(tmp_path, iin_error=(30, 50e-3))
+    assert figures(post_inline(tmp_path, "linearity", *LINEARITY_ARGS))["error_pct"] < 1e-6
+
+
 # offset and power
 
 @pytest.mark.parametrize("offset", [1.5e-3, -0.7e-3])
@@ -765,6 +872,8 @@ GARBLED = [
     ("offset", "offset.dat", "rows"),
     ("power", "power.dat", "rows"),
     ("ac", "op.dat", "nan"),
+    ("linearity", "linearity.dat", "columns"),
+    ("linearity", "linearity.dat", "text"),
 ]
 
 
