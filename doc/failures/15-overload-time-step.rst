@@ -5,4 +5,4 @@ With the input clamp of note 17 in place, the overload deck at ff_hot (ngspice o
 
 Cause: integration error again, as in note 05. At 0.1 us the dip was 3.7 mV, and at 0.05 and 0.025 us it was a smooth 2.5 mV with 14.9 us of recovery. The loop has 67.7 deg of margin at 10 pF and ff_hot (loop bench, signoff sim, schematic), which leaves no room for a ring that lasts ten periods.
 
-Fix: the overload bench limits its step to 0.05 us. A run takes about 13 s. The ring figures (note 17) depend on this, since a numerical ring would count as a real one.
+Fix: the overload bench limits its step to 0.05 us. A run takes about 13 s. The bench's ring figures depend on this, since a numerical ring would count as a real one.
