@@ -56,7 +56,7 @@ N 560 -970 560 -950 {lab=out}
 C {devices/lab_pin.sym} 560 -950 0 0 {name=l7 sig_type=std_logic lab=out}
 N 560 -1000 600 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 600 -1000 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {high Vt at twice the unit width: 6 uA from vbp in weaker inversion, Vdsat 0.15 V, room to 1.5 V at 1.7 V} 610 -960 0 0 0.2 0.2 {}
+T {high Vt, 28 fingers of the unit: 6 uA from vbp in weaker inversion, Vdsat 0.15 V, 50 mV of room up to 1.5 V at 1.7 V} 610 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -1000 0 0 {name=CM2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 880 -1030 880 -1050 {lab=in}
 C {devices/lab_pin.sym} 880 -1050 0 0 {name=l9 sig_type=std_logic lab=in}
