@@ -16,6 +16,7 @@ from measure import MeasureError
 NOISE_LOW_HZ = 100.0
 NOISE_HIGH_HZ = 50e3
 OTA_GM_HZ = 10e3
+OVERLOAD_SETTLE = 20e-6
 
 
 def environment(name):
@@ -77,7 +78,7 @@ NOISE_GROUPS = ("pair", "ota", "vref", "rf", "network", "rest")
 JOHNSON_GROUPS = (
     ("rf", re.compile(r"xj_rf\d+")),
     ("network", re.compile(r"xj_r[cz]")),
-    ("vref", re.compile(r"xj_(rb|rcn|rcp|rv|rfil)")),
+    ("vref", re.compile(r"xj_(rb|rcn|rcp|rv|rfil|rcl)")),
 )
 
 
@@ -164,11 +165,38 @@ def bench_startup(run, args):
 
 
 def bench_overload(run, args):
-    time, (vout,) = measure.read_transient(run / "overload.dat", 1)
+    time, (vout, iin, vref) = measure.read_transient(run / "overload.dat", 3)
     recovery, polarity_ok = measure.overload_recovery(time, vout, args.on, args.off, args.tol)
+    ring, reversals = measure.overload_ring(time, vout, args.on, args.off, args.tol)
+    drop = measure.window_mean(time, vref - iin, args.on + OVERLOAD_SETTLE, args.off)
     return [
         ("recovery_us", recovery * 1e6),
         ("polarity_ok", int(polarity_ok)),
+        ("ring_mv", ring * 1e3),
+        ("ring_count", reversals),
+        ("iin_drop_mv", drop * 1e3),
+    ]
+
+
+def bench_linearity(run, args):
+    vdd = environment_float("SIGNOFF_VDD")
+    _, (light, vout, iin, vref, supply) = measure.read_wrdata(run / "linearity.dat", 5, False,
+                                                          min_rows=measure.MIN_SWEEP_ROWS)
+    measure.check_operating_point(supply[0], vout[0], vref[0])
+
+    # Every level up to the first at the top must be a working state, since the
+    # kit's resistor admits false operating points.
+    above = np.nonzero(vout >= args.top)[0]
+    last = above[0] if above.size else light.size - 1
+    for index in range(last + 1):
+        measure.check_linear_point(light[index], supply[index], vout[index], iin[index],
+                                   vref[index], vdd)
+
+    error, full_scale, local = measure.linearity(light, vout, args.at, args.span, args.top)
+    return [
+        ("error_pct", abs(error) * 100.0),
+        ("full_scale_na", full_scale * 1e9),
+        ("zt_local_mohm", local / 1e6),
     ]
 
 
@@ -228,6 +256,12 @@ def parser():
     overload.add_argument("--off", type=float, required=True)
     overload.add_argument("--tol", type=float, required=True)
     overload.set_defaults(handler=bench_overload)
+
+    linear = benches.add_parser("linearity")
+    linear.add_argument("--at", type=float, required=True)
+    linear.add_argument("--span", type=float, required=True)
+    linear.add_argument("--top", type=float, required=True)
+    linear.set_defaults(handler=bench_linearity)
 
     power = benches.add_parser("power")
     power.add_argument("--vdd", type=float, help="supply voltage, default SIGNOFF_VDD")

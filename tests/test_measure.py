@@ -25,6 +25,7 @@ SQUARE_ARGS = ["--period", "200e-6", "--step", "20e-9", "--start", "400e-6"]
 STARTUP_ARGS = ["--origin", "0", "--final-from", "1.0e-3", "--tol", "5e-3"]
 DIP_ARGS = ["--origin", "1.0e-3", "--final-from", "2.0e-3", "--tol", "5e-3"]
 OVERLOAD_ARGS = ["--on", "100e-6", "--off", "300e-6", "--tol", "5e-3"]
+LINEARITY_ARGS = ["--at", "30e-9", "--span", "5e-9", "--top", "1.45"]
 
 
 # file writers
@@ -259,19 +260,28 @@ def make_startup(run, final_vout=0.3, supply=-22e-6, **options):
 OVERLOAD_TAU = 10e-6
 
 
-def overload_wave(stop=600e-6, sign=1.0, bump=0.0):
+def overload_wave(stop=600e-6, sign=1.0, bump=0.0, ring=()):
     time = np.arange(0, stop + 1e-12, 0.2e-6)
     dark = 0.3
     excess = np.where(time >= 100e-6, 1 - np.exp(-(time - 100e-6) / 2e-6), 0.0)
     release = np.exp(-np.clip(time - 300e-6, 0, None) / OVERLOAD_TAU)
     vout = dark + sign * 1.2 * excess * release
     vout += bump * np.clip(1 - np.abs(time - 450e-6) / 5e-6, 0, None)
+    # (centre, height) triangles 4 us wide, on top of the return
+    for centre, height in ring:
+        vout += height * np.clip(1 - np.abs(time - centre) / 2e-6, 0, None)
     return time, vout
 
 
-def make_overload(run, **options):
+OVERLOAD_DROP = 0.2
+
+
+def make_overload(run, drop=OVERLOAD_DROP, **options):
     time, vout = overload_wave(**options)
-    write_wrdata(run / "overload.dat", time, [vout])
+    vref = np.full(time.size, 0.3)
+    # held through off, back within 5 us
+    iin = vref - drop * np.clip((time - 100e-6) / 1e-6, 0, 1) * np.clip(1 - (time - 300e-6) / 5e-6, 0, 1)
+    write_wrdata(run / "overload.dat", time, [vout, iin, vref])
 
 
 def make_offset(run, offset=1.5e-3, supply=-26e-6, vout=0.302):
@@ -280,6 +290,43 @@ def make_offset(run, offset=1.5e-3, supply=-26e-6, vout=0.302):
     iin = vref + offset + 0.2 * np.exp(-time / 2e-6) * (time < 40e-6)
     write_wrdata(run / "offset.dat", time, [iin, vref, np.full(time.size, vout),
                                             np.full(time.size, supply)])
+
+
+LINEAR_ZT = 10e6
+
+
+def linearity_curve(curvature=0.0, zt=LINEAR_ZT, rail=1.7):
+    """vout = 0.3 V + zt i + curvature i^2 on a 5 nA grid, flat at the rail beyond."""
+    light = np.arange(33) * 5e-9
+    vout = np.minimum(0.3 + zt * light + curvature * light ** 2, rail)
+    return light, vout
+
+
+def expected_linearity(curvature, zt=LINEAR_ZT, at=30e-9, top=1.45):
+    if curvature == 0:
+        full_scale = (top - 0.3) / zt
+    else:
+        full_scale = (-zt + math.sqrt(zt ** 2 + 4 * curvature * (top - 0.3))) / (2 * curvature)
+    local = zt + 2 * curvature * at
+    chord = zt + curvature * (at + full_scale)
+    return chord / local - 1, full_scale, local
+
+
+def make_linearity(run, curvature=0.0, zt=LINEAR_ZT, supply=-25e-6, iin_error=None,
+                   vout_at=None):
+    light, vout = linearity_curve(curvature, zt)
+    vref = np.full(light.size, 0.3)
+    iin = vref + 20e-6
+    # saturated beyond full scale: iin leaves vref, which must not count there
+    iin[vout >= 1.7] = 0.25
+    if iin_error is not None:
+        index, error = iin_error
+        iin[index] = vref[index] + error
+    if vout_at is not None:
+        index, value = vout_at
+        vout[index] = value
+    supply = np.full(light.size, supply)
+    write_wrdata(run / "linearity.dat", np.full(light.size, 1.8), [light, vout, iin, vref, supply])
 
 
 def make_power(run, supply=-20e-6, vout=0.301, vref=0.3):
@@ -312,6 +359,7 @@ BENCHES = {
     "offset": (make_offset, [], ["offset.dat"]),
     "power": (make_power, ["--vdd", "1.8"], ["power.dat"]),
     "ota": (make_ota, [], ["ota.dat"]),
+    "linearity": (make_linearity, LINEARITY_ARGS, ["linearity.dat"]),
 }
 
 
@@ -866,14 +914,150 @@ def test_overload_recovery_takes_last_exit(bump):
     assert recovery == pytest.approx(150e-6 + 5e-6 * 0.75, abs=0.05e-6)
 
 
+# Past the dark level from 340 us: the exponential return is 0.11 mV above it there.
+RING = [(380e-6, -0.040), (395e-6, 0.012), (410e-6, -0.003)]
+
+
+def test_overload_ring():
+    time, vout = overload_wave()
+    assert measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3) == (0.0, 0)
+
+    time, vout = overload_wave(ring=RING)
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    assert excursion == pytest.approx(0.040, abs=0.5e-3)
+    assert count == 2
+    # a band tighter than the last dip counts it too
+    assert measure.overload_ring(time, vout, 100e-6, 300e-6, 2e-3)[1] == 3
+
+
+@pytest.mark.parametrize("first, second", [(-0.040, -0.015), (-0.015, -0.040)])
+def test_overload_ring_takes_largest_dip(first, second):
+    time, vout = overload_wave(ring=[(380e-6, first), (420e-6, second)])
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    assert excursion == pytest.approx(0.040, abs=0.5e-3)
+    # two dips on the same side are one excursion
+    assert count == 1
+
+
+def test_overload_ring_follows_the_overload_side():
+    # an overload that drives vout low has its far side above the dark level
+    time, vout = overload_wave(sign=-1.0, ring=[(380e-6, 0.030), (395e-6, -0.010)])
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    assert excursion == pytest.approx(0.030, abs=0.5e-3)
+    assert count == 2
+
+    # the same shape after a high overload is a rebound on its own side
+    time, vout = overload_wave(ring=[(380e-6, 0.030), (395e-6, -0.010)])
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    assert excursion == pytest.approx(0.010, abs=0.5e-3)
+    assert count == 1
+
+
+def test_overload_ring_counts_a_long_ring():
+    time, vout = overload_wave()
+    start = 400e-6
+    ring = 0.2 * np.exp(-(time - start) / 40e-6) * np.sin(2 * math.pi * (time - start) / 20e-6)
+    vout = vout - np.where(time > start, ring, 0.0)
+    excursion, count = measure.overload_ring(time, vout, 100e-6, 300e-6, 5e-3)
+    # peaks every 10 us from 4.75 us on, 0.177 V at first and falling by exp(-1/4)
+    # each: the 15th is the last above 5 mV
+    assert count == 15
+    assert excursion == pytest.approx(0.2 * math.exp(-4.75 / 40) * math.sin(math.atan(4 * math.pi)),
+                                      rel=0.01)
+
+
+def test_overload_ring_fails_without_an_overload():
+    time = np.arange(0, 600e-6, 0.2e-6)
+    with pytest.raises(MeasureError, match="dark level"):
+        measure.overload_ring(time, np.full(time.size, 0.3), 100e-6, 300e-6, 5e-3)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.overload_ring(time, np.full(time.size, 0.3), 100e-6, 110e-6, 5e-3)
+
+
 def test_post_overload(tmp_path, post_inline):
     make_overload(tmp_path)
     values = figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))
     assert values["recovery_us"] == pytest.approx(10 * math.log(240), abs=0.05)
     assert values["polarity_ok"] == 1
+    assert values["ring_mv"] == 0 and values["ring_count"] == 0
+    assert values["iin_drop_mv"] == pytest.approx(200, rel=1e-6)
+
+    make_overload(tmp_path, ring=RING, drop=0.15)
+    values = figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))
+    assert values["ring_mv"] == pytest.approx(40, abs=0.5)
+    assert values["ring_count"] == 2
+    assert values["iin_drop_mv"] == pytest.approx(150, rel=1e-6)
 
     make_overload(tmp_path, sign=-1.0)
     assert figures(post_inline(tmp_path, "overload", *OVERLOAD_ARGS))["polarity_ok"] == 0
+
+
+# linearity
+
+BEND = 5.9e11
+
+
+def test_linearity_of_a_straight_line():
+    light, vout = linearity_curve()
+    error, full_scale, local = measure.linearity(light, vout, 30e-9, 5e-9, 1.45)
+    assert abs(error) < 1e-9
+    assert full_scale == pytest.approx(115e-9, rel=1e-9)
+    assert local == pytest.approx(LINEAR_ZT, rel=1e-9)
+
+
+@pytest.mark.parametrize("curvature", [BEND, -BEND])
+def test_linearity_of_a_bent_line(curvature):
+    light, vout = linearity_curve(curvature)
+    error, full_scale, local = measure.linearity(light, vout, 30e-9, 5e-9, 1.45)
+    expected_error, expected_full_scale, expected_local = expected_linearity(curvature)
+    # about 0.5 %, rising for an expanding line and falling for a compressing one
+    assert 4e-3 < abs(expected_error) < 6e-3
+    assert math.copysign(1, error) == math.copysign(1, curvature)
+    assert error == pytest.approx(expected_error, rel=1e-3)
+    assert full_scale == pytest.approx(expected_full_scale, rel=1e-5)
+    assert local == pytest.approx(expected_local, rel=1e-9)
+
+
+def test_linearity_fails():
+    light, vout = linearity_curve()
+    with pytest.raises(MeasureError, match="never reaches"):
+        measure.linearity(light, vout * 0.5, 30e-9, 5e-9, 1.45)
+    with pytest.raises(MeasureError, match="below"):
+        measure.linearity(light, vout, 30e-9, 5e-9, 0.55)
+    with pytest.raises(MeasureError, match="not rising"):
+        bent = vout.copy()
+        bent[[10, 11]] = bent[[11, 10]]
+        measure.linearity(light, bent, 30e-9, 5e-9, 1.45)
+    with pytest.raises(MeasureError, match="not increasing"):
+        measure.linearity(light[::-1], vout[::-1], 30e-9, 5e-9, 1.45)
+    with pytest.raises(MeasureError, match="miss"):
+        measure.linearity(light[8:], vout[8:], 30e-9, 5e-9, 1.45)
+
+
+@pytest.mark.parametrize("curvature", [BEND, -BEND])
+def test_post_linearity(tmp_path, post_inline, curvature):
+    make_linearity(tmp_path, curvature)
+    values = figures(post_inline(tmp_path, "linearity", *LINEARITY_ARGS))
+    error, full_scale, local = expected_linearity(curvature)
+    assert values["error_pct"] == pytest.approx(abs(error) * 100, rel=1e-3)
+    assert values["full_scale_na"] == pytest.approx(full_scale * 1e9, rel=1e-5)
+    assert values["zt_local_mohm"] == pytest.approx(local / 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("options, text", [
+    ({"iin_error": (10, 8e-3)}, "iin - vref"),
+    ({"iin_error": (20, -8e-3)}, "iin - vref"),
+    ({"vout_at": (21, 1.95)}, "rails"),
+    ({"supply": -1e-9}, "operating point"),
+])
+def test_post_linearity_refuses_a_false_point(tmp_path, options, text):
+    make_linearity(tmp_path, **options)
+    assert_no_figure(post(tmp_path, "linearity", *LINEARITY_ARGS), text)
+
+
+def test_post_linearity_ignores_points_past_full_scale(tmp_path, post_inline):
+    make_linearity(tmp_path, iin_error=(30, 50e-3))
+    assert figures(post_inline(tmp_path, "linearity", *LINEARITY_ARGS))["error_pct"] < 1e-6
 
 
 # offset and power
@@ -917,9 +1101,12 @@ GARBLED = [
     ("square", "square.dat", "columns"),
     ("startup", "startup.dat", "text"),
     ("overload", "overload.dat", "nan"),
+    ("overload", "overload.dat", "columns"),
     ("offset", "offset.dat", "rows"),
     ("power", "power.dat", "rows"),
     ("ac", "op.dat", "nan"),
+    ("linearity", "linearity.dat", "columns"),
+    ("linearity", "linearity.dat", "text"),
 ]
 
 
