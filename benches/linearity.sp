@@ -11,22 +11,20 @@ xdut vdd 0 iin vout davrin_tia
 cpd iin 0 9p
 cdrv drv iin 1p
 vdrv drv 0 dc 0
-ilight iin 0 dc 0
 cl vout 0 2p
 
-* One operating point for each level, each from the nodesets and source
-* stepping: a dc sweep failed to continue from its last point and fell back
-* to source stepping anyway, which landed on false points in mid-range.
+* A slow ramp of light from the operating point in the dark. vout lags it by
+* the loop's delay, which shifts the curve along the light axis and leaves both
+* slopes as they are. Separate operating points for each level fell back on
+* ngspice's transient operating point at ss_cold and returned states that
+* solve nothing, with vout on its rail.
+ilight iin 0 pwl(0 0 2m 200n)
+
+.save v(vout) v(iin) v(xdut.xtia.vref) i(vsup) @ilight[current]
+.tran 0.5u 2m 0 1u
+
 .control
-set appendwrite
-let levels = vector(33) * 5e-9
-let index = 0
-while index < length(levels)
-  alter ilight dc = levels[index]
-  op
-  let light = levels[index]
-  wrdata linearity.dat light v(vout) v(iin) v(xdut.xtia.vref) i(vsup)
-  let index = index + 1
-end
+run
+wrdata linearity.dat @ilight[current] v(vout) v(iin) v(xdut.xtia.vref) i(vsup)
 .endc
 .end

@@ -13,6 +13,7 @@ import numpy as np
 import measure
 from measure import MeasureError
 
+LINEARITY_STEP_A = 1e-9
 NOISE_LOW_HZ = 100.0
 NOISE_HIGH_HZ = 50e3
 OTA_GM_HZ = 10e3
@@ -184,15 +185,23 @@ def bench_linearity(run, args):
                                                           min_rows=measure.MIN_SWEEP_ROWS)
     measure.check_operating_point(supply[0], vout[0], vref[0])
 
-    # Every level up to the first at the top must be a working state, since the
-    # kit's resistor admits false operating points.
+    # Every sample up to the first at the top must be a working state, since
+    # the kit's resistor admits false operating points.
     above = np.nonzero(vout >= args.top)[0]
     last = above[0] if above.size else light.size - 1
     for index in range(last + 1):
         measure.check_linear_point(light[index], supply[index], vout[index], iin[index],
                                    vref[index], vdd)
 
-    error, full_scale, local = measure.linearity(light, vout, args.at, args.span, args.top)
+    # A ramp of light, taken at every whole nanoampere. wrdata's nine digits can
+    # repeat a level, which is dropped.
+    if np.any(np.diff(light) < 0):
+        raise MeasureError(f"{run / 'linearity.dat'}: light not rising")
+    new = np.concatenate(([True], np.diff(light) > 0))
+    levels = np.arange(0.0, light[new][-1], LINEARITY_STEP_A)
+    vout = np.interp(levels, light[new], vout[new])
+
+    error, full_scale, local = measure.linearity(levels, vout, args.at, args.span, args.top)
     return [
         ("error_pct", abs(error) * 100.0),
         ("full_scale_na", full_scale * 1e9),

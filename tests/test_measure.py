@@ -1055,6 +1055,26 @@ def test_post_linearity_refuses_a_false_point(tmp_path, options, text):
     assert_no_figure(post(tmp_path, "linearity", *LINEARITY_ARGS), text)
 
 
+def test_post_linearity_takes_a_ramp(tmp_path, post_inline):
+    # a transient's samples: uneven, with levels that wrdata repeats
+    curvature = -2e12
+    light = np.sort(np.concatenate((np.linspace(0, 160e-9, 700) ** 1.1 / 160e-9 ** 0.1, [50e-9, 50e-9])))
+    vout = np.minimum(0.3 + LINEAR_ZT * light + curvature * light ** 2, 1.7)
+    iin = np.where(vout >= 1.7, 0.25, 0.3 + 20e-6)
+    flat = np.full(light.size, 0.3)
+    write_wrdata(tmp_path / "linearity.dat", np.arange(light.size) * 1e-6,
+                 [light, vout, iin, flat, np.full(light.size, -25e-6)])
+    error, full_scale, _ = expected_linearity(curvature)
+    values = figures(post_inline(tmp_path, "linearity", *LINEARITY_ARGS))
+    assert values["error_pct"] == pytest.approx(abs(error) * 100, rel=2e-3)
+    assert values["full_scale_na"] == pytest.approx(full_scale * 1e9, rel=1e-4)
+
+    light[300] = light[299] - 1e-12
+    write_wrdata(tmp_path / "linearity.dat", np.arange(light.size) * 1e-6,
+                 [light, vout, iin, flat, np.full(light.size, -25e-6)])
+    assert_fails(post(tmp_path, "linearity", *LINEARITY_ARGS), "not rising")
+
+
 def test_post_linearity_ignores_points_past_full_scale(tmp_path, post_inline):
     make_linearity(tmp_path, iin_error=(30, 50e-3))
     assert figures(post_inline(tmp_path, "linearity", *LINEARITY_ARGS))["error_pct"] < 1e-6
