@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 .PHONY: all netlists subcircuits layout sim check test plots crossings clean
 
-all: netlists
+all: netlists subcircuits layout
 
 netlists: $(NETLISTS)
 
@@ -50,15 +50,18 @@ build/layout/davrin_core.gds: layout/davrin_core.tcl
 doc/davrin_core_layout.png: build/layout/davrin_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
-sim: netlists
+sim: all
 	signoff sim signoff/davrin.toml square --corner tt
 
-test: netlists
+test: netlists subcircuits
 	python3 -m pytest -q tests
 
-check: test
-	@status=0; signoff run signoff/davrin.toml || status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# signoff run, whole, on every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; echo; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the crossings of the ranges, once, outside CI; the table lands in build/crossings
 crossings: netlists

@@ -8,11 +8,11 @@ xcore vdd vss iin vref out1 vout rc vbp vcp vcn vcl davrin_core
 xgain vdd vss out1 out2 vbn davrin_gain
 xout vdd vss out2 vout vbp davrin_out
 
-* estimated wire loads, removed block by block as layouts arrive
+* Estimated loads of the wires between blocks, which are not drawn. iin lies
+* wholly inside the drawn core, whose extraction gives it, so it has none here.
 cw_out1 out1 vss 10f
 cw_out2 out2 vss 10f
 cw_vout vout vss 30f
-cw_iin iin vss 20f
 cw_vref vref vss 20f
 cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f
