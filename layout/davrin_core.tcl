@@ -2,34 +2,39 @@
 
 # Device sizes (um), as in xschem/davrin_ota.sch and xschem/davrin_fbnet.sch:
 # w is a transistor's whole width and nf its fingers. Cc is drawn as equal units
-# of cc_side, and davrin_fbnet must repeat the same units (CC1 to CC16).
-set tail   {w 40 l 4 nf 20}
-set pair   {w 180 l 2 nf 18}
-set sink   {w 20.8 l 12 nf 13}
-set casn   {w 6 l 1 nf 3}
-set mirror {w 6 l 1 nf 3}
-set casp   {w 6 l 1 nf 3}
-set clamp  {w 0.42 l 4 nf 1}
-set cm1 22.8
-set cin 19.1
+# of cc_side, and davrin_fbnet must repeat the same units (CC1 to CC16). The
+# sink bias MD is one more finger of the sinks and MDP one more of the tail.
+set tail     {w 40 l 4 nf 20}
+set pair     {w 180 l 2 nf 18}
+set sink     {w 11.05 l 10 nf 13}
+set casn     {w 6 l 1 nf 3}
+set mirror   {w 6 l 1 nf 3}
+set casp     {w 6 l 1 nf 3}
+set clamp    {w 2 l 1 nf 2}
+set detector {w 2 l 0.5 nf 1}
+set cm1 20
+set cin 24
 set cfx 11.25
 set cc_side 26.38
 set cc_columns 4
 set cc_rows 4
 set rf_l 197.4
 set rf_segments 16
-set rc_l 12.3
-set rz_l 34.1
+set rc_l 15.4
+set rz_l 31
+set rd_l 72.5
+set rd_segments 13
 
 # Placement
-set sink_columns 7
+set sink_columns 9
 set rf_spacing 0.21
+set rd_spacing 0.21
 set unit_gap 0.7
 set ring_margin 0.6
 set bus_pitch 0.8
 set stub_width 0.23
-set trunk_nets {vss iin vdd vref vbp vcp vbn vcn vcl vout out1 tail f1 f2 nd1 pa pb}
-set ports {vdd vss iin vref out1 vout vbp vcp vbn vcn vcl}
+set trunk_nets {vss iin vdd vref vbp vcp vbs vcn vcl out1 tail f1 f2 nd1 pa pb s3 s4 sd}
+set ports {vdd vss iin vref out1 vout vbp vcp vcn vcl}
 
 # Helpers, in um
 proc um {value} { format %.3fum $value }
@@ -113,6 +118,34 @@ proc interleave {count columns} {
             lappend row $key
         }
         lappend rows $row
+    }
+    return $rows
+}
+
+# The same with one unit C at the centre of an odd number of rows, and A and B
+# placed point-symmetric about it, so that both share C's centroid
+proc interleave_centred {count columns} {
+    set total [expr {2 * $count + 1}]
+    if {$total % $columns || ($total / $columns) % 2 == 0} {
+        error "$total units do not fill an odd number of rows of $columns"
+    }
+    set middle $count
+    set keys {}
+    for {set i 0} {$i < $total} {incr i} {
+        set r [expr {$i / $columns}]
+        set c [expr {$i % $columns}]
+        if {$i < $middle} {
+            lappend keys [expr {($r + $c) % 2 ? "B" : "A"}]
+        } elseif {$i == $middle} {
+            lappend keys C
+        } else {
+            set mirror [lindex $keys [expr {$total - 1 - $i}]]
+            lappend keys [expr {$mirror eq "A" ? "B" : "A"}]
+        }
+    }
+    set rows {}
+    for {set i 0} {$i < $total} {incr i $columns} {
+        lappend rows [lrange $keys $i [expr {$i + $columns - 1}]]
     }
     return $rows
 }
@@ -214,30 +247,43 @@ proc mim {name} {
 
 proc value {dictionary key} { dict get $dictionary $key }
 
+# A row of equal resistor segments in one guard ring, a dummy at each end.
+# Returns the centre x of each segment, the levels of its end pads (low and
+# high, inside the m1 pads) and of the ring's lower and upper sides on li.
+proc segments {name kind length count spacing x y args} {
+    set total [expr {$count + 2}]
+    set box [device $name $kind $x $y w 0.69 l $length nx $total guard 1 res_spacing $spacing {*}$args]
+    lassign $box bx0 by0 bx1 by1
+    lassign [extent li {*}$box] lx0 ly0 lx1 ly1
+    set quarter [expr {($by1 - $by0) / 4.0}]
+    lassign [extent m1 $bx0 $by0 $bx1 [expr {$by0 + $quarter}]] a pad_bottom b -
+    lassign [extent m1 $bx0 [expr {$by1 - $quarter}] $bx1 $by1] - - - pad_top
+    set pitch [expr {0.69 + $spacing}]
+    set pad_width [expr {$b - $a - ($total - 1) * $pitch}]
+    set xs {}
+    for {set i 0} {$i < $total} {incr i} { lappend xs [expr {$a + $pad_width / 2.0 + $i * $pitch}] }
+    return [dict create box $box ring [list $lx0 $ly0 $lx1 $ly1] xs $xs \
+        low [expr {$pad_bottom + 0.3}] high [expr {$pad_top - 0.3}] \
+        ring_bottom [expr {$ly0 + 0.085}] ring_top [expr {$ly1 - 0.085}]]
+}
+
 load davrin_core -silent
 snap internal
 drc off
 
-set rf_pitch [expr {0.69 + $rf_spacing}]
 set rf_x 0.0
 set rf_y 16.0
 
 # Feedback network: Rf in segments over one well tied to fb, a dummy segment at
 # each end with both ends on the well, and no metal over the segments
+set rf [segments rf res_xhigh_po_0p69 $rf_l $rf_segments $rf_spacing $rf_x $rf_y n_guard 1]
 set rf_count [expr {$rf_segments + 2}]
-set box [device rf res_xhigh_po_0p69 $rf_x $rf_y w 0.69 l $rf_l nx $rf_count guard 1 n_guard 1 res_spacing $rf_spacing]
-lassign $box bx0 by0 bx1 by1
-lassign [extent li {*}$box] lx0 ly0 lx1 ly1
-set ring_bottom [expr {$ly0 + 0.085}]
-set ring_top [expr {$ly1 - 0.085}]
-set quarter [expr {($by1 - $by0) / 4.0}]
-lassign [extent m1 $bx0 $by0 $bx1 [expr {$by0 + $quarter}]] a pad_bottom b -
-lassign [extent m1 $bx0 [expr {$by1 - $quarter}] $bx1 $by1] - - - pad_top
-set pad_width [expr {$b - $a - ($rf_count - 1) * $rf_pitch}]
-set segment_x {}
-for {set i 0} {$i < $rf_count} {incr i} { lappend segment_x [expr {$a + $pad_width / 2.0 + $i * $rf_pitch}] }
-set pad_low [expr {$pad_bottom + 0.3}]
-set pad_high [expr {$pad_top - 0.3}]
+set segment_x [dict get $rf xs]
+set pad_low [dict get $rf low]
+set pad_high [dict get $rf high]
+set ring_bottom [dict get $rf ring_bottom]
+set ring_top [dict get $rf ring_top]
+lassign [dict get $rf ring] - - lx1 -
 
 # series connection, alternating at the top and the bottom
 for {set i 1} {$i < $rf_segments} {incr i 2} {
@@ -252,7 +298,7 @@ for {set i 1} {$i < $rf_segments} {incr i} {
     set x [expr {([lindex $segment_x $i] + [lindex $segment_x [expr {$i + 1}]]) / 2.0}]
     set y [expr {$i % 2 ? $pad_high : $pad_low}]
     at $x $y $x $y
-    label xfb_r$i c m1
+    label r$i c m1
 }
 
 # dummies, both ends on the well's ring
@@ -315,7 +361,11 @@ foreach name {rz rc} length [list $rz_l $rc_l] {
     set x [expr {$gx1 + 1.5}]
 }
 set network_right [expr {$x - 1.5}]
-hwire m2 $fb_y [tcl::mathfunc::min {*}$fb_xs] [tcl::mathfunc::max {*}$fb_xs]
+set fb_left [tcl::mathfunc::min {*}$fb_xs]
+set fb_right [tcl::mathfunc::max {*}$fb_xs]
+hwire m2 $fb_y $fb_left $fb_right
+at [expr {($fb_left + $fb_right) / 2.0}] $fb_y [expr {($fb_left + $fb_right) / 2.0}] $fb_y
+label fb c m2
 lassign $end(rc) x y
 at $x $y $x $y
 label rc c m1
@@ -334,19 +384,23 @@ jumper iin $iin_x $low_y
 bus vss $vss_y $vss_xs
 
 # Transistor rows, from the sinks up
+set finger [expr {[value $sink w] / [value $sink nf]}]
 set units [dict create \
-    A [list nfet_01v8 [expr {[value $sink w] / [value $sink nf]}] [value $sink l] 1 vbn f1 vss] \
-    B [list nfet_01v8 [expr {[value $sink w] / [value $sink nf]}] [value $sink l] 1 vbn f2 vss]]
+    A [list nfet_01v8 $finger [value $sink l] 1 vbs f1 s3] \
+    B [list nfet_01v8 $finger [value $sink l] 1 vbs f2 s4] \
+    C [list nfet_01v8 $finger [value $sink l] 1 vbs vbs sd]]
 set floor 0.0
-foreach pattern [interleave [value $sink nf] $sink_columns] {
+foreach pattern [interleave_centred [value $sink nf] $sink_columns] {
     set floor [row $units $pattern $rows_x $floor]
 }
 
+# The clamp's two outer diffusions are on vdd and its middle one on iin
 set units [dict create \
     A [list nfet_01v8 [expr {[value $casn w] / [value $casn nf]}] [value $casn l] 1 vcn nd1 f1] \
     B [list nfet_01v8 [expr {[value $casn w] / [value $casn nf]}] [value $casn l] 1 vcn out1 f2] \
-    C [list nfet_01v8 [expr {[value $clamp w] / [value $clamp nf]}] [value $clamp l] [value $clamp nf] vcl vdd iin]]
-set floor [row $units [concat [lindex [interleave [value $casn nf] 99] 0] C] $rows_x $floor]
+    C [list nfet_01v8 [expr {[value $clamp w] / [value $clamp nf]}] [value $clamp l] [value $clamp nf] vcl vdd iin] \
+    D [list nfet_01v8 [expr {[value $detector w] / [value $detector nf]}] [value $detector l] [value $detector nf] out1 vcl vss]]
+set floor [row $units [concat [lindex [interleave [value $casn nf] 99] 0] C D] $rows_x $floor]
 
 if {[value $pair nf] % 2} { error "the pair's finger count must be even for its A B B A units" }
 set half [expr {[value $pair nf] / 2}]
@@ -357,8 +411,11 @@ set units [dict create \
     B [list pfet_01v8_lvt $finger [value $pair l] $half vref f2 tail]]
 set floor [row $units {D A B B A D} $rows_x $floor]
 
-set units [dict create T [list pfet_01v8 [expr {[value $tail w] / [value $tail nf]}] [value $tail l] [value $tail nf] vbp tail vdd]]
-set floor [row $units {T} $rows_x $floor]
+set finger [expr {[value $tail w] / [value $tail nf]}]
+set units [dict create \
+    T [list pfet_01v8 $finger [value $tail l] [value $tail nf] vbp tail vdd] \
+    P [list pfet_01v8 $finger [value $tail l] 1 vbp vbs vdd]]
+set floor [row $units {T P} $rows_x $floor]
 
 set units [dict create \
     A [list pfet_01v8 [expr {[value $casp w] / [value $casp nf]}] [value $casp l] 1 vcp nd1 pa] \
@@ -370,7 +427,9 @@ set floor [row $units $pattern $rows_x $floor]
 set ota_top $floor
 
 
-# CIN and CM1 right of the rows
+# CIN and CM1 right of the rows. vout has no trunk and is labelled on CM1's
+# strap: coupling from vout into vref, a node of high impedance at low
+# frequency, would close a positive loop around the whole amplifier.
 set x [expr {$rows_right + 3.0}]
 set y 1.0
 foreach name {cin cm1} side [list $cin $cm1] top {iin out1} bottom {vss vout} {
@@ -380,10 +439,18 @@ foreach name {cin cm1} side [list $cin $cm1] top {iin out1} bottom {vss vout} {
     set sx [expr {([lindex $strap 0] + [lindex $strap 2]) / 2.0}]
     set sy [expr {[lindex $box 3] + 1.0}]
     vwire m4 $sx [expr {[lindex $strap 3] - 0.3}] $sy
-    jumper $bottom $sx $sy
+    if {$bottom eq "vout"} {
+        at $sx $sy $sx $sy
+        label vout c m4
+    } else {
+        jumper $bottom $sx $sy
+    }
     set y [expr {$sy + 2.0}]
 }
-set mim_top $y
+
+# room for the degeneration row's four jumpers above CM1
+set wire_y $y
+set mim_top [expr {$y + 4.0}]
 
 # Cc as equal units above the rows: bottom plates on one metal3 sheet that the
 # vss trunk reaches, top plates joined in columns and to nz below the array
@@ -407,18 +474,90 @@ for {set c 0} {$c < $cc_columns} {incr c} {
     set x [expr {[lindex $box 2] + 1.5}]
 }
 fill m3 $cc_x $cc_y [lindex $box 2] [lindex $box 3]
+set cc_right [lindex $box 2]
 vwire m4 $nz_x $nz_y $nz_bar
 hwire m4 $nz_bar $nz_x [lindex $plate_xs end] 0.6
+at $nz_x [expr {($nz_y + $nz_bar) / 2.0}] $nz_x [expr {($nz_y + $nz_bar) / 2.0}]
+label nz c m4
 trunk vss [expr {$cc_y + 1.0}]
+
+# Degeneration above CM1, right of Cc: RS3 and RS4 side by side in the middle
+# of one row, the RD chain in the segments on both sides of them
+set rd_x [expr {max($rows_right + 3.0, $cc_right + 2.0)}]
+set rd_y [expr {$wire_y + 4.5}]
+set rd [segments rd res_high_po_0p69 $rd_l [expr {$rd_segments + 2}] $rd_spacing $rd_x $rd_y]
+set xs [dict get $rd xs]
+set rd_left [expr {($rd_segments + 1) / 2}]
+set rs3 [expr {$rd_left + 1}]
+set rs4 [expr {$rd_left + 2}]
+set chain {}
+for {set i 1} {$i <= $rd_segments + 2} {incr i} {
+    if {$i != $rs3 && $i != $rs4} { lappend chain $i }
+}
+set level(low) [dict get $rd low]
+set level(high) [dict get $rd high]
+set ring(low) [dict get $rd ring_bottom]
+set ring(high) [dict get $rd ring_top]
+
+# chain from sd at RD1's lower end; the step over RS3 and RS4 is on metal2
+set side low
+set previous [lindex $chain 0]
+foreach i [lrange $chain 1 end] {
+    set side [expr {$side eq "low" ? "high" : "low"}]
+    set x0 [lindex $xs $previous]
+    set x1 [lindex $xs $i]
+    if {$i == $previous + 1} {
+        hwire m1 $level($side) $x0 $x1
+    } else {
+        if {$side ne "high"} { error "the chain would cross RS3 and RS4 at their s3 and s4 ends" }
+        via via1 $x0 $level($side)
+        via via1 $x1 $level($side)
+        hwire m2 $level($side) $x0 $x1
+    }
+    set previous $i
+}
+set side [expr {$side eq "low" ? "high" : "low"}]
+set x [lindex $xs $previous]
+vwire m1 $x $level($side) $ring($side) $stub_width
+via mcon $x $ring($side)
+
+# RS3 and RS4 to vss at their upper ends, dummies at both
+foreach i [list $rs3 $rs4] {
+    set x [lindex $xs $i]
+    vwire m1 $x $level(high) $ring(high) $stub_width
+    via mcon $x $ring(high)
+}
+foreach i [list 0 [expr {[llength $xs] - 1}]] {
+    set x [lindex $xs $i]
+    foreach side {low high} {
+        vwire m1 $x $level($side) $ring($side) $stub_width
+        via mcon $x $ring($side)
+    }
+}
+
+# s4, s3, sd and the ring down to their jumpers
+lassign [dict get $rd ring] gx0 gy0
+set tap_x [expr {$gx0 + 0.085}]
+via mcon $tap_x [expr {$gy0 + 0.085}]
+set y $wire_y
+foreach net {s4 s3 sd vss} x [list [lindex $xs $rs4] [lindex $xs $rs3] [lindex $xs [lindex $chain 0]] $tap_x] {
+    set top [expr {$net eq "vss" ? $gy0 + 0.085 : $level(low)}]
+    vwire m1 $x $top $y $stub_width
+    stack $x $y 1 4
+    jumper $net $x $y
+    set y [expr {$y + 1.0}]
+}
 
 # Trunks, with the ports labelled at their tops
 set label_y [expr {max($ota_top, $mim_top) + 1.0}]
-foreach net $ports { if {$net ne "vss"} { trunk $net $label_y } }
+set trunk_ports {}
+foreach net $ports { if {$net in $trunk_nets} { lappend trunk_ports $net } }
+foreach net $trunk_ports { if {$net ne "vss"} { trunk $net $label_y } }
 dict for {net ys} $trunk_y {
     set y0 [tcl::mathfunc::min {*}$ys]
     vwire m3 [dict get $trunk_x $net] $y0 [expr {max($y0 + 0.6, [tcl::mathfunc::max {*}$ys])}]
 }
-foreach net $ports {
+foreach net $trunk_ports {
     set x [dict get $trunk_x $net]
     at $x $label_y $x $label_y
     label $net c m3
