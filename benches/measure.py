@@ -248,6 +248,12 @@ def phase_margin(freq, gain):
         raise MeasureError(f"|T| never falls through 1 between {freq[0]:.4g} and {freq[-1]:.4g} Hz")
     if abs(gain[-1]) >= 1:
         raise MeasureError(f"|T| still at or above 1 at {freq[-1]:.4g} Hz, the end of the sweep")
+    # A phase above 0 deg at a crossing is positive feedback there, which a
+    # margin of more than 180 deg would hide behind a lone minimum.
+    for frequency, phase in crossings:
+        if phase > 0:
+            raise MeasureError(f"loop gain phase {phase:.1f} deg at its unity crossing at "
+                               f"{frequency:.4g} Hz, positive feedback")
     margin = min(180.0 + phase for _, phase in crossings)
     return margin, crossings[-1][0]
 

@@ -604,6 +604,16 @@ def test_phase_clearance_below_crossover(dip, expected):
     assert measure.phase_margin(freq, gain)[0] == pytest.approx(50, abs=0.3)
 
 
+def test_phase_margin_refuses_a_phase_that_turned_up():
+    # a second loop makes the phase rise by a full turn below the crossover
+    freq = sweep()
+    magnitude_db = log_profile(freq, [(1, 80), (5, 20), (6, -20), (9, -80)])
+    phase = log_profile(freq, [(1, -90), (3, -90), (4, 250), (9, 250)])
+    gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    with pytest.raises(MeasureError, match="positive feedback"):
+        measure.phase_margin(freq, gain)
+
+
 def test_phase_clearance_fails_without_loop_gain():
     freq = sweep()
     with pytest.raises(MeasureError, match="below 1"):
