@@ -1,12 +1,13 @@
 * Second instance of the feedback network, for its own resistance
-* The resistance is the slope between 20 and 40 nA (inet is altered in the
-* deck's control section), so that a leakage current puts no offset on it.
+* The resistance is taken from a small signal at 1 mHz around 30 nA, so that
+* a leakage current puts no offset on it. A second operating point at another
+* current fell back on ngspice's transient operating point at ss_cold.
 * davrin_fbnet_ref is the schematic of davrin_fbnet under a name of its own,
 * written by make, because an extracted core leaves davrin_fbnet undefined.
 .include ../build/subckt/davrin_fbnet_ref.spice
 xnet nin nrc 0 nfb nnz n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 davrin_fbnet_ref
 vnin nin 0 0.3
-inet 0 nrc 20n
+inet 0 nrc dc 30n ac 1
 
 * initial guesses, as in nodeset_tia.spice
 .nodeset v(nrc)=0.5 v(nfb)=0.5

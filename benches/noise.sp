@@ -43,9 +43,9 @@ xj_rcl xdut.xtia.xbias.ncl 0 johnson l=70
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
-alter inet dc=40n
-op
-let rnet = (op2.v(nrc) - op1.v(nrc))/20e-9
+* the second network's resistance, at 1 mHz from its own ac source
+ac lin 1 1m 1m
+let rnet = mag(v(nrc))
 wrdata rnet.dat rnet
 * each generator's own density too, for the breakdown
 noise v(vout) isig dec 40 10 1meg 1

@@ -19,11 +19,10 @@ cl vout 0 2p
 
 .control
 op
-alter inet dc=40n
-op
-let rnet = (op2.v(nrc) - op1.v(nrc))/20e-9
+* the second network's resistance, at 1 mHz from its own ac source
+ac lin 1 1m 1m
+let rnet = mag(v(nrc))
 wrdata rnet.dat rnet
-alter inet dc=20n
 tran 0.1u 1.2m 0 0.2u
 wrdata square.dat v(vout)
 .endc
