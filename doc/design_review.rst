@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading. "signoff run" means ``signoff run signoff/davrin.toml`` on the schematic at the three corners of the lock.
+The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, and DR15 to DR23 from the review of the first circuit. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
+
+The plan and the first circuit
+------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,70 +18,128 @@ The plan was reviewed against the specification before any design work, and read
    * - DR1
      - With no photodiode and only a small gate on ``iin``, the feedback factor levels off near 0.5 and the loop would cross near 5 MHz, where a microwatt nested-Miller amplifier has no margin.
      - binding row pm fails
-     - ``iin`` carries about 1.4 pF of its own, the pair's gate (0.63 pF in weak inversion) plus a 0.74 pF MIM (CIN in davrin_ota). The 0 pF crossover is 1.5 MHz at tt.
-     - loop bench at cin 0, 3, 10 and 30 pF, every corner, in signoff run (59.1 deg at 0 pF, tt; 58.3 deg at ff_hot)
+     - ``iin`` carries about 1.8 pF of its own, the pair's gate (0.63 pF in weak inversion) plus a 1.17 pF MIM (CIN in davrin_ota). The 0 pF crossover is 1.41 MHz at tt and 1.84 MHz at ff_hot.
+     - loop bench at cin 0, 3, 10 and 30 pF, every corner (0 pF: 61.3 deg at tt, 59.5 deg at ff_hot)
    * - DR2
-     - The well under Rf (about 0.8 pF with its sidewall, modelled by the PDK's n-well junction) and Cf,eff in series with the input hang on ``fb``. With Rc and Rz near 77 and 215 kOhm the ``fb`` pole falls to about 3.5 MHz and took 30 deg at the 0 pF crossover in our first runs.
+     - The well under Rf and Cf,eff in series with the input hang on ``fb``. With Rc and Rz near 77 and 215 kOhm the ``fb`` pole falls to about 3.5 MHz and took 30 deg at the 0 pF crossover in our first runs.
      - binding row pm at the margin
-     - The network runs at lower impedance than planned: Cc 22.5 pF, Rz 107 kOhm, Rc 38.5 kOhm, with the well's capacitance counted in the match. The ``fb`` pole sits at 5 MHz at tt and 6.7 MHz at ff_hot.
-     - loop bench, which prints fbpole_mhz; signoff run
+     - The network runs at lower impedance than planned: Cc 22.5 pF in 16 units, Rz 97 kOhm, Rc 48 kOhm. The well's capacitance now comes from the extraction of the drawn core. The ``fb`` pole sits at 6.6 MHz at tt and 7.9 MHz at ff_hot.
+     - loop bench, which prints fbpole_mhz; core run
    * - DR3
-     - A vref filter quiet enough for the noise row has a time constant of hundreds of microseconds, so vout would settle long after the 100 us start-up limit.
+     - A vref filter quiet enough for the noise row has a time constant of milliseconds, so vout would settle long after the 100 us start-up limit.
      - binding row startup
-     - The filter is budgeted as R C^2 >= 3.7e-15 Ohm F^2 (10 MOhm, 20 pF). A timed NMOS bypass shorts the filter resistor during start-up, and the unfiltered node is driven stiffly (RV CFIL = 1.35 us) so that it has settled when the bypass lets go.
-     - startup bench, every corner (41.8 us worst)
+     - A bypass shorts the filter resistor during start-up, released 50 us after the supply check and the bias are both good (DR16). The unfiltered node is driven stiffly, so it has settled when the bypass lets go.
+     - startup bench, every corner (46.9 us worst, ss_cold)
    * - DR4
      - A probe in the wire of the output stage breaks the Miller loops as well as the main loop, so the margin barely moves with the input capacitance.
      - pm row could pass on a wrong figure
      - The double-injection probe sits in series with Rc at its ``vout`` end, so only the main loop is broken.
-     - tests/test_benches.py on a loop of known margin; the margin falls from 68.6 to 55.4 deg as cin goes from 10 to 30 pF at tt
+     - tests/test_benches.py on a loop of known margin; the margin falls from 69.1 to 57.6 deg as cin goes from 10 to 30 pF at tt
    * - DR5
      - A beta multiplier whose start-up acts only on the supply ramp can sit in its zero-current state in .op, and the small-signal benches would then measure a dead amplifier.
      - every small-signal row could read from a dead circuit
-     - The start-up (MS1 to MS4) acts in DC. The ac, loop and noise benches check their own operating point (supply current, vref, vout against vref) and report no figure otherwise.
+     - The start-up (MS1 to MS4) acts in DC. Every bench checks its own working state (supply current, vref, vout against vref) and reports no figure otherwise.
      - planted fault startup_no_dc_path, which fails the startup row; tests of the operating-point check
    * - DR6
-     - ngspice drops res_xhigh_po's temperature coefficient, so at -40 C the silicon's Rf is 18% above the simulated one. An absolute window on the transimpedance at every corner would fail in silicon while CI passes.
+     - ngspice drops res_xhigh_po's temperature coefficient, so at -40 C the silicon's Rf is 17 % above the simulated one. An absolute window on the transimpedance at every corner would fail in silicon while CI passes.
      - function row and bandwidth at ss_cold
-     - The function row holds the square response to the network's own resistance, taken as the slope of a second instance between 20 and 40 nA. The absolute value is held at tt only.
-     - square bench, every corner (0.11% worst); the TC rows (DR13)
+     - The function row holds the square response to the network's own resistance, read from a second instance at 1 mHz. The absolute value is held at tt only.
+     - square bench, every corner (0.023 % worst, ss_cold); the TC rows (DR13)
    * - DR7
      - On a 1 uA overload ``iin`` falls to the photodiode's forward voltage, and Rf must recharge 10 pF from there, which takes 60 to 80 us.
      - stretch row overload_recovery
-     - An NMOS clamp (MCL) from vdd, biased from a replica in davrin_bias, holds ``iin`` at about -0.2 V during a 1 uA overload at tt, short of the plan's 0.2 V below vref. Its leakage at vref shows in the offset and noise benches.
-     - overload bench with the PDK's junction as the photodiode (45.1 us worst)
+     - An input clamp of kit devices, switched on by an overload detector, holds ``iin`` about 0.2 V below vref (DR17).
+     - overload bench with the PDK's junction as the photodiode (24.3 us worst, ss_cold)
    * - DR8
      - In the gain-switched range, a bare 1 MOhm resistor at 10 pF leaves about 10 deg of margin, and overlapping T-switch devices short ``vout``.
      - the range's own rows
-     - The range is not built yet. Its rule stands: about 1.11 MOhm with its own feedback capacitor, break-before-make inside each T-switch and make-before-break between ranges.
+     - The range is not built yet. Its rule stands: about 1.11 MOhm with its own feedback capacitor, break-before-make inside each T-switch.
      - listed in signoff/pending (gain_switched_range, range_sequencer)
    * - DR9
      - The PDK's res_xhigh_po is silent in .noise, so the noise row would read about 9 pA low.
      - binding row noise read optimistic
-     - The noise bench adds the Johnson current of each of the 23 res_xhigh_po with a current-controlled source copied from a plain resistor of the same value, and says so beside the figure.
-     - tests/test_benches.py: sqrt(4kT R) within 1% at tt, hh and ll, silence without the source, and the bench's list against the netlists
+     - The noise bench adds the Johnson current of each of the 24 res_xhigh_po with a current-controlled source copied from a plain resistor of the same value, and says so beside the figure. The degeneration resistors of the folding sinks are res_high_po, whose model makes its own noise.
+     - tests/test_benches.py: sqrt(4kT R) within 1 % at tt, hh and ll, silence without the source, and the bench's sources against the netlists on their node pairs (DR21)
    * - DR10
      - A corner parameter cannot override the PDK's sheet resistance, so the temperature coefficient cannot be put back in the lock.
      - DR6 cannot be fixed in the lock
-     - The project's own TC benches run the ac, loop and noise decks with a run-time copy of the PDK's resistor models in which the body of res_xhigh_po carries its own tc1 and tc2.
-     - tests/test_tc_run.py; rows bw_tc, peaking_tc, pm_tc and noise_tc in signoff run
+     - The project's own TC benches run the ac, loop, noise and overload decks with a run-time copy of the PDK's resistor models in which the body of res_xhigh_po carries its own tc1 and tc2.
+     - tests/test_tc_run.py; rows bw_tc, peaking_tc, pm_tc, pm_clearance_tc, noise_tc and the overload_tc rows
    * - DR11
      - A 40 um pair at 4 uA a side gives gm1 near 78 uS and leaves too little zeta at 30 pF.
      - binding row pm at 30 pF
-     - The pair keeps the planned aspect, W/L = 90, as 180 x 2 um low-Vt PMOS in 18 fingers (gm1 about 80 uS at 4.4 uA a side, tt), with Cm1 at 1.05 pF. The larger area is for offset (see the notes on design failures).
-     - loop bench at 30 pF (53.1 deg worst); the OTA's own open-loop bench prints gm1 (77.5 uS at tt) and ft (11.5 MHz at tt)
+     - The pair keeps the planned aspect, W/L = 90, as 180 x 2 um low-Vt PMOS in 18 fingers, with Cm1 at 0.81 pF.
+     - loop bench at 30 pF (55.7 deg worst, ff_hot); the OTA's own open-loop bench prints gm1 (80.8 uS at tt) and ft (12.5 MHz at tt)
    * - DR12
      - Both later stages common-source would make the outer Miller loop positive, and a grounded well under Rf turns the resistor into a delay line.
      - found while planning
      - Stage 2 is a common-source NMOS into a PMOS mirror, and Rf's well is tied to ``fb``.
-     - ac and loop benches
+     - ac and loop benches; the planted layout fault rf_well_on_vss, which fails the core run's pm row
    * - DR13
-     - The bandwidth row passes at ss_cold in simulation while silicon, with Rf 18% higher at -40 C, could fall below 50 kHz, and the corrected case ran only outside CI.
+     - The bandwidth row passes at ss_cold in simulation while silicon, with Rf 17 % higher at -40 C, could fall below 50 kHz, and the corrected case ran only outside CI.
      - binding row bw in silicon
      - The TC benches run in CI at every corner, held to the same limits.
-     - bw_tc at ss_cold is 53.9 kHz (63.7 kHz without the coefficient); pm_tc 52.6 deg worst
+     - bw_tc at ss_cold is 56.4 kHz (66.7 kHz without the coefficient); pm_tc 54.8 deg worst
    * - DR14
-     - Releasing the vref filter bypass at 10 mV leaves a residual that decays with the filter's 200 us and misses the start-up limit. A run that ends too soon after the release takes a false final value.
+     - Releasing the vref filter bypass at 10 mV leaves a residual that decays with the filter's time constant and misses the start-up limit. A run that ends too soon after the release takes a false final value.
      - binding row startup
-     - The bypass is released by a timer about 50 us after power-up, when the unfiltered node is within 0.1 mV. The startup bench takes its final value from 1.1 ms on, 1 ms after the release, and refuses a final state that is not the working one.
-     - startup bench (41.8 us worst); tests of ready_time and of the final-state check
+     - The bypass is released when the unfiltered node has settled (DR16). The startup bench takes its final value from 2.0 ms on and checks that it has stopped drifting, and refuses a final state that is not the working one.
+     - startup bench; tests of ready_time and of the final-state check
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - Noise at tt: the vref path added 13.1 pA against its 5 pA budget, because the filter's 796 Hz pole passed the 1/f noise of MB1, MB4 and MB2. The folding sinks M3 and M4 added about 9 pA each in weak inversion, more than the pair.
+     - noise budget; the row was met at 23.2 pA
+     - The vref filter is 33 MOhm and 60 pF (81 Hz), and MB1 and MB2 are 4 um long at the same W/L. The sinks run in strong inversion over 34 kOhm of res_high_po each, mirror a local diode with the same degeneration, and have 0.47 V at their drains. So that out1 stays above that, the stage-2 input is a thick-oxide device. From ngspice's per-device contributions in the noise bench at tt on the schematic, both sinks give 4.0 pA and their resistors 3.6 pA, against 8.0 pA for the pair.
+     - noise bench's own breakdown in rows noise_vref (at most 5 pA: 1.7 to 3.3 pA), noise_ota, noise_pair, noise_rf and noise_network; the noise row reads 15.2 pA at tt and 16.3 pA at ff_hot
+   * - DR16
+     - Start-up on a 1 ms ramp: the bypass timer ran from power-up and let go while vdd still rose, 130 us to 5 mV after the ramp ended (ss_cold). A 20 us dip to 1.0 V did not re-arm it: 171 us to 5 mV.
+     - startup in use
+     - A supply check of kit devices (MG1 to MG3, trip 1.46 to 1.53 V at every corner and crossing) holds the timer at zero while the supply is low, and MR2 holds it while the start-up acts, so a dip re-arms it. A cascode on MB2 keeps vraw within 3.7 mV/V of its final value for the rest of a ramp.
+     - rows startup_ramp100, startup_ramp1m and startup_dip, at most 100 us from the end of the ramp or the supply's return (20.3, 2.1 and 45.8 us worst, ss_cold)
+   * - DR17
+     - 1 uA overload: out1 and out2 sat on their rails (40 to 56 mV), ``iin`` at -0.22 V, recovery 45.1 us at ss_cold against 50.
+     - stretch row at the margin; the gain-stage clamp did not do its job
+     - The input clamp MCL is held off by MDET, which watches out1, and its replica sits on a third of vref, so ``iin`` is held 172 to 213 mV below vref. M5, a wide low-Vt follower, holds out2 at 0.21 to 0.29 V, where the sink M4 stays saturated. The clamp's junction leaks 0.7 pA at ff_hot. The aim of 25 us is missed only with the coefficient restored at ss_cold.
+     - overload bench (16.3 to 24.3 us) and overload_tc (14.0 to 28.7 us), no phase inversion at any corner
+   * - DR18
+     - The margin was read at the first unity crossing only; at 30 pF the phase comes within 11 deg of -180 at 6.3 kHz where the loop gain exceeds one.
+     - pm could pass on a later crossing; conditional stability unseen
+     - The margin is the least over every crossing, and a crossing whose phase has turned above 0 deg is refused. The loop bench prints the least distance of the phase from -180 deg wherever the gain is one or more, held by pm_clearance to at least 5 deg here and in the core run. The overload bench counts the output's ring after release at 10 and 30 pF.
+     - pm_clearance (9.2 deg worst, ff_hot at 30 pF), pm_clearance_tc; overload_ring at most 3 (2 at 30 pF, one undershoot and one rebound); tests of both measurements on loops with two crossings and a dip past -180 deg
+   * - DR19
+     - The offset bench had no working-state check (38.2 mV printed with the bias dead), and the power bench started from a nodeset point (47.3 uW printed with the bias dead).
+     - rows read from a dead circuit
+     - Both benches power up from zero supply and check the working state at the end of their transient.
+     - offset (3 sigma 3.95 mV worst, ss_cold) and power (51.2 uW at tt); tests with dead and false final states
+   * - DR20
+     - noise_tc left the companion Johnson sources without the coefficient (about 0.5 pA low at ff_hot); the test of tc_run repeated the code's own expression; the kit's two coefficients differ.
+     - TC rows read optimistic; a wrong coefficient passes
+     - The TC runner sets the Johnson sources' factor to the one it restores in the body. It keeps the combined models' coefficient (-2.47e-3/K at 2000 Ohm/sq), which is larger than libs.ref's (-1.47e-3/K at nominal) and so pessimistic for the bandwidth at -40 C.
+     - tests/test_tc_run.py reads both coefficients from the kit's files with its own parser, checks the restored resistance against them, and checks a Johnson source with the coefficient at -40 and 85 C to 1 %
+   * - DR21
+     - The test of the companion sources compared resistor lengths only.
+     - a source on the wrong nodes passes
+     - The test resolves every res_xhigh_po's two nodes through the hierarchy to the bench's names and compares node pairs and lengths.
+     - tests/test_benches.py, including a source moved to the neighbouring segment of the same length, which must be found
+   * - DR22
+     - bw_tc at ss_cold was 53.9 kHz, 8 % over the limit before any layout capacitance.
+     - bw extracted at ss_cold
+     - Rz gave 3 um to Rc (the match is kept), Cm1 fell from 1.05 to 0.81 pF and CIN grew from 0.74 to 1.17 pF, which holds the 0 pF crossover down.
+     - bw_tc at ss_cold: 58.0 kHz on the schematic, 56.4 kHz extracted; peaking 0 dB; every margin at least 54.8 deg extracted
+   * - DR23
+     - At ff, 1.7 V, 85 C the output stage's source kept 50 mV only up to 1.461 V, 11 mV above the 1.45 V top.
+     - linearity at the top of the range
+     - M2 is a high-Vt PMOS of twice the width, which carries the same 6 uA in weaker inversion, so 50 mV of room reaches 1.501 V there.
+     - rows linearity at every corner and linearity_low_supply at ff_hot and 1.7 V, at most 0.1 % (0.022 % worst)

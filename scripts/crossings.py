@@ -31,9 +31,16 @@ def run(bench, corner, log):
     figures = [line for line in done.stdout.splitlines() if re.match(rf"{bench} {corner}\b", line)]
     rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
     missed = [line for line in rows if " missed " in line or "not measured" in line]
-    if done.returncode or not figures:
+    # signoff sim exits 1 when a row is missed, so only a run with no figure failed
+    if not figures:
         return "failed to run", missed
-    return "; ".join(figure.split(": ", 1)[1] for figure in figures), missed
+    # keep what signoff puts between the corner and the figures, such as cin=30p
+    labelled = []
+    for figure in figures:
+        head, values = figure.split(": ", 1)
+        where = head[len(f"{bench} {corner}"):].strip()
+        labelled.append(f"{where}: {values}" if where else values)
+    return "; ".join(labelled), missed
 
 
 def main():

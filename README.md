@@ -1,10 +1,10 @@
 # Davrin
 
-Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 47 uW at the typical corner.
+Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51 uW at the typical corner.
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
-Everything here is transistor level, from the PDK's devices. Only SIGNOFF PASS from `signoff` means signed off. The circuit is a first cut at the typical corner with the three corners and mismatch run in CI, so `signoff run` now ends in SIGNOFF OPEN: every row not yet met and every part not yet built stands in `signoff/pending`.
+Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. The drawn core's own configuration, signoff/davrin_core.toml, ends in SIGNOFF PASS. The whole circuit's, signoff/davrin.toml, ends in SIGNOFF OPEN, because the Verilog-A model, the 1 MOhm range, its sequencer and the datasheet are not built yet. Those parts, and every figure not yet met, stand in `signoff/pending`, which `make check` prints.
 
 ## Block diagram
 
@@ -30,13 +30,13 @@ Everything here is transistor level, from the PDK's devices. Only SIGNOFF PASS f
 
 | Cell | Source | What it holds |
 |---|---|---|
-| davrin_bias | xschem/davrin_bias.sch | weak-inversion beta multiplier on res_xhigh_po, DC start-up, cascode and clamp biases, vref = 0.30 V behind a 10 MOhm, 20 pF filter with a timed start-up bypass |
-| davrin_ota | xschem/davrin_ota.sch | PMOS-input folded cascode (low-Vt pair, W/L = 180/2 um), Cm1, about 1.4 pF on `iin`, input clamp |
-| davrin_fbnet | xschem/davrin_fbnet.sch | Rf in 16 segments over a well tied to `fb`, Cfx, Rc, Rz, Cc |
-| davrin_core | xschem/davrin_core.sch | davrin_ota and davrin_fbnet, the unit that will be drawn |
-| davrin_gain | xschem/davrin_gain.sch | non-inverting common-source stage into a PMOS mirror, with the clamp that holds `out2` off vss |
-| davrin_out | xschem/davrin_out.sch | class-A common-source output stage with Cm2 |
-| davrin_tia | spice/davrin_tia.spice | the top, with estimated wire loads |
+| davrin_bias | xschem/davrin_bias.sch | weak-inversion beta multiplier on res_xhigh_po with a DC start-up and a cascoded mirror, cascode and clamp biases, vref = 0.30 V behind a 33 MOhm, 60 pF filter, whose start-up bypass a supply check arms and re-arms |
+| davrin_ota | xschem/davrin_ota.sch | PMOS-input folded cascode (low-Vt pair, W/L = 180/2 um), folding sinks in strong inversion over res_high_po with their own diode, Cm1, about 1.8 pF on `iin`, and an input clamp that an overload detector switches on |
+| davrin_fbnet | xschem/davrin_fbnet.sch | Rf in 16 segments over a well tied to `fb`, Cfx, Rc, Rz and Cc in 16 units |
+| davrin_core | xschem/davrin_core.sch, layout/davrin_core.tcl | davrin_ota and davrin_fbnet, drawn and extracted; the network's inner nodes (fb, nz, r1 to r15) are named at this level, so the schematic and the extraction agree |
+| davrin_gain | xschem/davrin_gain.sch | non-inverting common-source stage (thick-oxide input) into a PMOS mirror, with the clamp that holds `out2` where its sink stays saturated |
+| davrin_out | xschem/davrin_out.sch | class-A common-source output stage with a high-Vt source and Cm2 |
+| davrin_tia | spice/davrin_tia.spice | the top, with estimated loads for the wires between blocks, which are not drawn |
 
 ## Ports
 
@@ -49,45 +49,74 @@ Everything here is transistor level, from the PDK's devices. Only SIGNOFF PASS f
 
 ## Results
 
-Every figure below is from `signoff run signoff/davrin.toml` on the schematic (no layout is drawn yet), at the corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). The worst column names its corner. The rows marked TC are the same benches with res_xhigh_po's temperature coefficient put back, which ngspice drops.
+The figures are worst cases over the lock's corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). The extracted columns come from `signoff sim signoff/davrin.toml BENCH --corner CORNER`, with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, which is what `signoff run` simulates. The schematic column comes from the same runs with `--schematic`. The schematic no longer holds the diode that stood for Rf's well junction, because the extraction gives that capacitance, so the schematic's fb pole lies at 11 to 29 MHz against 4.5 to 8.9 MHz extracted. Rows marked TC are the same benches with res_xhigh_po's temperature coefficient put back, which ngspice drops.
 
-| Figure | Limit | tt | Worst | Run |
+| Figure | Limit | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|
-| -3 dB bandwidth, 10 pF | >= 50 kHz | 86.3 kHz | 63.7 kHz (ss_cold) | signoff run, schematic |
-| -3 dB bandwidth, 10 pF, TC | >= 50 kHz | 86.8 kHz | 53.9 kHz (ss_cold) | signoff run, schematic |
-| Peaking, 10 pF | <= 1 dB | 0 dB | 0 dB | signoff run, schematic |
-| Phase margin, 0 to 30 pF | >= 45 deg | 55.4 deg (30 pF) | 53.1 deg (ff_hot, 30 pF) | signoff run, schematic |
-| Phase margin, 0 to 30 pF, TC | >= 45 deg | 55.3 deg (30 pF) | 52.6 deg (ff_hot, 30 pF) | signoff run, schematic |
-| Input noise, 100 Hz to 50 kHz | <= 35 pA rms | 23.2 pA | 25.9 pA (ff_hot) | signoff run, schematic |
-| Johnson floor of the network | stretch, no limit | 9.1 pA | 10.8 pA (ff_hot) | signoff run, schematic |
-| Input offset, 3 sigma of 30 samples | <= 10 mV | -4.5 mV | -4.9 mV (ss_cold) | signoff run, schematic |
-| Supply power | <= 60 uW at tt | 47.3 uW | | signoff run, schematic |
-| Transimpedance, square response | 9.5 to 10.5 MOhm at tt | 10.005 MOhm | | signoff run, schematic |
-| Transimpedance against the network's own resistance | <= 2 % | 0.10 % | 0.11 % (ss_cold) | signoff run, schematic |
-| Start-up to within 5 mV | <= 100 us | 40.6 us | 41.8 us (ss_cold) | signoff run, schematic |
-| Recovery from 1 uA overload | stretch, <= 50 us | 41.0 us | 45.1 us (ss_cold) | signoff run, schematic |
-| No phase inversion on overload | stretch | none | none | signoff run, schematic |
-| OTA gm1 at 10 kHz | printed, no limit | 77.5 uS | 63.4 uS (ss_cold) | signoff run, schematic |
-| OTA unity-gain frequency with Cm1 | printed, no limit | 11.5 MHz | 8.3 MHz (ss_cold) | signoff run, schematic |
+| -3 dB bandwidth, 10 pF | >= 50 kHz | 68.6 kHz (ss_cold) | 89.1 kHz | 66.7 kHz (ss_cold) |
+| -3 dB bandwidth, 10 pF, TC | >= 50 kHz | 58.0 kHz (ss_cold) | 89.6 kHz | 56.4 kHz (ss_cold) |
+| Peaking, 10 pF, also TC | <= 1 dB | 0 dB | 0 dB | 0 dB |
+| Phase margin, 0 to 30 pF | >= 45 deg | 55.7 deg (ff_hot, 30 pF) | 57.6 deg (30 pF) | 55.7 deg (ff_hot, 30 pF) |
+| Phase margin, 0 to 30 pF, TC | >= 45 deg | 54.9 deg (ff_hot, 30 pF) | 57.6 deg (30 pF) | 54.8 deg (ff_hot, 30 pF) |
+| Phase clear of -180 deg while the loop gain is above one | >= 5 deg | 9.1 deg (ff_hot, 30 pF) | 9.9 deg (30 pF) | 9.2 deg (ff_hot, 30 pF) |
+| Input noise, 100 Hz to 50 kHz, 10 pF | <= 35 pA rms | 16.2 pA (ff_hot) | 15.2 pA | 16.3 pA (ff_hot) |
+| Input noise, TC | <= 35 pA rms | 16.4 pA (ff_hot) | 15.2 pA | 16.5 pA (ff_hot) |
+| Noise of the bias and vref path | <= 5 pA rms | 3.2 pA (ff_hot) | 2.4 pA | 3.3 pA (ff_hot) |
+| Johnson floor of the network | stretch, no limit | 7.5 to 10.8 pA | 9.1 pA | 7.5 to 10.8 pA |
+| Input offset, 3 sigma of 30 samples | <= 10 mV | 4.0 mV (ss_cold) | 3.7 mV | 3.95 mV (ss_cold) |
+| Supply power | <= 60 uW at tt | 51.2 uW | 51.2 uW | |
+| Transimpedance, square response | 9.5 to 10.5 MOhm at tt | 10.014 MOhm | 10.014 MOhm | |
+| Transimpedance against the network's own resistance | <= 2 % | 0.009 % (ss_cold) | 0.007 % | 0.023 % (ss_cold) |
+| Linearity to the 1.45 V top | <= 0.1 % | 0.023 % (ss_cold) | 0.022 % | 0.022 % (ss_cold) |
+| Start-up after a 10 us ramp, to 5 mV | <= 100 us | 46.2 us (ss_cold) | 43.8 us | 46.9 us (ss_cold) |
+| Start-up after a 100 us ramp, from its end | <= 100 us | 19.4 us (ss_cold) | 14.6 us | 20.3 us (ss_cold) |
+| Start-up after a 1 ms ramp, from its end | <= 100 us | 1.9 us (ss_cold) | 1.4 us | 2.1 us (ss_cold) |
+| After a 20 us dip to 1.0 V, from the return | <= 100 us | 45.0 us (ss_cold) | 34.6 us | 45.8 us (ss_cold) |
+| Recovery from 1 uA overload | stretch, <= 50 us | 23.8 us (ss_cold) | 20.4 us | 24.3 us (ss_cold) |
+| Recovery from 1 uA overload, TC | stretch, <= 50 us | 28.1 us (ss_cold) | 20.3 us | 28.7 us (ss_cold) |
+| No phase inversion on overload, also TC | stretch | none | none | none |
+| Excursions after the overload, 10 and 30 pF | <= 3 | 2 (30 pF) | 2 (30 pF) | 2 (30 pF) |
+| OTA gm1 at 10 kHz | printed, no limit | | 80.8 uS | 63.8 uS (ss_cold) |
+| OTA unity-gain frequency with Cm1 | printed, no limit | | 12.5 MHz | 9.1 MHz (ss_cold) |
 
-The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. The loop bench also prints the crossover (1.5 MHz at tt with no input capacitance) and the pole of the network node `fb` (5.3 MHz at tt), from the same run.
+The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. The noise bench also prints its own breakdown from the contribution of every generator that ngspice lists. At tt, extracted, it gives 12.0 pA for the OTA (8.0 pA of it the input pair), 9.1 pA for Rf, 2.4 pA for the bias and vref path, 0.7 pA for the rest of the network and 0.2 pA for the gain and output stages.
+
+The kit gives two temperature coefficients for res_xhigh_po's body: the combined models' -2.47e-3/K at 2000 Ohm/sq, and the libs.ref model's -1.47e-3/K at nominal. The TC benches restore the larger one, because it raises Rf most at -40 C, which is the bandwidth's worst case.
 
 ![Transimpedance at the three corners](doc/transimpedance.png)
 
 ![Loop gain at tt for 0 to 30 pF](doc/loop_gain.png)
 
-Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib) from the run folders of the same `signoff run`.
+Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib), which runs the ac bench at the three corners and the loop bench at tt with the core extracted.
+
+## The drawn core
+
+![davrin_core as drawn](doc/davrin_core_layout.png)
+
+layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D), the folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py).
+
+`signoff run signoff/davrin_core.toml` checks the core on its own: zero errors in Magic's full DRC and in KLayout's deck, an LVS match of its 67 devices and 11 ports, and the loop margin on the extracted core. It ends in SIGNOFF PASS, and the core is 174.3 x 219.3 um (38,054 um2).
+
+| Loop margin, extracted core | 0 pF | 3 pF | 10 pF | 30 pF |
+|---|---|---|---|---|
+| tt | 61.4 deg | 69.4 deg | 69.1 deg | 57.6 deg |
+| ss_cold | 63.3 deg | 69.9 deg | 69.4 deg | 58.6 deg |
+| ff_hot | 59.6 deg | 69.0 deg | 68.3 deg | 55.7 deg |
+
+Its planted fault ties Rf's well to vss in the Magic script. signoff's LVS leaves resistor bodies out, so it is the loop on the extracted core that catches the slip, with 44.0 deg at ff_hot and 30 pF. Note that this is only 1 deg inside the limit, so a change that adds margin at 30 pF can hide the fault, and the fault's run must be read again after any retune.
+
+The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and the resistors and capacitors against the process) were run once with `make crossings`, and doc/crossings.rst records what it printed. Every block kept working there and every row that holds there was met.
 
 ## Running it
 
-Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds and prints one verdict on its last line, and only SIGNOFF PASS is signed off. `.ci/run` installs the packages and checks that the tools are there.
+Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds and prints one verdict on its last line, and only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there.
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the schematics and runs the main job, the square response at tt, printing the transimpedance |
-| `make check` | runs the tests and `signoff run signoff/davrin.toml`, then prints `signoff/pending` |
+| `make sim` | builds the netlists and the drawn core from their sources and runs the main job, the square response at tt, printing the transimpedance |
+| `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ (signoff/davrin.toml and signoff/davrin_core.toml), and prints `signoff/pending` |
 
-`make netlists` writes the leaves' netlists to `build/xschem` from the xschem sources. While working, one bench at one corner is run with `signoff sim signoff/davrin.toml BENCH --corner tt`.
+`make netlists`, `make subcircuits` and `make layout` build the parts on their own. While working, one bench at one corner is run with `signoff sim signoff/davrin.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
@@ -95,7 +124,10 @@ Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Python 3 with nu
 |---|---|
 | xschem/ | leaf schematics and their symbols |
 | spice/ | the hand-written top level |
+| layout/ | the Magic script of the drawn core and the script of its picture |
 | benches/ | ngspice decks, the Johnson noise sources, the measurement code and the runner for the TC benches |
-| signoff/ | the configuration, the locked limits (an equal copy) and the pending list |
-| tests/ | tests of the measurements and bench pieces, with their cases and the planted fault |
-| doc/ | the design review table and the notes on design failures |
+| signoff/ | the two configurations, the locked limits (equal copies) and the pending list |
+| crossings/ | the configuration of the crossing runs, outside CI |
+| tests/ | tests of the measurements and bench pieces, with their cases and the planted faults |
+| scripts/ | the crossing runner and the plots |
+| doc/ | the design review table, the crossing runs and the notes on design failures |
