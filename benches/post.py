@@ -157,9 +157,7 @@ def bench_startup(run, args):
     time, (vout, vref, supply) = measure.read_transient(run / "startup.dat", 3)
 
     # A dead circuit also settles, so the final state must be the working one.
-    def final(values):
-        return measure.window_mean(time, values, args.final_from, time[-1])
-    measure.check_operating_point(final(supply), final(vout), final(vref))
+    settled_state(time, supply, vout, vref, args.final_from)
 
     ready = measure.ready_time(time, vout, args.final_from, args.tol, origin=args.origin)
     return [("ready_us", ready * 1e6)]
@@ -209,10 +207,13 @@ def bench_linearity(run, args):
     ]
 
 
-def settled_state(time, supply, vout, vref):
-    """The operating-point check on the last half of a transient."""
+def settled_state(time, supply, vout, vref, start=None):
+    """The operating-point check on a transient from start (default: its middle) to its end."""
+    if start is None:
+        start = 0.5 * (time[0] + time[-1])
+
     def late(values):
-        return measure.last_half_mean(time, values)
+        return measure.window_mean(time, values, start, time[-1])
     measure.check_operating_point(late(supply), late(vout), late(vref))
 
 

@@ -59,8 +59,16 @@ def corrected(models, temp):
     return models[:block.start()] + text + models[block.end():]
 
 
-def deck_lines(lines, path):
-    """A deck's lines less .end, with the project's own includes read in from path's folder."""
+def subcircuit_names(text):
+    return set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
+
+
+def deck_lines(lines, path, supplied=frozenset()):
+    """A deck's lines less .end, with the project's own includes read in from path's folder.
+
+    An include that defines a cell in supplied is left out, as signoff leaves
+    out the deck's own copies of the cells that it supplies.
+    """
     out = []
     for line in lines:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
@@ -68,7 +76,10 @@ def deck_lines(lines, path):
             other = (path.parent / match[1]).resolve()
             if not other.is_file():
                 raise TcError(f"{other} is missing")
-            out += deck_lines(other.read_text().split("\n"), other)
+            text = other.read_text()
+            if subcircuit_names(text) & supplied:
+                continue
+            out += deck_lines(text.split("\n"), other, supplied)
         elif line.strip().lower() != ".end":
             out.append(line)
     return out
@@ -90,7 +101,8 @@ def main(bench, post_args=()):
 
     deck_path = ROOT / "benches" / f"{bench}.sp"
     # without its title line
-    body = deck_lines(deck_path.read_text().split("\n")[1:], deck_path)
+    body = deck_lines(deck_path.read_text().split("\n")[1:], deck_path,
+                      frozenset(subcircuit_names(netlist.read_text())))
     deck = run / f"{bench}_tc.sp"
     # The last .param wins, so the corner's own come again after the deck's defaults,
     # and the noise bench's Johnson sources take the body's factor too.

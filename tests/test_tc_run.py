@@ -173,3 +173,18 @@ wrdata noise.dat onoise_spectrum
     assert resistance == pytest.approx(622e3 * expected_factor(temp, "tt"), rel=0.03)
     expected = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * resistance)
     assert np.allclose(density, expected, rtol=0.01, atol=0)
+
+
+def test_deck_lines_leave_out_supplied_cells(tmp_path):
+    (tmp_path / "block.spice").write_text(".subckt davrin_bias a b\nr1 a b 1k\n.ends davrin_bias\n")
+    (tmp_path / "other.spice").write_text("* probes\n.nodeset v(a)=0.3\n")
+    (tmp_path / "deck.sp").write_text(".include block.spice\n.include other.spice\nv1 a 0 1\n.end\n")
+    lines = tc_run.deck_lines((tmp_path / "deck.sp").read_text().split("\n"), tmp_path / "deck.sp",
+                              frozenset({"davrin_bias", "davrin_core"}))
+    assert ".nodeset v(a)=0.3" in lines and "v1 a 0 1" in lines
+    assert not any("subckt" in line for line in lines) and ".end" not in lines
+    lines = tc_run.deck_lines((tmp_path / "deck.sp").read_text().split("\n"), tmp_path / "deck.sp")
+    assert ".subckt davrin_bias a b" in lines
+    (tmp_path / "deck.sp").write_text(".include absent.spice\n")
+    with pytest.raises(tc_run.TcError, match="missing"):
+        tc_run.deck_lines([".include absent.spice"], tmp_path / "deck.sp")
