@@ -1,7 +1,6 @@
 Davrin noise: input-referred current, 100 Hz to 50 kHz, 10 pF input
 .include ../spice/davrin_tia.spice
 .include nodeset_tia.spice
-.include network.spice
 .include johnson.spice
 
 vsup sup 0 {vdd}
@@ -43,10 +42,6 @@ xj_rcl xdut.xtia.xbias.ncl 0 johnson l=70
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
-* the second network's resistance, at 1 mHz from its own ac source
-ac lin 1 1m 1m
-let rnet = mag(v(nrc))
-wrdata rnet.dat rnet
 * each generator's own density too, for the breakdown
 noise v(vout) isig dec 40 10 1meg 1
 setplot previous

@@ -119,7 +119,9 @@ def bench_noise(run, args):
     groups = measure.noise_groups(freq, inoise, onoise, contributions, noise_group,
                                   NOISE_LOW_HZ, NOISE_HIGH_HZ)
 
-    resistance = measure.read_value(run / "rnet.dat")
+    # the network's resistance is the transimpedance at the sweep's lowest
+    # frequency, where the loop gain is highest and the capacitors are open
+    resistance = onoise[0] / inoise[0]
     temp_c = environment_float("SIGNOFF_TEMP")
     noise = measure.band_rms(freq, inoise, NOISE_LOW_HZ, NOISE_HIGH_HZ)
     floor = measure.thermal_current_noise(resistance, temp_c, NOISE_LOW_HZ, NOISE_HIGH_HZ)
@@ -142,10 +144,14 @@ def bench_ota(run, args):
 
 
 def bench_square(run, args):
-    time, (vout,) = measure.read_transient(run / "square.dat", 1)
-    resistance = measure.read_value(run / "rnet.dat")
+    # the current into the positive end of the network's source, negative
+    # while it drives the network
+    time, (vout, network) = measure.read_transient(run / "square.dat", 2)
+    low, high = (measure.window_mean(time, network, start, stop)
+                 for start, stop in (args.network[:2], args.network[2:]))
+    resistance = args.network_step / (low - high)
     if not resistance > 0:
-        raise MeasureError(f"rnet {resistance:.4g} ohm not positive")
+        raise MeasureError(f"the network's resistance {resistance:.4g} ohm is not positive")
     zt = measure.square_transimpedance(time, vout, args.period, args.step, args.start)
     return [
         ("zt_mohm", zt / 1e6),
@@ -253,6 +259,10 @@ def parser():
     square.add_argument("--period", type=float, required=True)
     square.add_argument("--step", type=float, required=True)
     square.add_argument("--start", type=float, required=True)
+    square.add_argument("--network", type=float, nargs=4, required=True,
+                        metavar=("LOW_FROM", "LOW_TO", "HIGH_FROM", "HIGH_TO"),
+                        help="windows of the second network's current before and after its voltage step")
+    square.add_argument("--network-step", type=float, required=True)
     square.set_defaults(handler=bench_square)
 
     startup = benches.add_parser("startup")
@@ -282,7 +292,8 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     for name, value in vars(args).items():
-        if isinstance(value, float) and not math.isfinite(value):
+        values = value if isinstance(value, list) else [value]
+        if any(isinstance(item, float) and not math.isfinite(item) for item in values):
             sys.stderr.write(f"error: --{name.replace('_', '-')} is not finite\n")
             return 2
 

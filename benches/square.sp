@@ -15,15 +15,12 @@ vdrv drv 0 pwl(0 0 100u 1 200u 0) r=0
 ilight iin 0 dc 30n
 cl vout 0 2p
 
-.save v(vout) v(nrc)
+.save v(vout) i(vnet)
 
+* The transient's own operating point is the only one: at ss_cold a second
+* one fell back on ngspice's transient operating point.
 .control
-op
-* the second network's resistance, at 1 mHz from its own ac source
-ac lin 1 1m 1m
-let rnet = mag(v(nrc))
-wrdata rnet.dat rnet
 tran 0.1u 1.2m 0 0.2u
-wrdata square.dat v(vout)
+wrdata square.dat v(vout) i(vnet)
 .endc
 .end

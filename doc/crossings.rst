@@ -34,6 +34,8 @@ The lock's three corners put the slow process with the low supply and the cold e
 
 Every block kept working at every crossing, and every row that holds there was met. The only rows that ``signoff sim`` reported as missed are function_tt at ss_rc_low (8.51 MOhm) and at ff_rc_high (11.52 MOhm). That row holds the absolute transimpedance at the typical corner only, because the resistors' corner moves Rf by 15 %, and at both crossings the transimpedance stays within 0.008 % of the network's own resistance (the function row's 2 %). So nothing was mended for the crossings, and nothing went to signoff/pending.
 
+After this run the square bench changed the way it reads the network's own resistance, from an ac point at 1 mHz to a voltage step in its transient (doc/failures/32). Its crossings were run again with ``signoff sim crossings/davrin_crossings.toml square --corner CORNER``, and the function row read 0.028 % at ss_1v7_m40, 0.028 % at ff_1v7_85, 0.021 % at ss_rc_low and 0.035 % at ff_rc_high, with the same transimpedances as below. No operating point fell back on ngspice's transient operating point there. The table below is the first run's.
+
 The closest figures to their limits were these:
 
 - The loop margin at 30 pF was 53.3 deg at ss_rc_low, against 45 deg, with 9.2 deg of phase clearance against 5 deg.

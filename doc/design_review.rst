@@ -43,8 +43,8 @@ The plan and the first circuit
    * - DR6
      - ngspice drops res_xhigh_po's temperature coefficient, so at -40 C the silicon's Rf is 17 % above the simulated one. An absolute window on the transimpedance at every corner would fail in silicon while CI passes.
      - function row and bandwidth at ss_cold
-     - The function row holds the square response to the network's own resistance, read from a second instance at 1 mHz. The absolute value is held at tt only.
-     - square bench, every corner (0.023 % worst, ss_cold); the TC rows (DR13)
+     - The function row holds the square response to the network's own resistance, read from a second instance whose Rc end takes a voltage step in the same transient. The absolute value is held at tt only.
+     - square bench, every corner (0.035 % worst, ss_cold); the TC rows (DR13)
    * - DR7
      - On a 1 uA overload ``iin`` falls to the photodiode's forward voltage, and Rf must recharge 10 pF from there, which takes 60 to 80 us.
      - stretch row overload_recovery
@@ -107,7 +107,7 @@ Review of the first circuit
      - Start-up on a 1 ms ramp: the bypass timer ran from power-up and let go while vdd still rose, 130 us to 5 mV after the ramp ended (ss_cold). A 20 us dip to 1.0 V did not re-arm it: 171 us to 5 mV.
      - startup in use
      - A supply check of kit devices (MG1 to MG3, trip 1.46 to 1.53 V at every corner and crossing) holds the timer at zero while the supply is low, and MR2 holds it while the start-up acts, so a dip re-arms it. A cascode on MB2 keeps vraw within 3.7 mV/V of its final value for the rest of a ramp.
-     - rows startup_ramp100, startup_ramp1m and startup_dip, at most 100 us from the end of the ramp or the supply's return (20.3, 2.1 and 45.8 us worst, ss_cold)
+     - rows startup_ramp100, startup_ramp1m and startup_dip, at most 100 us from the end of the ramp or the supply's return (20.3, 2.1 and 45.7 us worst, ss_cold)
    * - DR17
      - 1 uA overload: out1 and out2 sat on their rails (40 to 56 mV), ``iin`` at -0.22 V, recovery 45.1 us at ss_cold against 50.
      - stretch row at the margin; the gain-stage clamp did not do its job

@@ -21,7 +21,8 @@ import post as post_script  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 RNET = 10e6
-SQUARE_ARGS = ["--period", "200e-6", "--step", "20e-9", "--start", "400e-6"]
+SQUARE_ARGS = ["--period", "200e-6", "--step", "20e-9", "--start", "400e-6",
+               "--network", "600e-6", "700e-6", "1100e-6", "1200e-6", "--network-step", "0.2"]
 STARTUP_ARGS = ["--origin", "0", "--final-from", "1.0e-3", "--tol", "5e-3"]
 DIP_ARGS = ["--origin", "1.0e-3", "--final-from", "2.0e-3", "--tol", "5e-3"]
 OVERLOAD_ARGS = ["--on", "100e-6", "--off", "300e-6", "--tol", "5e-3"]
@@ -209,7 +210,6 @@ def make_noise(run, high=1e6, **options):
     write_op(run)
     freq = sweep(10.0, high, 20)
     write_raw(run / "noise.raw", freq, noise_vectors(freq, **options))
-    write_value(run / "rnet.dat", RNET)
 
 
 def square_wave(zt=RNET, swapped=False, stop=1.25e-3):
@@ -225,10 +225,15 @@ def square_wave(zt=RNET, swapped=False, stop=1.25e-3):
     return time, vout
 
 
-def make_square(run, **options):
+def network_step(time, resistance=10.1e6, step_at=705e-6):
+    """The current into the second network's source as its voltage steps from 0.5 to 0.7 V."""
+    voltage = np.where(time < step_at, 0.5, 0.7)
+    return settle(time, -(voltage - 0.3) / resistance + 30e-12, 3e-6)
+
+
+def make_square(run, resistance=10.1e6, **options):
     time, vout = square_wave(**options)
-    write_wrdata(run / "square.dat", time, [vout])
-    write_value(run / "rnet.dat", 10.1e6)
+    write_wrdata(run / "square.dat", time, [vout, network_step(time, resistance)])
 
 
 STARTUP_TAU = 20e-6
@@ -352,8 +357,8 @@ def make_ota(run, **options):
 BENCHES = {
     "ac": (make_ac, [], ["op.dat", "ac.dat"]),
     "loop": (make_loop, [], ["op.dat", "loop1.dat", "loop2.dat"]),
-    "noise": (make_noise, [], ["op.dat", "noise.raw", "rnet.dat"]),
-    "square": (make_square, SQUARE_ARGS, ["square.dat", "rnet.dat"]),
+    "noise": (make_noise, [], ["op.dat", "noise.raw"]),
+    "square": (make_square, SQUARE_ARGS, ["square.dat"]),
     "startup": (make_startup, STARTUP_ARGS, ["startup.dat"]),
     "overload": (make_overload, OVERLOAD_ARGS, ["overload.dat"]),
     "offset": (make_offset, [], ["offset.dat"]),
@@ -1126,8 +1131,7 @@ GARBLED = [
     ("ac", "ac.dat", "columns"),
     ("loop", "loop1.dat", "text"),
     ("loop", "loop1.dat", "scale"),
-    ("noise", "rnet.dat", "text"),
-    ("noise", "rnet.dat", "rows"),
+    ("noise", "op.dat", "text"),
     ("square", "square.dat", "columns"),
     ("startup", "startup.dat", "text"),
     ("overload", "overload.dat", "nan"),
@@ -1201,12 +1205,13 @@ def test_post_rejects(tmp_path):
     make_noise(case("band", "noise", text="cover"), high=40e3)
     make_noise(case("temp", "noise", text="SIGNOFF_TEMP", SIGNOFF_TEMP=None))
     make_noise(case("temp_text", "noise", text="SIGNOFF_TEMP", SIGNOFF_TEMP="27C"))
-    run = case("rnet_rows", "noise", text="rnet.dat")
-    make_noise(run)
-    write_wrdata(run / "rnet.dat", np.array([0.0, 1.0]), [np.array([RNET, RNET])])
+    make_square(case("network_sign", "square", SQUARE_ARGS, "not positive"), resistance=-10e6)
+    make_square(case("network_window", "square", SQUARE_ARGS[:6] + ["--network", "600e-6", "700e-6",
+                                                                    "1100e-6", "1300e-6", "--network-step", "0.2"],
+                     "outside the run"))
 
     make_square(case("no_period", "square", ["--period", "200e-6", "--step", "20e-9",
-                                             "--start", "1.2e-3"], "whole period"))
+                                             "--start", "1.2e-3"] + SQUARE_ARGS[6:], "whole period"))
     make_startup(case("startup_short", "startup", STARTUP_ARGS, "need 200 us"), stop=1.15e-3)
     make_startup(case("startup_late_origin", "startup", ["--origin", "1.1e-3"] + STARTUP_ARGS[2:],
                       "origin"))

@@ -66,12 +66,12 @@ The figures are worst cases over the lock's corners: tt (1.8 V, 27 C), ss_cold (
 | Input offset, 3 sigma of 30 samples | <= 10 mV | 4.0 mV (ss_cold) | 3.7 mV | 3.95 mV (ss_cold) |
 | Supply power | <= 60 uW at tt | 51.2 uW | 51.2 uW | |
 | Transimpedance, square response | 9.5 to 10.5 MOhm at tt | 10.014 MOhm | 10.014 MOhm | |
-| Transimpedance against the network's own resistance | <= 2 % | 0.009 % (ss_cold) | 0.007 % | 0.023 % (ss_cold) |
+| Transimpedance against the network's own resistance | <= 2 % | 0.036 % (ss_cold) | 0.028 % | 0.035 % (ss_cold) |
 | Linearity to the 1.45 V top | <= 0.1 % | 0.023 % (ss_cold) | 0.022 % | 0.022 % (ss_cold) |
 | Start-up after a 10 us ramp, to 5 mV | <= 100 us | 46.2 us (ss_cold) | 43.8 us | 46.9 us (ss_cold) |
 | Start-up after a 100 us ramp, from its end | <= 100 us | 19.4 us (ss_cold) | 14.6 us | 20.3 us (ss_cold) |
 | Start-up after a 1 ms ramp, from its end | <= 100 us | 1.9 us (ss_cold) | 1.4 us | 2.1 us (ss_cold) |
-| After a 20 us dip to 1.0 V, from the return | <= 100 us | 45.0 us (ss_cold) | 34.6 us | 45.8 us (ss_cold) |
+| After a 20 us dip to 1.0 V, from the return | <= 100 us | 45.0 us (ss_cold) | 34.6 us | 45.7 us (ss_cold) |
 | Recovery from 1 uA overload | stretch, <= 50 us | 23.8 us (ss_cold) | 20.4 us | 24.3 us (ss_cold) |
 | Recovery from 1 uA overload, TC | stretch, <= 50 us | 28.1 us (ss_cold) | 20.3 us | 28.7 us (ss_cold) |
 | No phase inversion on overload, also TC | stretch | none | none | none |
