@@ -90,10 +90,14 @@ def read_wrdata(path, count, complex_values, min_rows=1, max_rows=None):
     return scale, vectors
 
 
+def check_frequencies(path, freq):
+    if freq.size < MIN_SWEEP_ROWS or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{path}: frequency not positive and increasing")
+
+
 def read_sweep(path, count, complex_values):
     freq, vectors = read_wrdata(path, count, complex_values, min_rows=MIN_SWEEP_ROWS)
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasureError(f"{path}: frequency not positive and increasing")
+    check_frequencies(path, freq)
     return freq, vectors
 
 
@@ -114,15 +118,20 @@ def read_value(path):
 
 # operating point
 
-def check_operating_point(supply_current, vout, vref):
+def check_bias(supply_current, vref, where):
+    """Bias alive: supply current and vref in their windows."""
     drawn = -supply_current
     if not OP_SUPPLY_MIN_A <= drawn <= OP_SUPPLY_MAX_A:
         raise CircuitFailure(
-            f"operating point: supply current {drawn * 1e6:.3g} uA outside "
+            f"{where}: supply current {drawn * 1e6:.3g} uA outside "
             f"{OP_SUPPLY_MIN_A * 1e6:g} to {OP_SUPPLY_MAX_A * 1e6:g} uA")
     if not OP_VREF_MIN_V < vref < OP_VREF_MAX_V:
         raise CircuitFailure(
-            f"operating point: vref {vref:.4g} V outside {OP_VREF_MIN_V:g} to {OP_VREF_MAX_V:g} V")
+            f"{where}: vref {vref:.4g} V outside {OP_VREF_MIN_V:g} to {OP_VREF_MAX_V:g} V")
+
+
+def check_operating_point(supply_current, vout, vref):
+    check_bias(supply_current, vref, "operating point")
     if not abs(vout - vref) < OP_VOUT_VREF_MAX_V:
         raise CircuitFailure(
             f"operating point: vout - vref is {(vout - vref) * 1e3:.3g} mV, "
@@ -131,14 +140,8 @@ def check_operating_point(supply_current, vout, vref):
 
 def check_linear_point(light, supply_current, vout, iin, vref, vdd):
     """A working state at one light level: bias alive, iin held at vref, vout inside the rails."""
-    drawn = -supply_current
     where = f"at {light * 1e9:.4g} nA"
-    if not OP_SUPPLY_MIN_A <= drawn <= OP_SUPPLY_MAX_A:
-        raise CircuitFailure(f"{where}: supply current {drawn * 1e6:.3g} uA outside "
-                             f"{OP_SUPPLY_MIN_A * 1e6:g} to {OP_SUPPLY_MAX_A * 1e6:g} uA")
-    if not OP_VREF_MIN_V < vref < OP_VREF_MAX_V:
-        raise CircuitFailure(f"{where}: vref {vref:.4g} V outside {OP_VREF_MIN_V:g} to "
-                             f"{OP_VREF_MAX_V:g} V")
+    check_bias(supply_current, vref, where)
     if not abs(iin - vref) < OP_IIN_VREF_MAX_V:
         raise CircuitFailure(f"{where}: iin - vref is {(iin - vref) * 1e3:.3g} mV, "
                              f"limit {OP_IIN_VREF_MAX_V * 1e3:g} mV")

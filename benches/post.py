@@ -111,8 +111,7 @@ def bench_noise(run, args):
         if needed not in columns:
             raise MeasureError(f"{run / 'noise.raw'}: no vector {needed}")
     freq = columns["frequency"]
-    if freq.size < measure.MIN_SWEEP_ROWS or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasureError(f"{run / 'noise.raw'}: frequency not positive and increasing")
+    measure.check_frequencies(run / "noise.raw", freq)
     inoise, onoise = columns["inoise_spectrum"], columns["onoise_spectrum"]
     contributions = {name: columns[name] for name in measure.device_totals(names, "onoise")
                      if name != "onoise_spectrum"}

@@ -106,7 +106,7 @@ Review of the first circuit
    * - DR16
      - Start-up on a 1 ms ramp: the bypass timer ran from power-up and let go while vdd still rose, 130 us to 5 mV after the ramp ended (ss_cold). A 20 us dip to 1.0 V did not re-arm it: 171 us to 5 mV.
      - startup in use
-     - A supply check of kit devices (MG1 to MG3, trip 1.46 to 1.53 V at every corner and crossing) holds the timer at zero while the supply is low, and MR2 holds it while the start-up acts, so a dip re-arms it. A cascode on MB2 keeps vraw within 3.7 mV/V of its final value for the rest of a ramp.
+     - A supply check of kit devices (MG1 to MG3, trip 1.46 to 1.53 V at every corner and crossing in DC sweeps of davrin_bias alone on the schematic, made before the folding nodes' bias was raised) holds the timer at zero while the supply is low, and MR2 holds it while the start-up acts, so a dip re-arms it. A cascode on MB2 keeps vraw within 3.7 mV/V of its final value for the rest of a ramp.
      - rows startup_ramp100, startup_ramp1m and startup_dip, at most 100 us from the end of the ramp or the supply's return (20.3, 2.1 and 45.7 us worst, ss_cold)
    * - DR17
      - 1 uA overload: out1 and out2 sat on their rails (40 to 56 mV), ``iin`` at -0.22 V, recovery 45.1 us at ss_cold against 50.

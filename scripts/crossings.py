@@ -10,16 +10,16 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/davrin_crossings.toml"
 CORNERS = ["ss_1v7_m40", "ff_1v7_85", "ss_rc_low", "ff_rc_high"]
 
-# bench and the block it stands for
+# each block's shortest bench
 BENCHES = [
-    ("startup", "davrin_bias"),
-    ("ota", "davrin_ota"),
-    ("loop", "davrin_core with the loop closed"),
-    ("ac", "davrin_fbnet in the loop"),
-    ("noise", "the whole circuit"),
-    ("square", "the whole circuit"),
-    ("overload", "davrin_gain and its clamp"),
-    ("linearity", "davrin_out"),
+    "startup",    # davrin_bias
+    "ota",        # davrin_ota
+    "loop",       # davrin_core with the loop closed
+    "ac",         # davrin_fbnet in the loop
+    "noise",      # the whole circuit
+    "square",     # the whole circuit
+    "overload",   # davrin_gain and its clamp
+    "linearity",  # davrin_out
 ]
 
 
@@ -50,7 +50,7 @@ def main():
     with open(out / "run.log", "w") as log, open(out / "table.rst", "w") as table:
         table.write(".. list-table::\n   :header-rows: 1\n\n   * - Bench\n     - Corner\n"
                     "     - Figures\n     - Rows missed\n")
-        for bench, _ in BENCHES:
+        for bench in BENCHES:
             for corner in CORNERS:
                 figures, missed = run(bench, corner, log)
                 failures += bool(missed)

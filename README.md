@@ -1,6 +1,6 @@
 # Davrin
 
-Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51 uW at the typical corner.
+Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51 uW at the typical corner (power bench in `signoff run signoff/davrin.toml`, core extracted).
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
@@ -79,7 +79,7 @@ The figures are worst cases over the lock's corners: tt (1.8 V, 27 C), ss_cold (
 | OTA gm1 at 10 kHz | printed, no limit | | 80.8 uS | 63.8 uS (ss_cold) |
 | OTA unity-gain frequency with Cm1 | printed, no limit | | 12.5 MHz | 9.1 MHz (ss_cold) |
 
-The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. The noise bench also prints its own breakdown from the contribution of every generator that ngspice lists. At tt, extracted, it gives 12.0 pA for the OTA (8.0 pA of it the input pair), 9.1 pA for Rf, 2.4 pA for the bias and vref path, 0.7 pA for the rest of the network and 0.2 pA for the gain and output stages.
+The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. The noise bench also prints its own breakdown from the contribution of every generator that ngspice lists. At tt, in `signoff sim signoff/davrin.toml noise --corner tt` with the core extracted, it gives 12.0 pA for the OTA (8.0 pA of it the input pair), 9.1 pA for Rf, 2.4 pA for the bias and vref path, 0.7 pA for the rest of the network and 0.2 pA for the gain and output stages.
 
 The kit gives two temperature coefficients for res_xhigh_po's body: the combined models' -2.47e-3/K at 2000 Ohm/sq, and the libs.ref model's -1.47e-3/K at nominal. The TC benches restore the larger one, because it raises Rf most at -40 C, which is the bandwidth's worst case.
 
@@ -103,7 +103,7 @@ layout/davrin_core.tcl draws davrin_core with Magic's device generators for the 
 | ss_cold | 63.3 deg | 69.9 deg | 69.4 deg | 58.6 deg |
 | ff_hot | 59.6 deg | 69.0 deg | 68.3 deg | 55.7 deg |
 
-Its planted fault ties Rf's well to vss in the Magic script. signoff's LVS leaves resistor bodies out, so it is the loop on the extracted core that catches the slip, with 44.0 deg at ff_hot and 30 pF. Note that this is only 1 deg inside the limit, so a change that adds margin at 30 pF can hide the fault, and the fault's run must be read again after any retune.
+Its planted fault ties Rf's well to vss in the Magic script. signoff's LVS leaves resistor bodies out, so it is the loop on the extracted core that catches the slip, with 44.0 deg at ff_hot and 30 pF (the fault's run in `signoff run signoff/davrin_core.toml`). Note that this is only 1 deg inside the limit, so a change that adds margin at 30 pF can hide the fault, and the fault's run must be read again after any retune.
 
 The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and the resistors and capacitors against the process) were run once with `make crossings`, and doc/crossings.rst records what it printed. Every block kept working there and every row that holds there was met.
 
