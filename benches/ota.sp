@@ -11,10 +11,10 @@ rsup sup vdd 10
 xbias vdd 0 vbp vbn vcp vcn vcl vref davrin_bias
 vin in vref dc 0 ac 1
 
-xa vdd 0 in vref out1a vref in vbp vcp vcn vcl davrin_core
+xa vdd 0 in vref out1a vref in fba vbp vcp vcn vcl davrin_core
 vholda out1a 0 dc 0.6
 
-xb vdd 0 in vref out1b vref in vbp vcp vcn vcl davrin_core
+xb vdd 0 in vref out1b vref in fbb vbp vcp vcn vcl davrin_core
 lservo out1b hold 1meg
 vholdb hold 0 dc 0.6
 

@@ -33,8 +33,9 @@ set unit_gap 0.7
 set ring_margin 0.6
 set bus_pitch 0.8
 set stub_width 0.23
+set fb_pin_width 0.4
 set trunk_nets {vss iin vdd vref vbp vcp vbs vcn vcl out1 tail f1 f2 nd1 pa pb s3 s4 sd}
-set ports {vdd vss iin vref out1 vout vbp vcp vcn vcl}
+set ports {vdd vss iin vref out1 vout rc fb vbp vcp vcn vcl}
 
 # Helpers, in um
 proc um {value} { format %.3fum $value }
@@ -364,7 +365,14 @@ set network_right [expr {$x - 1.5}]
 set fb_left [tcl::mathfunc::min {*}$fb_xs]
 set fb_right [tcl::mathfunc::max {*}$fb_xs]
 hwire m2 $fb_y $fb_left $fb_right
-at [expr {($fb_left + $fb_right) / 2.0}] $fb_y [expr {($fb_left + $fb_right) / 2.0}] $fb_y
+
+# fb's pin at the bottom edge, between Cfx and the vss taps and far from vout.
+# It only crosses iin's jumper, which lies on metal4, beside Cfx itself.
+set fb_pin_x [expr {[lindex [lindex [mim cfx] 0] 2] + 1.45}]
+set fb_pin_y [expr {$low_y - 0.2 + $fb_pin_width / 2.0}]
+if {$fb_pin_x < $fb_left || $fb_pin_x > $fb_right} { error "fb's pin is off the fb bus" }
+vwire m2 $fb_pin_x $fb_y $fb_pin_y $fb_pin_width
+at $fb_pin_x $fb_pin_y $fb_pin_x $fb_pin_y
 label fb c m2
 lassign $end(rc) x y
 at $x $y $x $y

@@ -13,6 +13,7 @@ C {devices/ipin.sym} -200 -880 0 0 {name=p4 lab=vref}
 C {devices/opin.sym} -200 -840 0 0 {name=p5 lab=out1}
 C {devices/ipin.sym} -200 -800 0 0 {name=p6 lab=vout}
 C {devices/iopin.sym} -200 -760 0 0 {name=p7 lab=rc}
+C {devices/iopin.sym} -200 -640 0 0 {name=p10 lab=fb}
 C {devices/ipin.sym} -200 -720 0 0 {name=p8 lab=vbp}
 C {devices/ipin.sym} -200 -680 0 0 {name=p9 lab=vcp}
 C {devices/ipin.sym} -200 -600 0 0 {name=p11 lab=vcn}

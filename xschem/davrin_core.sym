@@ -33,12 +33,15 @@ T {vout} -75 -16 0 0 0.15 0.15 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=rc dir=inout}
 L 4 -100 10 -80 10 {}
 T {rc} -75 4 0 0 0.15 0.15 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=vbp dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=fb dir=inout}
 L 4 -100 30 -80 30 {}
-T {vbp} -75 24 0 0 0.15 0.15 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=vcp dir=in}
+T {fb} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=vbp dir=in}
 L 4 -100 50 -80 50 {}
-T {vcp} -75 44 0 0 0.15 0.15 {}
+T {vbp} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=vcp dir=in}
+L 4 -100 70 -80 70 {}
+T {vcp} -75 64 0 0 0.15 0.15 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=vcn dir=in}
 L 4 -100 90 -80 90 {}
 T {vcn} -75 84 0 0 0.15 0.15 {}
