@@ -1,6 +1,6 @@
 # Davrin: netlists from the xschem sources, simulation and checks
 
-LEAVES := davrin_bias davrin_core davrin_gain davrin_out
+LEAVES := davrin_bias davrin_core davrin_gain davrin_out davrin_range
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.
 # The blocks beside the drawn core, as subcircuits for signoff/davrin_core.toml.
 # These are the simulation netlists with their top line uncommented, because
 # xschem's LVS netlist (lvs_netlist 1) leaves out the junction areas.
-BLOCKS := davrin_bias davrin_gain davrin_out
+BLOCKS := davrin_bias davrin_gain davrin_out davrin_range
 SUBCIRCUITS := $(BLOCKS:%=build/subckt/%.spice)
 
 subcircuits: $(SUBCIRCUITS) build/subckt/davrin_fbnet_ref.spice

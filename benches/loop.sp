@@ -2,6 +2,7 @@ Davrin loop: Tian's double injection in series with Rc at its vout end
 .include ../build/subckt/davrin_bias.spice
 .include ../build/subckt/davrin_gain.spice
 .include ../build/subckt/davrin_out.spice
+.include ../build/subckt/davrin_range.spice
 .include ../spice/davrin_tia.spice
 .include nodeset_loop.spice
 .param cin=10p
@@ -9,7 +10,7 @@ Davrin loop: Tian's double injection in series with Rc at its vout end
 vsup sup 0 {vdd}
 rsup sup vdd 10
 
-xdut vdd 0 iin vout rc davrin_tia_rc
+xdut vdd 0 iin vout rc 0 vdd davrin_tia_rc
 
 * The probe breaks only the main loop, so the Miller loops around the
 * output stage stay closed.
@@ -26,7 +27,7 @@ wrdata op.dat i(vsup) v(vout) v(xdut.vref)
 
 * voltage injection
 ac dec 40 0.1 100meg
-wrdata loop1.dat v(vout) v(rc) v(xdut.xcore.fb)
+wrdata loop1.dat v(vout) v(rc) v(xdut.fb)
 
 * current injection
 alter @vprobe[acmag]=0

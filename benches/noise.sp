@@ -29,9 +29,11 @@ xj_rf12 xdut.xtia.xcore.r11 xdut.xtia.xcore.r12 johnson l=197.4
 xj_rf13 xdut.xtia.xcore.r12 xdut.xtia.xcore.r13 johnson l=197.4
 xj_rf14 xdut.xtia.xcore.r13 xdut.xtia.xcore.r14 johnson l=197.4
 xj_rf15 xdut.xtia.xcore.r14 xdut.xtia.xcore.r15 johnson l=197.4
-xj_rf16 xdut.xtia.xcore.r15 xdut.xtia.xcore.fb johnson l=197.4
-xj_rc vout xdut.xtia.xcore.fb johnson l=15.4
-xj_rz xdut.xtia.xcore.fb xdut.xtia.xcore.nz johnson l=31
+xj_rf16 xdut.xtia.xcore.r15 xdut.xtia.fb johnson l=197.4
+xj_rc vout xdut.xtia.fb johnson l=15.4
+xj_rz xdut.xtia.fb xdut.xtia.xcore.nz johnson l=31
+xj_r2a iin xdut.xtia.xrange.r2m johnson l=166.65
+xj_r2b xdut.xtia.xrange.r2m xdut.xtia.xrange.r2b johnson l=166.65
 xj_rb xdut.xtia.xbias.nr 0 johnson l=48
 xj_rcn xdut.xtia.xbias.ncr 0 johnson l=338
 xj_rcp vdd xdut.xtia.xbias.pcr johnson l=160

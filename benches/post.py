@@ -78,7 +78,7 @@ NOISE_GROUPS = ("pair", "ota", "vref", "rf", "network", "rest")
 # Johnson sources of the noise bench, by the resistors that they copy
 JOHNSON_GROUPS = (
     ("rf", re.compile(r"xj_rf\d+")),
-    ("network", re.compile(r"xj_r[cz]")),
+    ("network", re.compile(r"xj_(r[cz]|r2[ab])")),
     ("vref", re.compile(r"xj_(rb|rcn|rcp|rv|rfil|rcl)")),
 )
 
@@ -94,6 +94,8 @@ def noise_group(name):
         raise MeasureError(f"Johnson source {johnson[1]} belongs to no group")
     if ".xdut.xtia.xbias." in f".{path}":
         return "vref"
+    if ".xdut.xtia.xrange." in f".{path}":
+        return "network"
     if ".xdut.xtia.xcore." in f".{path}":
         # res_xhigh_po's heads are the network's; the core keeps no other one
         if ".xcore.xfb." in path or re.search(r"\.rend[12]$", path):

@@ -151,7 +151,7 @@ def design_pairs():
 def test_noise_bench_adds_every_resistor_on_its_nodes():
     found = design_pairs()
     bench = Counter(johnson_pairs((ROOT / "benches" / "noise.sp").read_text()))
-    assert sum(found.values()) == 24
+    assert sum(found.values()) == 26
     assert bench == found
 
 
