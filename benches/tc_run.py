@@ -116,7 +116,9 @@ def main(bench, post_args=()):
     if done.returncode or re.search(r"(?m)^Error", text):
         raise TcError(f"ngspice failed on {deck.name}; see {run / (bench + '_tc.log')}")
 
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench, *post_args],
+    # the range's loop bench writes what the loop bench writes
+    measured = {"loop_range": "loop"}.get(bench, bench)
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), measured, *post_args],
                           cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(post.stdout)
     sys.stderr.write(post.stderr)
@@ -124,8 +126,8 @@ def main(bench, post_args=()):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("ac", "loop", "noise", "overload"):
-        sys.exit("error: usage: tc_run.py ac|loop|noise|overload [post.py arguments]")
+    if len(sys.argv) < 2 or sys.argv[1] not in ("ac", "loop", "loop_range", "noise", "overload"):
+        sys.exit("error: usage: tc_run.py ac|loop|loop_range|noise|overload [post.py arguments]")
     try:
         sys.exit(main(sys.argv[1], sys.argv[2:]))
     except (TcError, KeyError, OSError) as error:

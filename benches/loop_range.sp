@@ -1,0 +1,42 @@
+Davrin loop_range: the loop of the 1 MOhm range, Tian's double injection in series with Rc
+.include ../build/subckt/davrin_bias.spice
+.include ../build/subckt/davrin_gain.spice
+.include ../build/subckt/davrin_out.spice
+.include ../build/subckt/davrin_range.spice
+.include ../spice/davrin_tia.spice
+.include nodeset_loop.spice
+.nodeset v(xdut.xrange.r2m)=0.3 v(xdut.xrange.r2b)=0.3 v(xdut.xrange.rm)=0.3
+.param cin=10p
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+
+* the range held on, its controls tied to the supply through the driver's resistance
+xdut vdd 0 iin vout rc series_on shunt_on davrin_tia_rc
+rseries vdd series_on 1k
+rshunt shunt_on 0 1k
+
+* The probe breaks only the main loop, so the Miller loops around the
+* output stage stay closed.
+vprobe rc vout dc 0 ac 1
+iprobe 0 rc dc 0 ac 0
+
+* photodiode model of {cin}; the drive capacitor's source is at ground here
+cpd iin 0 {cin}
+cl vout 0 2p
+
+.control
+op
+wrdata op.dat i(vsup) v(vout) v(xdut.vref)
+
+* voltage injection
+ac dec 40 0.1 100meg
+wrdata loop1.dat v(vout) v(rc) v(xdut.fb)
+
+* current injection
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 0.1 100meg
+wrdata loop2.dat i(vprobe)
+.endc
+.end
