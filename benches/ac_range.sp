@@ -3,6 +3,7 @@ Davrin ac_range: transimpedance of the 1 MOhm range behind the 10 pF photodiode 
 .include nodeset_tia.spice
 .nodeset v(xdut.xtia.xrange.r2m)=0.3 v(xdut.xtia.xrange.r2b)=0.3 v(xdut.xtia.xrange.rm)=0.3
 .nodeset v(xdut.xtia.out1)=0.85 v(xdut.xtia.xrange.ma)=0.85 v(xdut.xtia.xrange.mm)=0.85
+.nodeset v(xdut.xtia.xrange.series_off)=0 v(xdut.xtia.out2)=0.3
 
 * supply through its source resistance
 vsup sup 0 {vdd}

@@ -12,6 +12,10 @@ RESISTORS = "models_resistors.spice"
 SUBCIRCUIT = "sky130_fd_pr__res_xhigh_po"
 
 
+# the post.py measurement of each deck that the runner takes
+POSTS = {"ac": "ac", "loop": "loop", "loop_range": "loop", "noise": "noise", "overload": "overload"}
+
+
 class TcError(Exception):
     pass
 
@@ -116,9 +120,7 @@ def main(bench, post_args=()):
     if done.returncode or re.search(r"(?m)^Error", text):
         raise TcError(f"ngspice failed on {deck.name}; see {run / (bench + '_tc.log')}")
 
-    # the range's loop bench writes what the loop bench writes
-    measured = {"loop_range": "loop"}.get(bench, bench)
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), measured, *post_args],
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), POSTS[bench], *post_args],
                           cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(post.stdout)
     sys.stderr.write(post.stderr)
@@ -126,8 +128,8 @@ def main(bench, post_args=()):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("ac", "loop", "loop_range", "noise", "overload"):
-        sys.exit("error: usage: tc_run.py ac|loop|loop_range|noise|overload [post.py arguments]")
+    if len(sys.argv) < 2 or sys.argv[1] not in POSTS:
+        sys.exit(f"error: usage: tc_run.py {'|'.join(POSTS)} [post.py arguments]")
     try:
         sys.exit(main(sys.argv[1], sys.argv[2:]))
     except (TcError, KeyError, OSError) as error:
