@@ -20,6 +20,8 @@ BENCHES = [
     "square",     # the whole circuit
     "overload",   # davrin_gain and its clamp
     "linearity",  # davrin_out
+    "loop_range", # davrin_range, its loop
+    "ac_range",   # davrin_range behind the photodiode
 ]
 
 
