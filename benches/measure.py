@@ -579,3 +579,32 @@ def linearity(light, vout, at, span, top):
 
 def last_half_mean(time, values):
     return window_mean(time, values, 0.5 * (time[0] + time[-1]), time[-1])
+
+
+# range switching
+
+def switch_settling(time, vout, edge, settled_from, settled_to, tol, drift=0.1):
+    """Time from edge until vout stays within tol of its mean over [settled_from, settled_to].
+
+    Returns the time in s and that settled level. The search stops at settled_to,
+    so a later edge in the same run is not counted.
+    """
+    if not edge < settled_from < settled_to:
+        raise MeasureError(f"edge {edge:.6g} s, settled window {settled_from:.6g} to "
+                           f"{settled_to:.6g} s out of order")
+    final = window_mean(time, vout, settled_from, settled_to)
+    middle = 0.5 * (settled_from + settled_to)
+    moved = window_mean(time, vout, middle, settled_to) - window_mean(time, vout, settled_from, middle)
+    if abs(moved) > drift * tol:
+        raise MeasureError(f"vout still moves {moved * 1e3:.3g} mV across the settled window "
+                           f"from {settled_from:.6g} s")
+
+    before = np.nonzero((time >= edge) & (time <= settled_to) & (np.abs(vout - final) > tol))[0]
+    if before.size == 0:
+        raise MeasureError(f"vout never outside {tol:g} V of {final:.4g} V after {edge:.6g} s, "
+                           "nothing to time")
+    index = before[-1]
+    deviation = vout - final
+    edge_level = tol if deviation[index] > 0 else -tol
+    fraction = (deviation[index] - edge_level) / (deviation[index] - deviation[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index]) - edge, final

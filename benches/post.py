@@ -239,6 +239,31 @@ def bench_power(run, args):
     return [("power_uw", -measure.last_half_mean(time, supply) * vdd * 1e6)]
 
 
+def bench_switch(run, args):
+    time, (vout, vref, supply) = measure.read_transient(run / "switch.dat", 3)
+    if not args.down < args.up < time[-1]:
+        raise MeasureError(f"edges at {args.down:.6g} and {args.up:.6g} s out of order or after the run")
+
+    # the 10 MOhm range before the switch, with its bias alive
+    start = args.down - args.span
+    measure.check_bias(measure.window_mean(time, supply, start, args.down),
+                       measure.window_mean(time, vref, start, args.down), "before the switch")
+    dark = measure.window_mean(time, vref, start, args.down)
+    before = measure.window_mean(time, vout, start, args.down)
+
+    down, low = measure.switch_settling(time, vout, args.down, args.up - args.span, args.up, args.tol)
+    up, back = measure.switch_settling(time, vout, args.up, time[-1] - args.span, time[-1], args.tol)
+    if abs(back - before) > args.tol:
+        raise measure.CircuitFailure(f"vout {back:.4g} V after the switch back, {before:.4g} V before")
+    if not before - dark > 0:
+        raise MeasureError(f"vout {before:.4g} V before the switch is not above vref {dark:.4g} V")
+    return [
+        ("settle_1m_us", down * 1e6),
+        ("settle_10m_us", up * 1e6),
+        ("zt_ratio", (low - dark) / (before - dark)),
+    ]
+
+
 # command line
 
 class Parser(argparse.ArgumentParser):
@@ -283,6 +308,13 @@ def parser():
     linear.add_argument("--span", type=float, required=True)
     linear.add_argument("--top", type=float, required=True)
     linear.set_defaults(handler=bench_linearity)
+
+    switch = benches.add_parser("switch")
+    switch.add_argument("--down", type=float, required=True, help="first control edge into the 1 MOhm range")
+    switch.add_argument("--up", type=float, required=True, help="first control edge back to the 10 MOhm range")
+    switch.add_argument("--span", type=float, required=True, help="length of each settled window")
+    switch.add_argument("--tol", type=float, required=True)
+    switch.set_defaults(handler=bench_switch)
 
     power = benches.add_parser("power")
     power.add_argument("--vdd", type=float, help="supply voltage, default SIGNOFF_VDD")

@@ -1,10 +1,12 @@
-"""The 1 MOhm range: its leaf on and off, its noise groups and the TC runner's posts."""
+"""The 1 MOhm range: its leaf on and off, its noise groups, the TC runner's posts and the switching measurement."""
 
+import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +18,7 @@ import measure  # noqa: E402
 import post as post_script  # noqa: E402
 import tc_run  # noqa: E402
 from test_benches import ngspice  # noqa: E402
+from test_measure import assert_fails, figures, garble, post_inline, write_wrdata  # noqa: E402,F401
 
 
 # the leaf alone at tt
@@ -93,3 +96,79 @@ def test_tc_runner_refuses_an_unknown_bench():
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "tc_run.py"), "square_range"],
                           capture_output=True, text=True)
     assert done.returncode != 0 and "usage" in done.stderr
+
+
+# the switching bench's measurement
+
+SWITCH_ARGS = ["--down", "200e-6", "--up", "601e-6", "--span", "100e-6", "--tol", "5e-3"]
+
+
+def switch_wave(tau_down=2e-6, tau_up=1e-6, dark=0.3, high=0.8, low=0.35, back=None):
+    """vout through a change into the 1 MOhm range at 200 us and back at 601 us."""
+    time = np.arange(0.0, 1000e-6 + 1e-12, 0.05e-6)
+    back = high if back is None else back
+    vout = np.full(time.size, high)
+    down = (time >= 200e-6) & (time < 601e-6)
+    vout[down] = low - 0.3 * np.exp(-(time[down] - 200e-6) / tau_down)
+    up = time >= 601e-6
+    vout[up] = back - 0.45 * np.exp(-(time[up] - 601e-6) / tau_up)
+    return time, vout, np.full(time.size, dark)
+
+
+def make_switch(run, supply=-28e-6, **options):
+    time, vout, vref = switch_wave(**options)
+    write_wrdata(run / "switch.dat", time, [vout, vref, np.full(time.size, supply)])
+
+
+def test_switch_known_answer(tmp_path, post_inline):
+    make_switch(tmp_path)
+    values = figures(post_inline(tmp_path, "switch", *SWITCH_ARGS))
+    # an exponential from 0.3 V off reaches 5 mV after tau ln(0.3 / 0.005)
+    assert values["settle_1m_us"] == pytest.approx(2 * math.log(0.3 / 0.005), abs=0.05)
+    assert values["settle_10m_us"] == pytest.approx(1 * math.log(0.45 / 0.005), abs=0.05)
+    assert values["zt_ratio"] == pytest.approx(0.1, rel=1e-4)
+
+
+def test_switch_edges_in_both_orders(tmp_path, post_inline):
+    make_switch(tmp_path, tau_down=1e-6, tau_up=3e-6)
+    values = figures(post_inline(tmp_path, "switch", *SWITCH_ARGS))
+    assert values["settle_1m_us"] == pytest.approx(math.log(0.3 / 0.005), abs=0.05)
+    assert values["settle_10m_us"] == pytest.approx(3 * math.log(0.45 / 0.005), abs=0.05)
+
+
+def test_switch_swapped_edges_fail(tmp_path, post_inline):
+    make_switch(tmp_path)
+    args = ["--down", "601e-6", "--up", "200e-6", "--span", "100e-6", "--tol", "5e-3"]
+    assert_fails(post_inline(tmp_path, "switch", *args), "out of order")
+
+
+def test_switch_output_below_vref_fails(tmp_path, post_inline):
+    make_switch(tmp_path, high=0.2, low=0.29)
+    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS), "not above vref")
+
+
+def test_switch_still_moving_fails(tmp_path, post_inline):
+    make_switch(tmp_path, tau_down=60e-6)
+    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS), "still moves")
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"back": 0.9}, "after the switch back"),
+    ({"supply": -1e-6}, "supply current"),
+    ({"dark": 0.05}, "vref"),
+])
+def test_switch_dead_or_stuck_circuit_is_not_measured(tmp_path, post_inline, options, message):
+    make_switch(tmp_path, **options)
+    result = post_inline(tmp_path, "switch", *SWITCH_ARGS)
+    assert result.returncode == 0 and result.stdout.startswith("not measured") and message in result.stdout
+
+
+@pytest.mark.parametrize("how", ["columns", "text", "nan"])
+def test_switch_garbled_input_fails(tmp_path, post_inline, how):
+    make_switch(tmp_path)
+    garble(tmp_path / "switch.dat", how)
+    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS))
+
+
+def test_switch_missing_input_fails(tmp_path, post_inline):
+    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS), "switch.dat")
