@@ -27,7 +27,9 @@ N 200 -1170 200 -1150 {lab=r2m}
 C {devices/lab_pin.sym} 200 -1150 0 0 {name=l2 sig_type=std_logic lab=r2m}
 N 180 -1200 140 -1200 {lab=vss}
 C {devices/lab_pin.sym} 140 -1200 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {R2, one of two: R2 + Ron = 1.052 M, so that Rc + Rf || (R2 + Ron) = 1.000 M at tt; on the substrate, as Rc and Rz are} 230 -1160 0 0 0.2 0.2 {}
+T {R2, one of two: R2 + Ron = 1.052 M, so
+that Rc + Rf || (R2 + Ron) = 1.000 M at
+tt; on the substrate, as Rc and Rz are} 230 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 -1000 0 0 {name=R2B
 W=0.69
 L=166.65
@@ -40,19 +42,25 @@ N 200 -970 200 -950 {lab=r2b}
 C {devices/lab_pin.sym} 200 -950 0 0 {name=l5 sig_type=std_logic lab=r2b}
 N 180 -1000 140 -1000 {lab=vss}
 C {devices/lab_pin.sym} 140 -1000 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {R2, one of two: R2 + Ron = 1.052 M, so that Rc + Rf || (R2 + Ron) = 1.000 M at tt; on the substrate, as Rc and Rz are} 230 -960 0 0 0.2 0.2 {}
+T {R2, one of two: R2 + Ron = 1.052 M, so
+that Rc + Rf || (R2 + Ron) = 1.000 M at
+tt; on the substrate, as Rc and Rz are} 230 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1100 0 0 {name=C2A model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
 N 600 -1130 600 -1150 {lab=iin}
 C {devices/lab_pin.sym} 600 -1150 0 0 {name=l7 sig_type=std_logic lab=iin}
 N 600 -1070 600 -1050 {lab=r2b}
 C {devices/lab_pin.sym} 600 -1050 0 0 {name=l8 sig_type=std_logic lab=r2b}
-T {C2, one of two, 3.1 pF in all: R2 C2 = Rf Cf,eff, so one Rc-Rz-Cc network serves both ranges} 630 -1060 0 0 0.2 0.2 {}
+T {C2, one of two, 3.1 pF in all: R2 C2 =
+Rf Cf,eff, so one Rc-Rz-Cc network
+serves both ranges} 630 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -1100 0 0 {name=C2B model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
 N 850 -1130 850 -1150 {lab=iin}
 C {devices/lab_pin.sym} 850 -1150 0 0 {name=l9 sig_type=std_logic lab=iin}
 N 850 -1070 850 -1050 {lab=r2b}
 C {devices/lab_pin.sym} 850 -1050 0 0 {name=l10 sig_type=std_logic lab=r2b}
-T {C2, one of two, 3.1 pF in all: R2 C2 = Rf Cf,eff, so one Rc-Rz-Cc network serves both ranges} 880 -1060 0 0 0.2 0.2 {}
+T {C2, one of two, 3.1 pF in all: R2 C2 =
+Rf Cf,eff, so one Rc-Rz-Cc network
+serves both ranges} 880 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -760 0 0 {name=MS1N
 L=0.15
 W=16
@@ -75,7 +83,8 @@ N 220 -730 220 -710 {lab=rm}
 C {devices/lab_pin.sym} 220 -710 0 0 {name=l13 sig_type=std_logic lab=rm}
 N 220 -760 260 -760 {lab=vss}
 C {devices/lab_pin.sym} 260 -760 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {series NMOS, low-Vt and wide: carries the switch from the dark level to about 0.9 V at ss_cold} 270 -720 0 0 0.2 0.2 {}
+T {series NMOS, low-Vt and wide: carries the switch
+from the dark level to about 0.9 V at ss_cold} 270 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -760 0 0 {name=MS1P
 L=0.35
 W=32
@@ -98,7 +107,9 @@ N 620 -730 620 -710 {lab=r2b}
 C {devices/lab_pin.sym} 620 -710 0 0 {name=l17 sig_type=std_logic lab=r2b}
 N 620 -760 660 -760 {lab=vdd}
 C {devices/lab_pin.sym} 660 -760 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {series PMOS on R2's side, low-Vt: when off it has vref on both sides, so it cannot leak into iin} 670 -720 0 0 0.2 0.2 {}
+T {series PMOS on R2's side, low-Vt: when off it
+has vref on both sides, so it cannot leak into
+iin} 670 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -560 0 0 {name=MS2N
 L=0.15
 W=16
@@ -121,7 +132,8 @@ N 220 -530 220 -510 {lab=rm}
 C {devices/lab_pin.sym} 220 -510 0 0 {name=l21 sig_type=std_logic lab=rm}
 N 220 -560 260 -560 {lab=vss}
 C {devices/lab_pin.sym} 260 -560 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {series NMOS, low-Vt and wide: carries the switch from the dark level to about 0.9 V at ss_cold} 270 -520 0 0 0.2 0.2 {}
+T {series NMOS, low-Vt and wide: carries the switch
+from the dark level to about 0.9 V at ss_cold} 270 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -560 0 0 {name=MS2P
 L=1.5
 W=40
@@ -144,7 +156,9 @@ N 620 -530 620 -510 {lab=fb}
 C {devices/lab_pin.sym} 620 -510 0 0 {name=l25 sig_type=std_logic lab=fb}
 N 620 -560 660 -560 {lab=vdd}
 C {devices/lab_pin.sym} 660 -560 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {series PMOS on fb's side, low-Vt but long: 9.5 pA into vref at 85 C, 1.7 V and fb at 1.45 V; the switch stays under 3 k at ss_cold} 670 -520 0 0 0.2 0.2 {}
+T {series PMOS on fb's side, low-Vt but long: 9.5
+pA into vref at 85 C, 1.7 V and fb at 1.45 V;
+the switch stays under 3 k at ss_cold} 670 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -660 0 0 {name=MSH
 L=0.5
 W=1
@@ -167,25 +181,32 @@ N 1020 -630 1020 -610 {lab=vref}
 C {devices/lab_pin.sym} 1020 -610 0 0 {name=l29 sig_type=std_logic lab=vref}
 N 1020 -660 1060 -660 {lab=vss}
 C {devices/lab_pin.sym} 1060 -660 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {shunt: holds the T's middle at vref, so that the off device on R2's side has no voltage across it} 1070 -620 0 0 0.2 0.2 {}
+T {shunt: holds the T's middle at vref, so that the
+off device on R2's side has no voltage across it} 1070 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1100 0 0 {name=CMXA model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 N 1400 -1130 1400 -1150 {lab=vout}
 C {devices/lab_pin.sym} 1400 -1150 0 0 {name=l31 sig_type=std_logic lab=vout}
 N 1400 -1070 1400 -1050 {lab=ma}
 C {devices/lab_pin.sym} 1400 -1050 0 0 {name=l32 sig_type=std_logic lab=ma}
-T {extra Miller capacitance, one of three, 4.1 pF in all: cuts ft about five times in the 1 MOhm range} 1430 -1060 0 0 0.2 0.2 {}
+T {extra Miller capacitance, one of three,
+4.1 pF in all: cuts ft about five times
+in the 1 MOhm range} 1430 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -1100 0 0 {name=CMXB model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 N 1650 -1130 1650 -1150 {lab=vout}
 C {devices/lab_pin.sym} 1650 -1150 0 0 {name=l33 sig_type=std_logic lab=vout}
 N 1650 -1070 1650 -1050 {lab=ma}
 C {devices/lab_pin.sym} 1650 -1050 0 0 {name=l34 sig_type=std_logic lab=ma}
-T {extra Miller capacitance, one of three, 4.1 pF in all: cuts ft about five times in the 1 MOhm range} 1680 -1060 0 0 0.2 0.2 {}
+T {extra Miller capacitance, one of three,
+4.1 pF in all: cuts ft about five times
+in the 1 MOhm range} 1680 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -1100 0 0 {name=CMXC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 N 1900 -1130 1900 -1150 {lab=vout}
 C {devices/lab_pin.sym} 1900 -1150 0 0 {name=l35 sig_type=std_logic lab=vout}
 N 1900 -1070 1900 -1050 {lab=ma}
 C {devices/lab_pin.sym} 1900 -1050 0 0 {name=l36 sig_type=std_logic lab=ma}
-T {extra Miller capacitance, one of three, 4.1 pF in all: cuts ft about five times in the 1 MOhm range} 1930 -1060 0 0 0.2 0.2 {}
+T {extra Miller capacitance, one of three,
+4.1 pF in all: cuts ft about five times
+in the 1 MOhm range} 1930 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=MM1N
 L=0.15
 W=4
@@ -208,7 +229,8 @@ N 220 -270 220 -250 {lab=mm}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l39 sig_type=std_logic lab=mm}
 N 220 -300 260 -300 {lab=vss}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Miller switch, low-Vt: out1 sits near 1 V, where regular devices do not conduct at ss_cold} 270 -260 0 0 0.2 0.2 {}
+T {Miller switch, low-Vt: out1 sits near 1 V, where
+regular devices do not conduct at ss_cold} 270 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MM1P
 L=0.35
 W=8
@@ -254,7 +276,8 @@ N 220 -70 220 -50 {lab=mm}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l47 sig_type=std_logic lab=mm}
 N 220 -100 260 -100 {lab=vss}
 C {devices/lab_pin.sym} 260 -100 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {Miller switch, low-Vt: out1 sits near 1 V, where regular devices do not conduct at ss_cold} 270 -60 0 0 0.2 0.2 {}
+T {Miller switch, low-Vt: out1 sits near 1 V, where
+regular devices do not conduct at ss_cold} 270 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MM2P
 L=0.35
 W=8
@@ -300,7 +323,8 @@ N 1020 -170 1020 -150 {lab=vss}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=l55 sig_type=std_logic lab=vss}
 N 1020 -200 1060 -200 {lab=vss}
 C {devices/lab_pin.sym} 1060 -200 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {holds the Miller T's middle at vss; on vref it would close a loop through vref's 33 M filter} 1070 -160 0 0 0.2 0.2 {}
+T {holds the Miller T's middle at vss; on vref it
+would close a loop through vref's 33 M filter} 1070 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -560 0 0 {name=MIN
 L=0.15
 W=1
@@ -347,4 +371,6 @@ C {devices/lab_pin.sym} 1420 -710 0 0 {name=l63 sig_type=std_logic lab=series_of
 N 1420 -760 1460 -760 {lab=vdd}
 C {devices/lab_pin.sym} 1460 -760 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {complement of series_on for the PMOS halves} 1470 -720 0 0 0.2 0.2 {}
-T {Off (series_on low): R2's far end r2b floats on C2 and the open switch, so R2 adds no Johnson current to iin. Both shunts are NMOS at vref or vss, so shunt_on needs no complement.} -200 -1400 0 0 0.25 0.25 {}
+T {Off (series_on low): R2's far end r2b floats on C2 and the open switch, so R2 adds no
+Johnson current to iin. Both shunts are NMOS at vref or vss, so shunt_on needs no
+complement.} -200 -1400 0 0 0.25 0.25 {}
