@@ -76,3 +76,15 @@ plots: all
 
 clean:
 	rm -rf build spec
+
+# The Verilog-A model, compiled for ngspice, and its long records (outside CI)
+.PHONY: model records
+
+model: build/model/davrin_tia.osdi
+
+all: model
+
+build/model/davrin_tia.osdi: model/davrin_tia.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "error: openvaf wrote no model"; exit 1; }
