@@ -88,3 +88,5 @@ build/model/davrin_tia.osdi: model/davrin_tia.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 	@test -s $@ || { echo "error: openvaf wrote no model"; exit 1; }
+
+test: model

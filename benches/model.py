@@ -407,6 +407,12 @@ def line_admittance(freq, rf, cw, sections=RF_SECTIONS):
     return 1 / impedance
 
 
+def effective_capacitance(cw, cx, sections=RF_SECTIONS):
+    """Cf,eff: cx and the line's first-order capacitance, cw times the sum of (k/N)^2 / N over its inner nodes."""
+    share = sum((index / sections) ** 2 for index in range(1, sections)) / sections
+    return cx + share * cw
+
+
 def network_admittances(freq, rf, cw, cx, rc, rz, cc, cfb, cin):
     """Y11 at rc, Y21 (into iin held) and Y22 at iin of the network and iin's own capacitance."""
     s = 2j * np.pi * freq
@@ -637,7 +643,7 @@ PRINTED = (
     ("q", lambda p: p["q"]),
     ("fz_mhz", lambda p: p["fz"] / 1e6),
     ("rf_mohm", lambda p: p["rf"] / 1e6),
-    ("cf_pf", lambda p: (p["cx"] + p["cw"] / 3) * 1e12),
+    ("cf_pf", lambda p: effective_capacitance(p["cw"], p["cx"]) * 1e12),
     ("rc_kohm", lambda p: p["rc"] / 1e3),
     ("rz_kohm", lambda p: p["rz"] / 1e3),
     ("cc_pf", lambda p: p["cc"] * 1e12),

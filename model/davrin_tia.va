@@ -32,7 +32,8 @@ module davrin_tia_model(iin, vout, series_on, shunt_on, vdd, vss);
     // 1 MOhm range: R2 with C2 across it, a T-switch of two series devices
     // (ron in all) with a shunt to vref between them, and the Miller factor
     // by which the switched capacitance lowers the amplifier's ft.
-    // A negative c2 means rf cf / r2, the match of the network.
+    // A negative c2 means rf cf / r2, the match of the network, where cf is cx
+    // and the line's first-order share of cw (1240/4096 for 16 sections).
     parameter real r2 = 1.061e6 from (0:inf);
     parameter real c2 = -1;
     parameter real ron = 3e3 from (0:inf);
@@ -56,7 +57,7 @@ module davrin_tia_model(iin, vout, series_on, shunt_on, vdd, vss);
     real c2_used, series, shunt, gseries, gshunt, tau1, w0, vin, kt4;
 
     analog begin
-        c2_used = (c2 < 0) ? rf * (cx + cw / 3) / r2 : c2;
+        c2_used = (c2 < 0) ? rf * (cx + cw * 1240 / 4096) / r2 : c2;
         kt4 = 4 * `P_K * $temperature;
 
         // Range controls against vdd/2, smooth so that no event is needed
