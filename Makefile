@@ -90,3 +90,10 @@ build/model/davrin_tia.osdi: model/davrin_tia.va
 	@test -s $@ || { echo "error: openvaf wrote no model"; exit 1; }
 
 test: model
+
+# The long records on the model fitted at tt, outside CI; doc/records.rst keeps
+# what they printed, and scripts/records.py draws doc/records_noise.png and
+# doc/records_flame.png (matplotlib)
+records: all
+	signoff sim signoff/davrin.toml model --corner tt
+	python3 scripts/records.py build/signoff/davrin.sim.model/spec/model/tt/model_card.spice --corner tt --temp 27

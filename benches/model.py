@@ -285,7 +285,7 @@ def noise_deck(bench, out1, vref):
 
 
 def range_deck(bench, vref):
-    """davrin_range alone in the 1 MOhm range: iin driven, fb held, out1 held, vout driven."""
+    """davrin_range alone in the 1 MOhm range: iin driven, fb held."""
     nodes = {"vdd": "vdd", "vss": "0", "iin": "iin", "fb": "fb", "vref": "vref", "out1": "out1",
              "vout": "vout", "series_on": "vdd", "shunt_on": "0"}
     body = [
@@ -296,15 +296,11 @@ def range_deck(bench, vref):
         "viin iin vref dc 0 ac 1",
         "vfb fb vref dc 0 ac 0",
         "vout1 out1 vref dc 0",
-        "vvout vout vref dc 0 ac 0",
+        "vvout vout vref dc 0",
         ".control",
         "op",
         "ac dec 20 1 100meg",
         "wrdata range_r2.dat i(vfb)",
-        "alter viin acmag=0",
-        "alter vvout acmag=1",
-        "ac dec 20 1 100meg",
-        "wrdata range_miller.dat i(vout1)",
         ".endc",
     ]
     return bench.deck("davrin_range alone, 1 MOhm range", body, with_top=False)
@@ -610,17 +606,22 @@ def fit_blocks(bench, run):
     return parameters, residuals, fitted
 
 
+def range_elements(bench, folder, vref):
+    """R2, C2 and the switch's resistance from davrin_range's own run."""
+    folder.mkdir(exist_ok=True)
+    run_ngspice(folder, "range", range_deck(bench, vref))
+    freq, (current,) = measure.read_sweep(folder / "range_r2.dat", 1, True)
+    # i(vfb) is the current that the range delivers into fb
+    return fit_range(*window(freq, RANGE_HZ, current))
+
+
 def fit_range_blocks(bench, run, parameters, residuals):
     """The 1 MOhm range's elements from its own block runs where the design has them, else defaults."""
     parameters.update(RANGE_DEFAULTS)
     parameters["c2"] = -1.0
     fitted = []
     if bench.has("davrin_range"):
-        folder = run / "range"
-        folder.mkdir(exist_ok=True)
-        run_ngspice(folder, "range", range_deck(bench, parameters["vref"]))
-        freq, (current,) = measure.read_sweep(folder / "range_r2.dat", 1, True)
-        elements, residuals["range"] = fit_range(*window(freq, RANGE_HZ, current))
+        elements, residuals["range"] = range_elements(bench, run / "range", parameters["vref"])
         parameters.update(elements)
         fitted += ["r2", "c2", "ron"]
     if {"series_on", "shunt_on"} <= set(bench.ports("davrin_tia_rc")):

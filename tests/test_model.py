@@ -260,3 +260,39 @@ def test_model_ranges_follow_their_controls(tmp_path):
     assert low == pytest.approx(100e-9 * 10.05e6, rel=1e-4)
     assert high == pytest.approx(100e-9 * (1 / (1 / 10e6 + 1 / r2_path) + 50e3), rel=1e-4)
     assert gap == pytest.approx(low, rel=1e-4)
+
+
+class StandInBench:
+    """The parts of model.Bench that the range's run uses, on a netlist of passive stand-ins."""
+
+    def __init__(self, netlist):
+        self.header = ".param vdd=1.8\n"
+        self.netlist = netlist
+        self.netlist_text = netlist.read_text()
+        self.params = []
+        self.top_lines = []
+
+    deck = model.Bench.deck
+
+    def ports(self, cell):
+        return model.subcircuit_ports(self.netlist_text, cell)
+
+
+def test_range_run_recovers_a_known_stand_in(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    bench = StandInBench(CASES / "range_standin.spice")
+    old = os.environ.get("SPICE_USERINIT_DIR")
+    os.environ["SPICE_USERINIT_DIR"] = str(tmp_path)
+    try:
+        elements, error = model.range_elements(bench, tmp_path / "range", 0.3)
+    finally:
+        if old is None:
+            del os.environ["SPICE_USERINIT_DIR"]
+        else:
+            os.environ["SPICE_USERINIT_DIR"] = old
+    assert error < 1e-3
+    assert elements["r2"] == pytest.approx(1.05e6, rel=0.01)
+    assert elements["c2"] == pytest.approx(3.4e-12, rel=0.01)
+    assert elements["ron"] == pytest.approx(4e3, rel=0.01)
