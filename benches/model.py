@@ -557,9 +557,15 @@ def percent_error(value, reference):
 
 
 def fit_blocks(bench, run):
-    """Every block run and fit at this corner; the model's parameters and the fits' residuals."""
+    """Every block run and fit at this corner.
+
+    Returns the model's parameters, the fits' residuals, the range's fitted
+    names, and what the runs show beside the fit (the restored coefficient's
+    factor, the amplifier's output impedance at 1 MHz).
+    """
     parameters = {}
     residuals = {}
+    beside = {}
 
     folder = run / "open"
     folder.mkdir(exist_ok=True)
@@ -568,7 +574,8 @@ def fit_blocks(bench, run):
     measure.check_operating_point(supply, vout, vref)
     freq, gain, output = amplifier_response(folder)
     parameters["vref"] = vref
-    residuals["body_factor"] = factor
+    beside["body_factor"] = factor
+    beside["output_ohm"] = float(np.interp(math.log(1e6), np.log(freq), np.abs(output)))
     amplifier, residuals["amplifier"] = fit_amplifier(*window(freq, AMPLIFIER_HZ, gain))
     parameters.update(amplifier)
 
@@ -603,7 +610,7 @@ def fit_blocks(bench, run):
     parameters.update(vref_white=white, vref_flicker=flicker, vref_pole=pole)
 
     fitted = fit_range_blocks(bench, run, parameters, residuals)
-    return parameters, residuals, fitted
+    return parameters, residuals, fitted, beside
 
 
 def range_elements(bench, folder, vref):
@@ -630,7 +637,7 @@ def fit_range_blocks(bench, run, parameters, residuals):
         run_ngspice(folder, "open", open_loop_deck(bench, range_on=True))
         supply, vout, vref, _, _ = read_op(folder / "op.dat", 5)
         measure.check_operating_point(supply, vout, vref)
-        freq, gain, output = amplifier_response(folder)
+        freq, gain, _ = amplifier_response(folder)
         amplifier, residuals["amplifier_range"] = fit_amplifier(*window(freq, AMPLIFIER_HZ, gain))
         parameters["miller"] = max(1.0, (parameters["a0"] * parameters["f1"]) / (amplifier["a0"] * amplifier["f1"]))
         fitted.append("miller")
@@ -663,10 +670,11 @@ def main():
     netlist = Path(post.environment("SIGNOFF_NETLIST"))
     temp = post.environment_float("SIGNOFF_TEMP")
     bench = Bench(run, header, netlist, temp)
-    parameters, residuals, fitted = fit_blocks(bench, run)
-    factor = residuals.pop("body_factor")
+    parameters, residuals, fitted, beside = fit_blocks(bench, run)
     print(f"note: every run restores res_xhigh_po's temperature coefficient of the combined models, "
-          f"body factor {bench.factor} = {factor:.5f} at {temp:g} C")
+          f"body factor {bench.factor} = {beside['body_factor']:.5f} at {temp:g} C")
+    print(f"note: the amplifier's output impedance, {beside['output_ohm']:.4g} Ohm at 1 MHz, "
+          f"is left out of the model")
     card = model_card("davrin", parameters)
     (run / "model_card.spice").write_text(f"* davrin_tia_model fitted at {os.environ.get('SIGNOFF_CORNER', '')}, "
                                           f"{temp:g} C\n{card}\n")
