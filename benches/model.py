@@ -186,11 +186,12 @@ def amplifier_response(folder, load=LOAD_FARAD):
     return freq, gain, output
 
 
-def core_nodes(bench, **nodes):
+def core_nodes(bench, label="xcore", **nodes):
+    """An instance of davrin_core beside a bias, with fb on a node of its own where the core brings it out."""
     base = {"vdd": "vdd", "vss": "0", "vref": "vref", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn",
-            "vcl": "vcl", "fb": "fb"}
+            "vcl": "vcl", "fb": f"fb_{label}"}
     base.update(nodes)
-    return instance("xcore", "davrin_core", bench.ports("davrin_core"), base, optional=("fb",))
+    return instance(label, "davrin_core", bench.ports("davrin_core"), base, optional=("fb",))
 
 
 def bias_line(bench):
@@ -259,7 +260,7 @@ def noise_deck(bench, out1, vref):
         core_nodesets("xcore.", vref),
         # A second core with iin held: the noise current of what hangs on iin
         # (the input clamp) flows in vheld, which a voltage carries out.
-        core_nodes(bench, iin="held", rc="heldrc", out1="out1b", vout="0").replace("xcore ", "xheld ", 1),
+        core_nodes(bench, "xheld", iin="held", rc="heldrc", out1="out1b", vout="0"),
         f"vheld held hold_dc dc 0",
         f"vheldrc heldrc hold_dc dc 0",
         f"vhold_dc hold_dc 0 dc {vref:.6g}",

@@ -195,6 +195,16 @@ def test_ports_and_instances_by_name():
                                              optional=("series_on",))
 
 
+def test_two_cores_keep_their_own_fb():
+    class Netlist:
+        def ports(self, cell):
+            return ["vdd", "vss", "iin", "vref", "out1", "vout", "rc", "fb", "vbp", "vcp", "vcn", "vcl"]
+    first = model.core_nodes(Netlist(), iin="in", rc="in", out1="out1", vout="0").split()
+    second = model.core_nodes(Netlist(), "xheld", iin="held", rc="held", out1="out1b", vout="0").split()
+    assert first[0] == "xcore" and second[0] == "xheld"
+    assert first[8] == "fb_xcore" and second[8] == "fb_xheld"
+
+
 def test_ports_of_a_missing_or_repeated_cell_fail():
     with pytest.raises(MeasureError, match="0 definitions"):
         model.subcircuit_ports(".subckt other a b\n.ends\n", "davrin_core")
