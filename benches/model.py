@@ -480,7 +480,7 @@ def model_card(name, parameters):
 
 def model_deck(card, temp):
     return "\n".join([
-        "* Verilog-A model at 10 pF: the ac bench's drive and the noise bench's",
+        "* Verilog-A model at 10 pF: the ac bench's drive in both ranges, and the noise bench's",
         card,
         f".temp {temp:g}",
         ".param vdd=1.8",
@@ -490,16 +490,21 @@ def model_deck(card, temp):
         "cdrv drv iin 1p",
         "vdrv drv 0 dc 0 ac 1",
         "cl vout 0 2p",
+        "nrange iin3 vout3 vdd 0 vdd 0 davrin",
+        "cpd3 iin3 0 9p",
+        "cdrv3 drv iin3 1p",
+        "cl3 vout3 0 2p",
         "nnoise iin2 vout2 0 vdd vdd 0 davrin",
         "cpd2 iin2 0 10p",
         "isig 0 iin2 dc 0 ac 1",
         "cl2 vout2 0 2p",
         ".control",
         "op",
-        "wrdata op.dat v(vout) v(iin) v(vout2)",
+        "wrdata op.dat v(vout) v(iin) v(vout2) v(vout3)",
         "ac dec 40 10 10meg",
         "let zt = v(vout)/(j(2*pi*frequency)*1e-12)",
-        "wrdata ac.dat zt",
+        "let zt_range = v(vout3)/(j(2*pi*frequency)*1e-12)",
+        "wrdata ac.dat zt zt_range",
         "noise v(vout2) isig dec 40 10 1meg",
         "setplot previous",
         "wrdata noise.dat inoise_spectrum",
@@ -514,15 +519,18 @@ def read_op(path, count):
     return [float(value[0]) for value in values]
 
 
-def transistor_figures(bench, run):
-    """Bandwidth and noise of the transistors at 10 pF, the ac and noise benches' decks."""
-    folder = run / "tia_ac"
+def transistor_bandwidth(bench, run, name):
+    """Bandwidth of the transistors at 10 pF from a bench deck in the ac bench's form."""
+    folder = run / f"tia_{name}"
     folder.mkdir(exist_ok=True)
-    run_ngspice(folder, "ac", bench.bench_deck("ac"))
+    run_ngspice(folder, name, bench.bench_deck(name))
     post.operating_point(folder)
     freq, (zt,) = measure.read_sweep(folder / "ac.dat", 1, True)
-    bandwidth = measure.bandwidth(freq, zt)
+    return measure.bandwidth(freq, zt)
 
+
+def transistor_noise(bench, run):
+    """Input-referred noise of the transistors at 10 pF, 100 Hz to 50 kHz, from the noise bench's deck."""
     folder = run / "tia_noise"
     folder.mkdir(exist_ok=True)
     run_ngspice(folder, "noise", bench.bench_deck("noise"))
@@ -532,23 +540,23 @@ def transistor_figures(bench, run):
     if "frequency" not in columns or "inoise_spectrum" not in columns:
         raise ModelError(f"{folder / 'noise.raw'}: no inoise_spectrum")
     measure.check_frequencies(folder / "noise.raw", columns["frequency"])
-    noise = measure.band_rms(columns["frequency"], columns["inoise_spectrum"], NOISE_LOW_HZ, NOISE_HIGH_HZ)
-    return bandwidth, noise
+    return measure.band_rms(columns["frequency"], columns["inoise_spectrum"], NOISE_LOW_HZ, NOISE_HIGH_HZ)
 
 
 def model_figures(run, card, temp):
+    """The model's bandwidth in both ranges, its noise and its transimpedance at DC, at 10 pF."""
     folder = run / "model_10p"
     folder.mkdir(exist_ok=True)
     run_ngspice(folder, "model", model_deck(card, temp))
-    vout, iin, vout_noise = read_op(folder / "op.dat", 3)
+    vout, iin, vout_noise, vout_range = read_op(folder / "op.dat", 4)
     vref = float(re.search(r"\bvref=(\S+)", card)[1])
-    for value in (vout, vout_noise):
+    for value in (vout, vout_noise, vout_range):
         if abs(value - vref) > measure.OP_VOUT_VREF_MAX_V:
             raise ModelError(f"the model's vout rests at {value:.4g} V, not at vref {vref:.4g} V")
-    freq, (zt,) = measure.read_sweep(folder / "ac.dat", 1, True)
+    freq, (zt, zt_range) = measure.read_sweep(folder / "ac.dat", 2, True)
     freq_noise, (inoise,) = measure.read_sweep(folder / "noise.dat", 1, False)
-    return (measure.bandwidth(freq, zt), measure.band_rms(freq_noise, inoise, NOISE_LOW_HZ, NOISE_HIGH_HZ),
-            abs(zt[0]))
+    return {"bw": measure.bandwidth(freq, zt), "bw_range": measure.bandwidth(freq, zt_range),
+            "noise": measure.band_rms(freq_noise, inoise, NOISE_LOW_HZ, NOISE_HIGH_HZ), "zt": abs(zt[0])}
 
 
 def percent_error(value, reference):
@@ -684,17 +692,27 @@ def main():
     for name, error in residuals.items():
         print(f"note: fit residual {name} {error:.3g} (rms of log)")
 
-    bw_model, noise_model, zt_model = model_figures(run, card, temp)
-    bw_tia, noise_tia = transistor_figures(bench, run)
+    found = model_figures(run, card, temp)
+    bw_tia = transistor_bandwidth(bench, run, "ac")
+    noise_tia = transistor_noise(bench, run)
     figures = [
-        ("bw_error_pct", percent_error(bw_model, bw_tia)),
-        ("bw_khz", bw_model / 1e3),
+        ("bw_error_pct", percent_error(found["bw"], bw_tia)),
+        ("bw_khz", found["bw"] / 1e3),
         ("bw_tia_khz", bw_tia / 1e3),
-        ("noise_error_pct", percent_error(noise_model, noise_tia)),
-        ("noise_pa", noise_model * 1e12),
+        ("noise_error_pct", percent_error(found["noise"], noise_tia)),
+        ("noise_pa", found["noise"] * 1e12),
         ("noise_tia_pa", noise_tia * 1e12),
-        ("zt_mohm", zt_model / 1e6),
-    ] + [(name, value(parameters)) for name, value in PRINTED]
+        ("zt_mohm", found["zt"] / 1e6),
+        ("bw_range_khz", found["bw_range"] / 1e3),
+    ]
+    # the 1 MOhm range against its transistors, once the design has it
+    if bench.has("davrin_tia_1m") and (ROOT / "benches" / "ac_range.sp").is_file():
+        bw_range_tia = transistor_bandwidth(bench, run, "ac_range")
+        figures += [("bw_range_error_pct", percent_error(found["bw_range"], bw_range_tia)),
+                    ("bw_range_tia_khz", bw_range_tia / 1e3)]
+    else:
+        print("note: no 1 MOhm range in the design, so the model's is not compared")
+    figures += [(name, value(parameters)) for name, value in PRINTED]
     for name, value in figures:
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")
