@@ -66,12 +66,13 @@ module davrin_tia_model(iin, vout, series_on, shunt_on, vdd, vss);
         gseries = goff + 2 * series / ron;
         gshunt = goff + shunt / rshunt;
 
+        // Every inner node is referred to vss by name. Noise into a branch to
+        // the implicit ground reaches the output unshaped by the circuit.
+
         // input-referred noise voltages, silent in transient
         I(en, vss) <+ V(en, vss);
         I(en, vss) <+ white_noise(en_white * en_white, "ota_white");
         I(en, vss) <+ flicker_noise(en_flicker * en_flicker, 1, "ota_flicker");
-        // Every inner node is referred to vss by name. Noise into a branch to
-        // the implicit ground reaches the output unshaped by the circuit.
         I(envref, vss) <+ V(envref, vss) + ddt(V(envref, vss)) / (`M_TWO_PI * vref_pole);
         I(envref, vss) <+ white_noise(vref_white * vref_white, "vref_white");
         I(envref, vss) <+ flicker_noise(vref_flicker * vref_flicker, 1, "vref_flicker");
