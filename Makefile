@@ -76,3 +76,24 @@ plots: all
 
 clean:
 	rm -rf build spec
+
+# The Verilog-A model, compiled for ngspice, and its long records (outside CI)
+.PHONY: model records
+
+model: build/model/davrin_tia.osdi
+
+all: model
+
+build/model/davrin_tia.osdi: model/davrin_tia.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "error: openvaf wrote no model"; exit 1; }
+
+test: model
+
+# The long records on the model fitted at tt, outside CI; doc/records.rst keeps
+# what they printed, and scripts/records.py draws doc/records_noise.png and
+# doc/records_flame.png (matplotlib)
+records: all
+	signoff sim signoff/davrin.toml model --corner tt
+	python3 scripts/records.py build/signoff/davrin.sim.model/spec/model/tt/model_card.spice --corner tt --temp 27
