@@ -168,14 +168,19 @@ def falling_crossing(freq, magnitude, level, name, start=0):
                        f"{freq[start]:.4g} and {freq[-1]:.4g} Hz")
 
 
-def transconductance(freq, current, at):
-    """|current| per volt of drive at the frequency at, log-interpolated."""
+def magnitude_at(freq, response, at):
+    """|response| at the frequency at, log-interpolated."""
     if not freq[0] <= at <= freq[-1]:
         raise MeasureError(f"the sweep does not reach {at:.4g} Hz")
-    magnitude = np.abs(current)
+    magnitude = np.abs(response)
     if np.any(magnitude <= 0):
-        raise MeasureError("zero output current in the sweep")
+        raise MeasureError("zero response in the sweep")
     return 10.0 ** np.interp(math.log10(at), np.log10(freq), np.log10(magnitude))
+
+
+def transconductance(freq, current, at):
+    """|current| per volt of drive at the frequency at."""
+    return magnitude_at(freq, current, at)
 
 
 def unity_crossing(freq, gain):
@@ -608,3 +613,49 @@ def switch_settling(time, vout, edge, settled_from, settled_to, tol, drift=0.1):
     edge_level = tol if deviation[index] > 0 else -tol
     fraction = (deviation[index] - edge_level) / (deviation[index] - deviation[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index]) - edge, final
+
+
+# logic waveforms at transistor level
+
+def logic_edges(time, wave, threshold, start, stop=None):
+    """Crossings of threshold after start (and before stop), as (time, +1 rising or -1 falling)."""
+    stop = time[-1] if stop is None else stop
+    above = wave > threshold
+    edges = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+        at = time[index] + fraction * (time[index + 1] - time[index])
+        if start <= at <= stop:
+            edges.append((at, 1 if above[index + 1] else -1))
+    return edges
+
+
+def first_edge(time, wave, threshold, start, direction, name, stop=None):
+    for at, sense in logic_edges(time, wave, threshold, start, stop):
+        if sense == direction:
+            return at
+    kind = "rising" if direction > 0 else "falling"
+    raise CircuitFailure(f"no {kind} edge of {name} after {start:.6g} s")
+
+
+def intervals_above(time, wave, threshold):
+    """The spans of time during which wave is above threshold, edges interpolated."""
+    spans, start = [], time[0] if wave[0] > threshold else None
+    for at, sense in logic_edges(time, wave, threshold, time[0]):
+        if sense > 0:
+            start = at
+        else:
+            spans.append((start, at))
+            start = None
+    if start is not None:
+        spans.append((start, time[-1]))
+    return spans
+
+
+def overlap_time(time, first, second, threshold):
+    """Time during which both waves are above threshold."""
+    total = 0.0
+    for start, stop in intervals_above(time, first, threshold):
+        for other_start, other_stop in intervals_above(time, second, threshold):
+            total += max(0.0, min(stop, other_stop) - max(start, other_start))
+    return total

@@ -136,6 +136,17 @@ def bench_noise(run, args):
     ] + [(f"{group}_pa", groups[group] * 1e12) for group in NOISE_GROUPS if group != "ota"]
 
 
+# supply rejection, printed at these frequencies
+PSRR_HZ = (100.0, 1e3, 10e3, 50e3)
+
+
+def bench_psrr(run, args):
+    operating_point(run)
+    freq, (gain,) = measure.read_sweep(run / "psrr.dat", 1, True)
+    return [(f"psrr_{label}_db", -20.0 * math.log10(measure.magnitude_at(freq, gain, at)))
+            for label, at in zip(("100hz", "1khz", "10khz", "50khz"), PSRR_HZ)]
+
+
 def bench_ota(run, args):
     freq, (held, free) = measure.read_sweep(run / "ota.dat", 2, True)
     return [
@@ -240,26 +251,52 @@ def bench_power(run, args):
 
 
 def bench_switch(run, args):
-    time, (vout, vref, supply) = measure.read_transient(run / "switch.dat", 3)
-    if not args.down < args.up < time[-1]:
-        raise MeasureError(f"edges at {args.down:.6g} and {args.up:.6g} s out of order or after the run")
+    vdd = environment_float("SIGNOFF_VDD")
+    time, (vout, vref, supply, series, shunt, ready) = measure.read_transient(run / "switch.dat", 6)
+    into, back = args.requests
+    if not (time[0] < into - args.span and into < back - args.span and back < time[-1] - args.span):
+        raise MeasureError(f"requests at {into:.6g} and {back:.6g} s leave no settled window of "
+                           f"{args.span:.6g} s in the run")
+    threshold = 0.5 * vdd
 
-    # the 10 MOhm range before the switch, with its bias alive
-    start = args.down - args.span
-    measure.check_bias(measure.window_mean(time, supply, start, args.down),
-                       measure.window_mean(time, vref, start, args.down), "before the switch")
-    dark = measure.window_mean(time, vref, start, args.down)
-    before = measure.window_mean(time, vout, start, args.down)
-
-    down, low = measure.switch_settling(time, vout, args.down, args.up - args.span, args.up, args.tol)
-    up, back = measure.switch_settling(time, vout, args.up, time[-1] - args.span, time[-1], args.tol)
-    if abs(back - before) > args.tol:
-        raise measure.CircuitFailure(f"vout {back:.4g} V after the switch back, {before:.4g} V before")
+    # the 10 MOhm range before the request, with its bias alive
+    measure.check_bias(measure.window_mean(time, supply, into - args.span, into),
+                       measure.window_mean(time, vref, into - args.span, into), "before the request")
+    dark = measure.window_mean(time, vref, into - args.span, into)
+    before = measure.window_mean(time, vout, into - args.span, into)
     if not before - dark > 0:
-        raise MeasureError(f"vout {before:.4g} V before the switch is not above vref {dark:.4g} V")
-    return [
-        ("settle_1m_us", down * 1e6),
-        ("settle_10m_us", up * 1e6),
+        raise MeasureError(f"vout {before:.4g} V before the request is not above vref {dark:.4g} V")
+
+    # each change: the closed device opens, a gap, the other closes, ready rises
+    figures, gaps, errors = [], [], []
+    for label, request, opening, closing, end in (("1m", into, shunt, series, back),
+                                                  ("10m", back, series, shunt, time[-1])):
+        opened = measure.first_edge(time, opening, threshold, request, -1, "the closed control")
+        closed = measure.first_edge(time, closing, threshold, request, +1, "the open control")
+        dropped = measure.first_edge(time, ready, threshold, request, -1, "ready")
+        if dropped > opened:
+            raise measure.CircuitFailure(f"ready fell at {dropped:.6g} s, after the switch opened")
+        raised = measure.first_edge(time, ready, threshold, max(opened, closed), +1, "ready")
+        if raised > end - args.span:
+            raise measure.CircuitFailure(f"ready rose at {raised:.6g} s, inside the settled window")
+        settle, final = measure.switch_settling(time, vout, closed, end - args.span, end, args.tol)
+        error = abs(np.interp(raised, time, vout) - final)
+        gaps.append(closed - opened)
+        errors.append(error)
+        figures += [(f"ready_{label}_us", (raised - request) * 1e6),
+                    (f"settle_{label}_us", settle * 1e6),
+                    (f"error_{label}_mv", error * 1e3)]
+        if label == "1m":
+            low = final
+        else:
+            returned = final
+    if abs(returned - before) > args.tol:
+        raise measure.CircuitFailure(f"vout {returned:.4g} V after the change back, {before:.4g} V before")
+
+    return figures + [
+        ("error_mv", max(errors) * 1e3),
+        ("gap_us", min(gaps) * 1e6),
+        ("overlap_ns", measure.overlap_time(time, series, shunt, threshold) * 1e9),
         ("zt_ratio", (low - dark) / (before - dark)),
     ]
 
@@ -278,7 +315,7 @@ def parser():
     benches = top.add_subparsers(dest="bench", required=True, parser_class=Parser)
 
     for name, handler in (("ac", bench_ac), ("loop", bench_loop), ("noise", bench_noise),
-                          ("offset", bench_offset), ("ota", bench_ota)):
+                          ("offset", bench_offset), ("ota", bench_ota), ("psrr", bench_psrr)):
         benches.add_parser(name).set_defaults(handler=handler)
 
     square = benches.add_parser("square")
@@ -310,8 +347,8 @@ def parser():
     linear.set_defaults(handler=bench_linearity)
 
     switch = benches.add_parser("switch")
-    switch.add_argument("--down", type=float, required=True, help="first control edge into the 1 MOhm range")
-    switch.add_argument("--up", type=float, required=True, help="first control edge back to the 10 MOhm range")
+    switch.add_argument("--requests", type=float, nargs=2, required=True, metavar=("INTO", "BACK"),
+                        help="times of the request into the 1 MOhm range and back")
     switch.add_argument("--span", type=float, required=True, help="length of each settled window")
     switch.add_argument("--tol", type=float, required=True)
     switch.set_defaults(handler=bench_switch)

@@ -13,7 +13,8 @@ SUBCIRCUIT = "sky130_fd_pr__res_xhigh_po"
 
 
 # the post.py measurement of each deck that the runner takes
-POSTS = {"ac": "ac", "loop": "loop", "loop_range": "loop", "noise": "noise", "overload": "overload"}
+POSTS = {"ac": "ac", "loop": "loop", "loop_range": "loop", "noise": "noise", "overload": "overload",
+         "sweep_ac": "ac", "sweep_noise": "noise", "psrr": "psrr"}
 
 
 class TcError(Exception):

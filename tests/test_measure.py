@@ -147,6 +147,17 @@ def make_ac(run, zeta=0.3, natural=50e3):
     write_wrdata(run / "ac.dat", freq, [RNET * second_order(freq, zeta, natural)])
 
 
+def supply_gain(freq, flat=0.01, corner=1e3):
+    # flat below the corner, then rising at 20 dB a decade
+    return flat * (1 + 1j * freq / corner)
+
+
+def make_psrr(run, flat=0.01, corner=1e3):
+    write_op(run)
+    freq = sweep(high=1e7)
+    write_wrdata(run / "psrr.dat", freq, [supply_gain(freq, flat, corner)])
+
+
 def make_loop(run, dc_gain=LOOP_GAIN):
     write_op(run)
     freq = loop_freq()
@@ -365,6 +376,7 @@ BENCHES = {
     "power": (make_power, ["--vdd", "1.8"], ["power.dat"]),
     "ota": (make_ota, [], ["ota.dat"]),
     "linearity": (make_linearity, LINEARITY_ARGS, ["linearity.dat"]),
+    "psrr": (make_psrr, [], ["op.dat", "psrr.dat"]),
 }
 
 
@@ -1141,6 +1153,8 @@ GARBLED = [
     ("ac", "op.dat", "nan"),
     ("linearity", "linearity.dat", "columns"),
     ("linearity", "linearity.dat", "text"),
+    ("psrr", "psrr.dat", "columns"),
+    ("psrr", "psrr.dat", "nan"),
 ]
 
 
@@ -1172,7 +1186,7 @@ def test_post_settled_state_refuses_a_dead_circuit(tmp_path, make, bench, args, 
     assert_no_figure(post(tmp_path, bench, *args), "operating point")
 
 
-@pytest.mark.parametrize("bench", ["ac", "loop", "noise"])
+@pytest.mark.parametrize("bench", ["ac", "loop", "noise", "psrr"])
 @pytest.mark.parametrize("supply, vout, vref", [
     (-2e-12, 0.0, 0.0),
     (-25e-6, 0.35, 0.30),
@@ -1253,3 +1267,22 @@ def test_ota_fails_outside_the_sweep():
         measure.transconductance(freq[150:], held[150:], 10e3)
     with pytest.raises(MeasureError, match="never falls"):
         measure.unity_crossing(freq, free * 1e6)
+
+
+# supply rejection
+
+@pytest.mark.parametrize("flat, corner", [(0.01, 1e3), (0.001, 20e3)])
+def test_post_psrr(tmp_path, post_inline, flat, corner):
+    make_psrr(tmp_path, flat, corner)
+    values = figures(post_inline(tmp_path, "psrr"))
+    for label, at in (("100hz", 100.0), ("1khz", 1e3), ("10khz", 10e3), ("50khz", 50e3)):
+        expected = -20 * math.log10(flat * math.hypot(1, at / corner))
+        assert values[f"psrr_{label}_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_psrr_fails_outside_the_sweep(tmp_path, post_inline):
+    make_psrr(tmp_path)
+    freq = sweep(low=1e3, high=1e7)
+    write_wrdata(tmp_path / "psrr.dat", freq, [supply_gain(freq)])
+    result = post_inline(tmp_path, "psrr")
+    assert result.returncode != 0 and "does not reach" in result.stderr

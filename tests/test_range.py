@@ -100,66 +100,116 @@ def test_tc_runner_refuses_an_unknown_bench():
 
 # the switching bench's measurement
 
-SWITCH_ARGS = ["--down", "200e-6", "--up", "601e-6", "--span", "100e-6", "--tol", "5e-3"]
+SWITCH_ARGS = ["--requests", "150e-6", "300e-6", "--span", "50e-6", "--tol", "5e-3"]
+VDD = 1.8
 
 
-def switch_wave(tau_down=2e-6, tau_up=1e-6, dark=0.3, high=0.8, low=0.35, back=None):
-    """vout through a change into the 1 MOhm range at 200 us and back at 601 us."""
-    time = np.arange(0.0, 1000e-6 + 1e-12, 0.05e-6)
+def logic(time, edges, start_high):
+    """A 0 to VDD wave that toggles at each time in edges, with 2 ns ramps."""
+    wave = np.full(time.size, VDD if start_high else 0.0)
+    level = start_high
+    for at in edges:
+        level = not level
+        ramp = np.clip((time - at) / 2e-9, 0.0, 1.0)
+        wave = wave + (ramp * VDD if level else -ramp * VDD)
+    return wave
+
+
+def switch_run(tau_down=2e-6, tau_up=1e-6, gap_down=4e-6, gap_up=4e-6, overlap=0.0, dark=0.3,
+               high=0.8, low=0.35, back=None, ready_late=0.0):
+    """Requests at 150 and 300 us; the sequencer opens 3 us later, closes a gap after, ready 65 us on."""
+    time = np.arange(0.0, 450e-6 + 1e-12, 0.01e-6)
     back = high if back is None else back
+    open_down, open_up = 153e-6, 303e-6
+    close_down, close_up = open_down + gap_down - overlap, open_up + gap_up
+    shunt = logic(time, [open_down, close_up], True)
+    series = logic(time, [close_down, open_up], False)
+    ready = logic(time, [150.3e-6, close_down + 65e-6 + ready_late, 300.3e-6, close_up + 65e-6], True)
     vout = np.full(time.size, high)
-    down = (time >= 200e-6) & (time < 601e-6)
-    vout[down] = low - 0.3 * np.exp(-(time[down] - 200e-6) / tau_down)
-    up = time >= 601e-6
-    vout[up] = back - 0.45 * np.exp(-(time[up] - 601e-6) / tau_up)
-    return time, vout, np.full(time.size, dark)
+    down = (time >= close_down) & (time < close_up)
+    vout[down] = low - 0.3 * np.exp(-(time[down] - close_down) / tau_down)
+    up = time >= close_up
+    vout[up] = back - 0.45 * np.exp(-(time[up] - close_up) / tau_up)
+    return time, vout, np.full(time.size, dark), series, shunt, ready
 
 
 def make_switch(run, supply=-28e-6, **options):
-    time, vout, vref = switch_wave(**options)
-    write_wrdata(run / "switch.dat", time, [vout, vref, np.full(time.size, supply)])
+    time, vout, vref, series, shunt, ready = switch_run(**options)
+    write_wrdata(run / "switch.dat", time, [vout, vref, np.full(time.size, supply), series, shunt, ready])
+
+
+def switch_figures(post_inline, run):
+    return figures(post_inline(run, "switch", *SWITCH_ARGS, SIGNOFF_VDD=str(VDD)))
 
 
 def test_switch_known_answer(tmp_path, post_inline):
     make_switch(tmp_path)
-    values = figures(post_inline(tmp_path, "switch", *SWITCH_ARGS))
+    values = switch_figures(post_inline, tmp_path)
     # an exponential from 0.3 V off reaches 5 mV after tau ln(0.3 / 0.005)
-    assert values["settle_1m_us"] == pytest.approx(2 * math.log(0.3 / 0.005), abs=0.05)
-    assert values["settle_10m_us"] == pytest.approx(1 * math.log(0.45 / 0.005), abs=0.05)
+    assert values["settle_1m_us"] == pytest.approx(2 * math.log(0.3 / 0.005), abs=0.02)
+    assert values["settle_10m_us"] == pytest.approx(1 * math.log(0.45 / 0.005), abs=0.02)
+    assert values["ready_1m_us"] == pytest.approx(3 + 4 + 65, abs=0.01)
+    assert values["ready_10m_us"] == pytest.approx(3 + 4 + 65, abs=0.01)
+    assert values["gap_us"] == pytest.approx(4.0, abs=0.01)
+    assert values["overlap_ns"] == 0
+    assert values["error_mv"] < 1e-3
     assert values["zt_ratio"] == pytest.approx(0.1, rel=1e-4)
 
 
-def test_switch_edges_in_both_orders(tmp_path, post_inline):
-    make_switch(tmp_path, tau_down=1e-6, tau_up=3e-6)
-    values = figures(post_inline(tmp_path, "switch", *SWITCH_ARGS))
-    assert values["settle_1m_us"] == pytest.approx(math.log(0.3 / 0.005), abs=0.05)
-    assert values["settle_10m_us"] == pytest.approx(3 * math.log(0.45 / 0.005), abs=0.05)
+@pytest.mark.parametrize("tau_down, tau_up", [(12e-6, 1e-6), (1e-6, 12e-6)])
+def test_switch_error_at_ready_takes_the_worse_change(tmp_path, post_inline, tau_down, tau_up):
+    make_switch(tmp_path, tau_down=tau_down, tau_up=tau_up)
+    values = switch_figures(post_inline, tmp_path)
+    # the residual 65 us after the close, of the step that settles slowly
+    step = 0.3 if tau_down > tau_up else 0.45
+    assert values["error_mv"] == pytest.approx(step * math.exp(-65 / 12) * 1e3, rel=0.05)
+    assert values["error_mv"] == max(values["error_1m_mv"], values["error_10m_mv"])
 
 
-def test_switch_swapped_edges_fail(tmp_path, post_inline):
+@pytest.mark.parametrize("gap_down, gap_up", [(4e-6, 2e-6), (2e-6, 4e-6)])
+def test_switch_gap_takes_the_shorter(tmp_path, post_inline, gap_down, gap_up):
+    make_switch(tmp_path, gap_down=gap_down, gap_up=gap_up)
+    assert switch_figures(post_inline, tmp_path)["gap_us"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_switch_overlap_is_timed(tmp_path, post_inline):
+    # series closes 50 ns before the shunt has opened
+    make_switch(tmp_path, gap_down=0.0, overlap=50e-9)
+    values = switch_figures(post_inline, tmp_path)
+    assert values["overlap_ns"] == pytest.approx(50, abs=3)
+    assert values["gap_us"] == pytest.approx(-0.05, abs=0.003)
+
+
+def test_switch_ready_in_the_settled_window_is_not_measured(tmp_path, post_inline):
+    make_switch(tmp_path, ready_late=60e-6)
+    result = post_inline(tmp_path, "switch", *SWITCH_ARGS, SIGNOFF_VDD=str(VDD))
+    assert result.returncode == 0 and "inside the settled window" in result.stdout
+
+
+def test_switch_requests_out_of_order_fail(tmp_path, post_inline):
     make_switch(tmp_path)
-    args = ["--down", "601e-6", "--up", "200e-6", "--span", "100e-6", "--tol", "5e-3"]
-    assert_fails(post_inline(tmp_path, "switch", *args), "out of order")
+    args = ["--requests", "300e-6", "150e-6", "--span", "50e-6", "--tol", "5e-3"]
+    assert_fails(post_inline(tmp_path, "switch", *args, SIGNOFF_VDD=str(VDD)), "settled window")
 
 
 def test_switch_output_below_vref_fails(tmp_path, post_inline):
     make_switch(tmp_path, high=0.2, low=0.29)
-    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS), "not above vref")
+    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS, SIGNOFF_VDD=str(VDD)), "not above vref")
 
 
 def test_switch_still_moving_fails(tmp_path, post_inline):
     make_switch(tmp_path, tau_down=60e-6)
-    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS), "still moves")
+    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS, SIGNOFF_VDD=str(VDD)), "still moves")
 
 
 @pytest.mark.parametrize("options, message", [
-    ({"back": 0.9}, "after the switch back"),
+    ({"back": 0.9}, "after the change back"),
     ({"supply": -1e-6}, "supply current"),
     ({"dark": 0.05}, "vref"),
 ])
 def test_switch_dead_or_stuck_circuit_is_not_measured(tmp_path, post_inline, options, message):
     make_switch(tmp_path, **options)
-    result = post_inline(tmp_path, "switch", *SWITCH_ARGS)
+    result = post_inline(tmp_path, "switch", *SWITCH_ARGS, SIGNOFF_VDD=str(VDD))
     assert result.returncode == 0 and result.stdout.startswith("not measured") and message in result.stdout
 
 
@@ -167,8 +217,8 @@ def test_switch_dead_or_stuck_circuit_is_not_measured(tmp_path, post_inline, opt
 def test_switch_garbled_input_fails(tmp_path, post_inline, how):
     make_switch(tmp_path)
     garble(tmp_path / "switch.dat", how)
-    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS))
+    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS, SIGNOFF_VDD=str(VDD)))
 
 
 def test_switch_missing_input_fails(tmp_path, post_inline):
-    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS), "switch.dat")
+    assert_fails(post_inline(tmp_path, "switch", *SWITCH_ARGS, SIGNOFF_VDD=str(VDD)), "switch.dat")

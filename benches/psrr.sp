@@ -1,0 +1,30 @@
+Davrin psrr: supply to output, either range, 10 pF input
+.include ../spice/davrin_tia.spice
+.include nodeset_tia.spice
+.nodeset v(xdut.xtia.xrange.r2m)=0.3 v(xdut.xtia.xrange.r2b)=0.3 v(xdut.xtia.xrange.rm)=0.3
+.nodeset v(xdut.xtia.out1)=0.85 v(xdut.xtia.xrange.ma)=0.85 v(xdut.xtia.xrange.mm)=0.85
+.param cin=10p range1m=0
+
+* the supply's ripple through its source resistance
+vsup sup 0 dc {vdd} ac 1
+rsup sup vdd 10
+
+xdut vdd 0 iin vout series_on shunt_on davrin_tia_sw
+* range1m = 1 holds the 1 MOhm range on. The controls come from logic on the
+* same supply, through its output resistance, so they carry its ripple too.
+eseries series 0 vdd 0 {range1m}
+eshunt shunt 0 vdd 0 {1 - range1m}
+rseries series series_on 1k
+rshunt shunt shunt_on 1k
+
+cpd iin 0 {cin}
+cl vout 0 2p
+
+.control
+op
+wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
+ac dec 20 10 10meg
+let gain = v(vout)/v(sup)
+wrdata psrr.dat gain
+.endc
+.end
