@@ -1,0 +1,77 @@
+// Reset test of davrin_seq: every output must be known from the moment reset
+// is asserted, before any clock edge, and on every clock after its release.
+
+`timescale 1ns / 1ps
+
+module davrin_seq_reset_tb;
+
+    localparam real PERIOD = 1000.0;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic range = 1'b1;
+    wire ready;
+    wire series_on;
+    wire shunt_on;
+
+    logic [2:0] unknown = 3'b000;
+    integer checks = 0;
+    integer failures = 0;
+
+    davrin_seq dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .range(range),
+        .ready(ready),
+        .series_on(series_on),
+        .shunt_on(shunt_on)
+    );
+
+    task automatic check(input string when);
+        logic [2:0] now;
+        now = {ready === 1'bx || ready === 1'bz,
+               series_on === 1'bx || series_on === 1'bz,
+               shunt_on === 1'bx || shunt_on === 1'bz};
+        if (now != 3'b000 && unknown == 3'b000)
+            $display("first unknown at %0t (%s): ready %b series_on %b shunt_on %b",
+                     $time, when, ready, series_on, shunt_on);
+        unknown = unknown | now;
+        checks = checks + 1;
+    endtask
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+
+        // Every flop starts unknown. Reset with the clock held low.
+        #100 rst_n = 1'b0;
+        #10 check("in reset, no clock");
+        if (series_on !== 1'b0 || shunt_on !== 1'b1 || ready !== 1'b0) begin
+            $display("reset state wrong: ready %b series_on %b shunt_on %b", ready, series_on, shunt_on);
+            failures = failures + 1;
+        end
+
+        // clocks in reset, then release with the 1 MOhm range requested
+        repeat (3) begin
+            #(PERIOD / 2) clk = 1'b1;
+            #(PERIOD / 2) clk = 1'b0;
+            check("in reset, clocked");
+        end
+        #(PERIOD / 4) rst_n = 1'b1;
+        repeat (100) begin
+            #(PERIOD / 2) clk = 1'b1;
+            #(PERIOD / 4) check("after reset, high clock");
+            #(PERIOD / 4) clk = 1'b0;
+        end
+        if (series_on !== 1'b1 || shunt_on !== 1'b0 || ready !== 1'b1) begin
+            $display("no settled 1 MOhm range after reset: ready %b series_on %b shunt_on %b",
+                     ready, series_on, shunt_on);
+            failures = failures + 1;
+        end
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown[0] + unknown[1] + unknown[2]);
+        $finish;
+    end
+
+endmodule
