@@ -76,3 +76,25 @@ plots: all
 
 clean:
 	rm -rf build spec
+
+# Range sequencer: the OpenROAD flow (about a minute), its gate netlist as
+# SPICE, and a transistor-level run of that netlist at each corner
+FLOW_RESULTS := build/flow/results/sky130hd/davrin_seq/base
+SEQ_CORNERS := tt ss_cold ff_hot
+
+.PHONY: flow gates seq-gates
+
+all: flow gates
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: rtl/davrin_seq.sv scripts/flow.py
+	python3 scripts/flow.py
+
+gates: build/flow/davrin_seq.spice
+
+build/flow/davrin_seq.spice: $(FLOW_RESULTS)/6_final.v scripts/gates.py
+	python3 scripts/gates.py $< $@
+
+seq-gates: gates
+	@status=0; for corner in $(SEQ_CORNERS); do python3 scripts/seq_gates.py --corner $$corner || status=1; done; exit $$status

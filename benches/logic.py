@@ -125,8 +125,9 @@ def settling(time, vout, ready, series_on, shunt_on, request):
         stop = changes[number + 1][0] if number + 1 < len(changes) else time[-1]
         name = f"change {number + 1} to {'1M' if level else '10M'} at {start * 1e6:.1f} us"
 
+        was_ready = ready[max(np.searchsorted(time, start) - 1, 0)] > LOGIC_THRESHOLD_V
         fall = falls[(falls >= start) & (falls < stop)]
-        if fall.size == 0 or fall[0] - start > READY_FALL_MAX_S:
+        if was_ready and (fall.size == 0 or fall[0] - start > READY_FALL_MAX_S):
             failures += 1
             lines.append(f"{name}: ready did not fall within {READY_FALL_MAX_S * 1e9:.0f} ns")
 
@@ -136,14 +137,14 @@ def settling(time, vout, ready, series_on, shunt_on, request):
             lines.append(f"{name}: ready never rose")
             continue
 
-        tail = (time >= stop - FINAL_WINDOW_S) & (time <= stop)
-        window = (time >= rise[0]) & (time <= stop)
+        tail = (time >= stop - FINAL_WINDOW_S) & (time < stop)
+        window = (time >= rise[0]) & (time < stop)
         if np.count_nonzero(tail) < 2 or np.count_nonzero(window) < 2:
             raise BenchError(f"{name}: too few points after ready")
         final = float(np.mean(vout[tail]))
         error = float(np.max(np.abs(vout[window] - final)))
         worst = max(worst, error)
-        span = (time >= start) & (time <= stop)
+        span = (time >= start) & (time < stop)
         outside = np.nonzero(np.abs(vout[span] - final) > SETTLE_BAND_V)[0]
         settled_after = time[span][outside[-1]] - start if outside.size else 0.0
         slowest = max(slowest, settled_after)
