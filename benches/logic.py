@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Logic bench of the range sequencer: Icarus testbench, reset test, and the
-sequencer in d_cosim against the Verilog-A model."""
+"""Logic bench of the range sequencer: Icarus testbench and reset test on the
+RTL and on the flow's gate netlist, and the RTL in d_cosim against the
+Verilog-A model."""
 
 import argparse
 import os
@@ -18,6 +19,12 @@ TESTBENCH = ROOT / "rtl" / "davrin_seq_tb.sv"
 RESET_TEST = ROOT / "rtl" / "davrin_seq_reset_tb.sv"
 MODEL_DECK = ROOT / "benches" / "logic_model.sp"
 MODEL_OSDI = ROOT / "build" / "model" / "davrin_tia.osdi"
+GATE_NETLIST = ROOT / "build" / "flow" / "results" / "sky130hd" / "davrin_seq" / "base" / "6_final.v"
+
+# The gate netlist runs on the kit's functional cell models with a unit delay
+# in every cell, so its outputs are checked 20 ns after an edge.
+GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+GATE_CHECK_NS = 20
 
 # Settled means within one step of a 10-bit converter across the 1.15 V
 # output span, from the rise of ready to the next change of the request.
@@ -52,10 +59,10 @@ def read_count(text, name):
     return int(found[0])
 
 
-def run_icarus(sources, folder, name):
+def run_icarus(sources, folder, name, options=()):
     """Compile and run one testbench, and return its log."""
     binary = folder / f"{name}.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+    compile_run = subprocess.run(["iverilog", "-g2012", *options, "-o", str(binary), *map(str, sources)],
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog failed on {name}:\n{compile_run.stderr}")
@@ -85,8 +92,9 @@ def read_model_data(path):
     for column in range(2, 10, 2):
         if not np.array_equal(table[:, column], time):
             raise BenchError(f"{path}: the time columns differ")
-    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: time does not rise, or a value is not finite")
+    # ngspice can write one time point twice where events meet
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0] or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: time runs backwards, or a value is not finite")
     return time, table[:, 1], table[:, 3], table[:, 5], table[:, 7], table[:, 9]
 
 
@@ -193,6 +201,7 @@ def run_model(folder, osdi):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--osdi", type=Path, default=MODEL_OSDI)
+    parser.add_argument("--netlist", type=Path, default=GATE_NETLIST, help="the flow's gate netlist")
     parser.add_argument("--folder", type=Path,
                         default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
     args = parser.parse_args()
@@ -201,7 +210,11 @@ def main():
         for tool in ("iverilog", "vvp", "ngspice"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} is not on PATH")
-        for source in (RTL, TESTBENCH, RESET_TEST, MODEL_DECK, args.osdi):
+        if not os.environ.get("PDK_ROOT"):
+            raise BenchError("PDK_ROOT is not set")
+        cell_models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+        gate_sources = [cell_models / "primitives.v", cell_models / "sky130_fd_sc_hd.v", args.netlist]
+        for source in (RTL, TESTBENCH, RESET_TEST, MODEL_DECK, args.osdi, *gate_sources):
             if not source.is_file():
                 raise BenchError(f"{source} is missing")
         folder = args.folder.resolve()
@@ -217,6 +230,18 @@ def main():
         reset_failures = read_count(log, "failures")
         unknown = read_count(log, "unknown_outputs")
 
+        # the same testbench and reset test on the flow's gate netlist
+        options = [*GATE_DEFINES, f"-I{cell_models}"]
+        log = run_icarus([*gate_sources, TESTBENCH], folder, "gate_testbench",
+                         [*options, f"-Pdavrin_seq_tb.CHECK={GATE_CHECK_NS}"])
+        gate_failures = read_count(log, "failures")
+        for line in log.splitlines():
+            if line.startswith("FAIL"):
+                print(f"gates: {line}")
+        log = run_icarus([*gate_sources, RESET_TEST], folder, "gate_reset", options)
+        gate_failures += read_count(log, "failures")
+        unknown += read_count(log, "unknown_outputs")
+
         data = run_model(folder / "model", args.osdi)
         settle_failures, worst, slowest, lines = settling(*data)
         for line in lines:
@@ -227,10 +252,11 @@ def main():
 
     print(f"testbench_failures = {testbench_failures}")
     print(f"reset_failures = {reset_failures}")
+    print(f"gate_failures = {gate_failures}")
     print(f"settle_failures = {settle_failures}")
     print(f"settle_error_mv = {worst * 1e3:.4f}")
     print(f"settle_time_us = {slowest * 1e6:.2f}")
-    print(f"failures = {testbench_failures + reset_failures + settle_failures}")
+    print(f"failures = {testbench_failures + reset_failures + gate_failures + settle_failures}")
     print(f"unknown_outputs = {unknown}")
 
 

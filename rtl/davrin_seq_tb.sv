@@ -11,6 +11,9 @@ module davrin_seq_tb;
     localparam real PERIOD = 1000.0;
     // raw change to the opening edge: two synchroniser edges, then the open
     localparam int SYNC_EDGES = 3;
+    // Outputs are checked this long after an edge or a change of the
+    // request. A gate netlist with unit delays needs some tens of ns.
+    parameter real CHECK = 1.0;
 
     logic clk = 1'b0;
     logic clock_running = 1'b1;
@@ -76,10 +79,10 @@ module davrin_seq_tb;
         last_state = {series_on, shunt_on};
     end
 
-    // ready monitor, sampled 1 ns after any change so that zero-delay
-    // updates in one time step settle first
+    // ready monitor, sampled a little after any change so that updates in
+    // one time step settle first
     always @(ready or series_on or shunt_on or range) begin
-        #1;
+        #(CHECK);
         if (ready === 1'b1 && !(series_on === range && shunt_on === !range))
             fail("ready high while the applied range differs from the request");
         if (ready !== 1'b0 && ready !== 1'b1 && rst_n === 1'b1)
@@ -137,23 +140,23 @@ module davrin_seq_tb;
         start = edges;
         gap_opens = opens;
         request(value);
-        #1 expect_ready(1'b0, {what, ": ready right after the request"});
+        #(CHECK) expect_ready(1'b0, {what, ": ready right after the request"});
         clocks(SYNC_EDGES - 1);
-        #1 expect_state(!value, value, {what, ": before the open"});
+        #(CHECK) expect_state(!value, value, {what, ": before the open"});
         clocks(1);
-        #1 expect_state(1'b0, 1'b0, {what, ": open"});
+        #(CHECK) expect_state(1'b0, 1'b0, {what, ": open"});
         if (opens != gap_opens + 1)
             fail({what, ": closed device did not open exactly once"});
         clocks(GAP - 1);
-        #1 expect_state(1'b0, 1'b0, {what, ": last clock of the gap"});
+        #(CHECK) expect_state(1'b0, 1'b0, {what, ": last clock of the gap"});
         clocks(1);
-        #1 expect_state(value, !value, {what, ": closed"});
+        #(CHECK) expect_state(value, !value, {what, ": closed"});
         if (close_edge - open_edge != GAP)
             fail($sformatf("%s: gap of %0d clocks, not %0d", what, close_edge - open_edge, GAP));
         clocks(SETTLE - 1);
-        #1 expect_ready(1'b0, {what, ": one clock before the settling count"});
+        #(CHECK) expect_ready(1'b0, {what, ": one clock before the settling count"});
         clocks(1);
-        #1 expect_ready(1'b1, {what, ": after the settling count"});
+        #(CHECK) expect_ready(1'b1, {what, ": after the settling count"});
     endtask
 
     // Wait for the request to be met and settled, with a limit.
@@ -165,7 +168,7 @@ module davrin_seq_tb;
             clocks(1);
             waited = waited + 1;
         end
-        #1;
+        #(CHECK);
         if (ready !== 1'b1)
             fail({what, ": never ready"});
         expect_state(range, !range, what);
@@ -183,13 +186,13 @@ module davrin_seq_tb;
 
         // reset
         #(PERIOD * 2.3);
-        #1 expect_state(1'b0, 1'b1, "in reset");
+        #(CHECK) expect_state(1'b0, 1'b1, "in reset");
         expect_ready(1'b0, "in reset");
         rst_n = 1'b1;
         clocks(SETTLE - 1);
-        #1 expect_ready(1'b0, "one clock before the count after reset");
+        #(CHECK) expect_ready(1'b0, "one clock before the count after reset");
         clocks(1);
-        #1 expect_ready(1'b1, "count after reset");
+        #(CHECK) expect_ready(1'b1, "count after reset");
         expect_state(1'b0, 1'b1, "after reset");
 
         // 10 MOhm to 1 MOhm and back
@@ -202,9 +205,9 @@ module davrin_seq_tb;
         series_before = series_closes;
         request(1'b1);
         clocks(SYNC_EDGES + 1);
-        #1 expect_state(1'b0, 1'b0, "reversal in the gap: open");
+        #(CHECK) expect_state(1'b0, 1'b0, "reversal in the gap: open");
         range = 1'b0;
-        #1 expect_ready(1'b0, "reversal in the gap");
+        #(CHECK) expect_ready(1'b0, "reversal in the gap");
         settle("reversal in the gap");
         expect_state(1'b0, 1'b1, "reversal in the gap: back in 10M");
         if (series_closes != series_before)
@@ -214,7 +217,7 @@ module davrin_seq_tb;
         change_range(1'b1, "to 1M before the reversal in the count");
         request(1'b0);
         clocks(SYNC_EDGES + GAP);
-        #1 expect_state(1'b0, 1'b1, "in the count: 10M closed");
+        #(CHECK) expect_state(1'b0, 1'b1, "in the count: 10M closed");
         clocks(20);
         ready_before = ready_edge;
         request(1'b1);
@@ -231,9 +234,9 @@ module davrin_seq_tb;
         // pulse between two edges: never sampled, ready dips for its length
         @(posedge clk);
         #(PERIOD * 0.1) range = 1'b1;
-        #1 expect_ready(1'b0, "short pulse between edges");
+        #(CHECK) expect_ready(1'b0, "short pulse between edges");
         #(PERIOD * 0.3) range = 1'b0;
-        #1 expect_ready(1'b1, "after a short pulse between edges");
+        #(CHECK) expect_ready(1'b1, "after a short pulse between edges");
         clocks(SYNC_EDGES + GAP + 2);
         expect_state(1'b0, 1'b1, "short pulse between edges");
 
@@ -272,7 +275,7 @@ module davrin_seq_tb;
         // reset in the 1 MOhm range and in the gap
         change_range(1'b1, "to 1M before a reset");
         #(PERIOD * 0.3) rst_n = 1'b0;
-        #1 expect_state(1'b0, 1'b1, "reset in 1M");
+        #(CHECK) expect_state(1'b0, 1'b1, "reset in 1M");
         expect_ready(1'b0, "reset in 1M");
         range = 1'b0;
         #(PERIOD * 2) rst_n = 1'b1;
@@ -280,7 +283,7 @@ module davrin_seq_tb;
         request(1'b1);
         clocks(SYNC_EDGES + 1);
         #(PERIOD * 0.3) rst_n = 1'b0;
-        #1 expect_state(1'b0, 1'b1, "reset in the gap");
+        #(CHECK) expect_state(1'b0, 1'b1, "reset in the gap");
         range = 1'b0;
         #(PERIOD * 2) rst_n = 1'b1;
         settle("after reset in the gap");

@@ -20,7 +20,9 @@ Range sequencer from the flow's gate netlist, transistor level
 .include {kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include {netlist}
 .temp {temp}
-.options savecurrents=0
+* The default truncation tolerance let ngspice step 0.3 ns across a clock
+* edge, and a flop took the data that its own clock had just launched.
+.options trtol=1
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

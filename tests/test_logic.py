@@ -120,6 +120,7 @@ def test_model_data_round_trip(tmp_path):
     lambda table: table[:, :8],
     lambda table: table[:50],
     lambda table: np.where(np.isclose(table, table[10, 1]), np.nan, table),
+    lambda table: table[::-1],
 ])
 def test_garbled_model_data_fails(tmp_path, garble):
     data = trace([5e-6, 5e-6])
@@ -127,6 +128,13 @@ def test_garbled_model_data_fails(tmp_path, garble):
     np.savetxt(tmp_path / "bad.dat", garble(table))
     with pytest.raises(BenchError):
         logic.read_model_data(tmp_path / "bad.dat")
+
+
+def test_repeated_time_point_is_read(tmp_path):
+    data = trace([5e-6, 5e-6])
+    table = np.column_stack([value for column in data[1:] for value in (data[0], column)])
+    np.savetxt(tmp_path / "repeat.dat", np.insert(table, 200, table[200], axis=0))
+    assert logic.read_model_data(tmp_path / "repeat.dat")[0].size == table.shape[0] + 1
 
 
 def test_missing_model_data_fails(tmp_path):
