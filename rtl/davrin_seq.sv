@@ -25,16 +25,15 @@ module davrin_seq #(
     output logic shunt_on
 );
 
-    logic series_q;
-    logic shunt_q;
-
     localparam int GAP_BITS = $clog2(GAP + 1);
     localparam int SETTLE_BITS = $clog2(SETTLE + 1);
 
     logic range_meta;
     logic range_sync;
-    logic [GAP_BITS-1:0] gap_count;
     logic range_late;
+    logic series_q;
+    logic shunt_q;
+    logic [GAP_BITS-1:0] gap_count;
     logic [SETTLE_BITS-1:0] settle_count;
     logic ready_q;
 

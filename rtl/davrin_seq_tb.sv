@@ -32,7 +32,6 @@ module davrin_seq_tb;
     integer closes = 0;
     integer opens = 0;
     integer series_closes = 0;
-    integer short_gaps = 0;
     integer seed = 20260105;
 
     davrin_seq dut (
@@ -68,10 +67,8 @@ module davrin_seq_tb;
             close_edge = edges;
             closes = closes + 1;
             if (series_on) series_closes = series_closes + 1;
-            if (rst_n === 1'b1 && edges - open_edge < GAP) begin
-                short_gaps = short_gaps + 1;
+            if (rst_n === 1'b1 && edges - open_edge < GAP)
                 fail($sformatf("gap of %0d clocks, shorter than %0d", edges - open_edge, GAP));
-            end
         end else if (rst_n === 1'b1) begin
             fail($sformatf("switches went from %b to %b without both open",
                            last_state, {series_on, shunt_on}));
@@ -111,7 +108,7 @@ module davrin_seq_tb;
         end
     end
 
-    // helpers
+    // tasks
     task automatic clocks(input integer count);
         repeat (count) @(posedge clk);
     endtask
@@ -135,9 +132,7 @@ module davrin_seq_tb;
 
     // One full change of range, timed edge by edge.
     task automatic change_range(input logic value, input string what);
-        integer start;
         integer gap_opens;
-        start = edges;
         gap_opens = opens;
         request(value);
         #(CHECK) expect_ready(1'b0, {what, ": ready right after the request"});
@@ -180,7 +175,6 @@ module davrin_seq_tb;
         integer ready_before;
         integer closes_before;
         integer series_before;
-        logic [1:0] held;
 
         $timeformat(-9, 0, " ns", 0);
 
