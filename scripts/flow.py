@@ -55,7 +55,7 @@ export FAST_LIB_FILES = {LIB_DIR}/{FAST_LIB}
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.5
 
-# about 40 cells; the power straps on met4 and met5 need some 30 um of core
+# some 70 cells (820 um2); the power straps on met4 and met5 need some 30 um of core
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.4
