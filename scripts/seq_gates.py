@@ -20,9 +20,10 @@ Range sequencer from the flow's gate netlist, transistor level
 .include {kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include {netlist}
 .temp {temp}
-* The default truncation tolerance let ngspice step 0.3 ns across a clock
-* edge, and a flop took the data that its own clock had just launched.
-.options trtol=1
+* With the default tolerances ngspice took 0.3 ns steps across clock edges,
+* and flops took the data that their own edge had just launched (tt) or
+* changed on the falling edge (ff_hot).
+.options trtol=1 reltol=1e-4
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

@@ -5,4 +5,6 @@ The first run of scripts/seq_gates.py at tt, on the flow's gate netlist as SPICE
 
 Cause: ngspice's default truncation tolerance (trtol = 7) let it take steps of 0.3 ns across a clock edge. In one such step `shunt_q` fell and the next-state logic of `gap_count[0]` settled before the leaf clock had crossed half the supply, so the counter's flop took the value that its own edge had just launched. The same netlist passed the Icarus testbench with unit delays, and a rerun of the first 80 us with trtol = 1 counted 0 to 3 and closed the series device after exactly 4 clocks.
 
-Fix: the deck sets trtol = 1. The whole 245 us run then takes about 6 minutes at each corner, and the sequence matches the RTL at tt, ss_cold and ff_hot. Any transistor-level bench that includes the sequencer needs the same option.
+With trtol = 1 alone, ff_hot still went wrong in another way: the gap lasted 2 us and `ready` rose 23 us after a request, because flops changed near the falling clock edge while their leaf clock was still high. A rerun of the first 75 us with reltol = 1e-4 as well (the value that signoff's own runs use) clocked every flop on the rising edge only.
+
+Fix: the deck sets trtol = 1 and reltol = 1e-4. Any transistor-level bench that includes the sequencer needs the same tolerances.
