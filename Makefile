@@ -1,6 +1,6 @@
 # Davrin: netlists from the xschem sources, simulation and checks
 
-LEAVES := davrin_bias davrin_core davrin_gain davrin_out
+LEAVES := davrin_bias davrin_core davrin_gain davrin_out davrin_range
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.
 # The blocks beside the drawn core, as subcircuits for signoff/davrin_core.toml.
 # These are the simulation netlists with their top line uncommented, because
 # xschem's LVS netlist (lvs_netlist 1) leaves out the junction areas.
-BLOCKS := davrin_bias davrin_gain davrin_out
+BLOCKS := davrin_bias davrin_gain davrin_out davrin_range
 SUBCIRCUITS := $(BLOCKS:%=build/subckt/%.spice)
 
 subcircuits: $(SUBCIRCUITS) build/subckt/davrin_fbnet_ref.spice
@@ -76,6 +76,27 @@ plots: all
 
 clean:
 	rm -rf build spec
+
+# The Verilog-A model, compiled for ngspice, and its long records (outside CI)
+.PHONY: model records
+
+model: build/model/davrin_tia.osdi
+
+all: model
+
+build/model/davrin_tia.osdi: model/davrin_tia.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "error: openvaf wrote no model"; exit 1; }
+
+test: model
+
+# The long records on the model fitted at tt, outside CI; doc/records.rst keeps
+# what they printed, and scripts/records.py draws doc/records_noise.png and
+# doc/records_flame.png (matplotlib)
+records: all
+	signoff sim signoff/davrin.toml model --corner tt
+	python3 scripts/records.py build/signoff/davrin.sim.model/spec/model/tt/model_card.spice --corner tt --temp 27
 
 # Range sequencer: the OpenROAD flow (about a minute), its gate netlist as
 # SPICE, and a transistor-level run of that netlist at each corner
