@@ -12,9 +12,9 @@ module davrin_seq #(
     // (4 us at 1 MHz) leave a wide margin even for a much faster host clock,
     // and the T's middle node floats for no longer than that.
     parameter int GAP = 4,
-    // The amplifier settles to within a few mV in about 30 us after a range
-    // change (60 to 90 kHz bandwidth), so 64 clocks of the 1 MHz host clock
-    // leave twice that time.
+    // vout settles to 5 mV within 14 us of the first switch edge at every
+    // corner, and to 1.1 mV within 25 us of the request on the model, so 64
+    // clocks of the 1 MHz host clock leave more than twice that.
     parameter int SETTLE = 64
 ) (
     input  logic clk,
