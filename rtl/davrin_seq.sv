@@ -4,6 +4,8 @@
 // the other device closes, so series_on and shunt_on are never high together.
 // ready is raised SETTLE clocks after the last close, and drops at once while
 // the raw request, the synchronised request and the applied range disagree.
+// A reset opens both devices at once and the shunt closes after the gap, so
+// break before make holds through a reset in the 1 MOhm range too.
 
 `timescale 1ns / 1ps
 
@@ -64,7 +66,7 @@ module davrin_seq #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             series_q <= 1'b0;
-            shunt_q <= 1'b1;
+            shunt_q <= 1'b0;
             gap_count <= '0;
         end else if (wrong_closed) begin
             series_q <= 1'b0;
@@ -96,11 +98,8 @@ module davrin_seq #(
         end
     end
 
-    // A reset in the 1 MOhm range clears series_q and sets shunt_q at the same
-    // moment. The gate on shunt_on holds it off until series_q has fallen, so
-    // the shunt cannot close before the series device opens.
     assign series_on = series_q;
-    assign shunt_on = shunt_q && !series_q;
+    assign shunt_on = shunt_q;
 
     // The raw request takes ready down at once, before the synchroniser sees
     // it, and also with the clock stopped. It is compared with range_late,

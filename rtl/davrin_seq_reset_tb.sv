@@ -45,7 +45,8 @@ module davrin_seq_reset_tb;
         // Every flop starts unknown. Reset with the clock held low.
         #100 rst_n = 1'b0;
         #10 check("in reset, no clock");
-        if (series_on !== 1'b0 || shunt_on !== 1'b1 || ready !== 1'b0) begin
+        // both devices open in reset; the shunt closes after the gap
+        if (series_on !== 1'b0 || shunt_on !== 1'b0 || ready !== 1'b0) begin
             $display("reset state wrong: ready %b series_on %b shunt_on %b", ready, series_on, shunt_on);
             failures = failures + 1;
         end

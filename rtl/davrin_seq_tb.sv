@@ -88,8 +88,6 @@ module davrin_seq_tb;
 
     always @(range) request_edge = edges;
 
-    always @(posedge rst_n) close_edge = edges;
-
     // A request pulse takes ready down for its own length. When an edge has
     // sampled it, ready_q falls on the next edge, so ready can come back
     // for part of a clock, with the switches still on the raw request, before
@@ -180,9 +178,13 @@ module davrin_seq_tb;
 
         // reset
         #(PERIOD * 2.3);
-        #(CHECK) expect_state(1'b0, 1'b1, "in reset");
+        #(CHECK) expect_state(1'b0, 1'b0, "in reset");
         expect_ready(1'b0, "in reset");
         rst_n = 1'b1;
+        clocks(GAP - 1);
+        #(CHECK) expect_state(1'b0, 1'b0, "last clock of the gap after reset");
+        clocks(1);
+        #(CHECK) expect_state(1'b0, 1'b1, "shunt closed after reset");
         clocks(SETTLE - 1);
         #(CHECK) expect_ready(1'b0, "one clock before the count after reset");
         clocks(1);
@@ -269,7 +271,7 @@ module davrin_seq_tb;
         // reset in the 1 MOhm range and in the gap
         change_range(1'b1, "to 1M before a reset");
         #(PERIOD * 0.3) rst_n = 1'b0;
-        #(CHECK) expect_state(1'b0, 1'b1, "reset in 1M");
+        #(CHECK) expect_state(1'b0, 1'b0, "reset in 1M");
         expect_ready(1'b0, "reset in 1M");
         range = 1'b0;
         #(PERIOD * 2) rst_n = 1'b1;
@@ -277,7 +279,7 @@ module davrin_seq_tb;
         request(1'b1);
         clocks(SYNC_EDGES + 1);
         #(PERIOD * 0.3) rst_n = 1'b0;
-        #(CHECK) expect_state(1'b0, 1'b1, "reset in the gap");
+        #(CHECK) expect_state(1'b0, 1'b0, "reset in the gap");
         range = 1'b0;
         #(PERIOD * 2) rst_n = 1'b1;
         settle("after reset in the gap");
