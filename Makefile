@@ -119,3 +119,13 @@ build/flow/davrin_seq.spice: $(FLOW_RESULTS)/6_final.v scripts/gates.py
 
 seq-gates: gates
 	@status=0; for corner in $(SEQ_CORNERS); do python3 scripts/seq_gates.py --corner $$corner || status=1; done; exit $$status
+
+# The flow's gate netlist with the kit's cell models, compiled for d_cosim in
+# the range-switching bench
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+all: build/flow/davrin_seq_gates.vvp
+
+build/flow/davrin_seq_gates.vvp: $(FLOW_RESULTS)/6_final.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s davrin_seq -o $@ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $<
+	@test -s $@ || { echo "error: iverilog wrote no gate netlist for d_cosim"; exit 1; }
