@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, and DR15 to DR23 from the review of the first circuit. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
+The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, and DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
 
 The plan and the first circuit
 ------------------------------
@@ -53,8 +53,8 @@ The plan and the first circuit
    * - DR8
      - In the gain-switched range, a bare 1 MOhm resistor at 10 pF leaves about 10 deg of margin, and overlapping T-switch devices short ``vout``.
      - the range's own rows
-     - The range is not built yet. Its rule stands: about 1.11 MOhm with its own feedback capacitor, break-before-make inside each T-switch.
-     - listed in signoff/pending (gain_switched_range, range_sequencer)
+     - R2 with its own feedback capacitor, and break before make inside each T-switch with a counted gap (DR24 to DR26, DR30).
+     - loop_range, ac_range, square_range and switch_range at every corner; the logic bench
    * - DR9
      - The PDK's res_xhigh_po is silent in .noise, so the noise row would read about 9 pA low.
      - binding row noise read optimistic
@@ -143,3 +143,56 @@ Review of the first circuit
      - linearity at the top of the range
      - M2 is a high-Vt PMOS of twice the width, which carries the same 6 uA in weaker inversion, so 50 mV of room reaches 1.501 V there.
      - rows linearity at every corner and linearity_low_supply at ff_hot and 1.7 V, at most 0.1 % (0.022 % worst)
+
+Review of the later parts
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - The range's own capacitor (about 3 pF) raises the high-frequency feedback factor at 0 pF to about 0.5 and lowers the ``fb`` pole, which with the 10 MOhm range's ft leaves about -5 deg at 0 pF.
+     - locked row pm_range fails
+     - The range switches in 4.06 pF of MIM (CMXA to CMXC) between ``vout`` and ``out1`` through its own T-switch, beside Cm1's 0.81 pF, which cuts ft about five times. That T's middle node is held at vss, because on vref it closed a loop through vref's 33 MOhm filter (note 40). Its switches are low-Vt, because ``out1`` sits near 1 V (note 41).
+     - loop_range at every corner, pm_range 56.7 to 66.7 deg, clearance at least 25.5 deg, also with the TC restored; the fault range_miller_one_unit
+   * - DR25
+     - The range is Rc + Rf in parallel with (R2 + Ron), and every 10 kOhm of switch resistance adds 0.8 %, moving with the level of ``fb``.
+     - the range's transimpedance
+     - R2 is two 166.65 um segments of res_xhigh_po, R2 + Ron = 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold. The PMOS on ``fb``'s side is 40/1.5 um, so it leaks 9.5 pA into vref at ff_hot and 1.7 V (note 43).
+     - function_range_tt (0.9996 MOhm), function_range, linearity_range and range_ratio at every corner; tests/test_range.py
+   * - DR26
+     - On a change of ``range`` the synchroniser takes two or three edges while ``ready`` still reports the old range, and with ``clk`` stopped it stays wrong.
+     - ``ready`` reports a range that is not selected
+     - ``ready`` is a registered term ANDed with the raw request's agreement with the applied range, so it falls at once, also with the clock stopped, and any change restarts the count of 64 clocks.
+     - logic bench: the self-checking testbench on the RTL and on the flow's gate netlist (reversals in the gap and in the count, a stopped clock, short pulses, 400 random requests) and the reset test; switch_range at every corner
+   * - DR27
+     - The model's white and flicker noise act only in .noise, so a long noise record in transient would be flat.
+     - the long records
+     - ``make records`` drives ``iin`` with a seeded current (numpy, seed 20261, 400 kS/s, 2 s) whose spectrum is the model's own input-referred .noise at 10 pF, 1/f included.
+     - doc/records.rst (141.32 uV rms from the record against 141.60 uV from .noise); tests/test_records.py; the row model_noise
+   * - DR28
+     - The model's block runs come from ngspice, which drops res_xhigh_po's temperature coefficient, so its curves against temperature would give 10.0 MOhm at -40 C where silicon gives about 11.8 MOhm. model_bw cannot see it, because the transistors lose the same coefficient.
+     - the datasheet's curves against temperature
+     - The model bench restores the combined models' coefficient in every block run and in the transistor runs that it compares with, and prints the body factor (1.18171 at -40 C). The datasheet's sweeps run with the same coefficient restored.
+     - model_bw, model_bandwidth and model_bw_range at every corner; ``make datasheet``
+   * - DR29
+     - ``ready`` formed from ``range_sync`` in two paths into one AND rose for a moment as the synchroniser caught up.
+     - ``ready`` reports a range that is not applied
+     - The raw request is compared with ``range_late``, one edge after ``range_sync``, so ``ready_q`` has fallen before the comparison comes true again (note 47).
+     - logic bench
+   * - DR30
+     - A reset in the 1 MOhm range cleared the series device and set the shunt on the same edge, so the two controls crossed at 343 mV at tt and 515 mV at ff_hot at transistor level (note 53).
+     - break before make lost at a reset
+     - A reset opens both devices at once, and the shunt closes after the counted gap once the clock runs. R2's far end is open from the reset on, so the amplifier is in the 10 MOhm range at once.
+     - logic bench (reset in 1 MOhm and in the gap); switch_range (range_gap 4.0 us, range_overlap 0 ns at every corner)
+   * - DR31
+     - The sequencer's gate netlist at transistor level needs steps of a nanosecond at every clock edge: 20 us of the whole circuit took 116 s, so a change of range and back would take about 40 minutes a corner.
+     - CI time
+     - The switching bench runs the flow's gate netlist of kit cells in d_cosim with the kit's cell models, driving the transistor-level T-switches through 1 kOhm with 2 ns edges (about 1 minute a corner). The transistor-level run of the same netlist alone stays a make target (``make seq-gates``, note 52).
+     - switch_range at every corner; ``make seq-gates`` at tt, ss_cold and ff_hot

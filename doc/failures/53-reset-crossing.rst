@@ -5,7 +5,7 @@ The first version of scripts/seq_gates.py called any crossing of ``series_on`` a
 
 Cause: the asynchronous reset clears ``series_q`` and sets ``shunt_q`` at the same moment. The gate on ``shunt_on`` holds it low until ``series_q`` has fallen, which gives one gate delay and no counted gap. Every change of range made by the clock keeps its 4 us gap.
 
-The logic is unchanged, because ``rst_n`` must give the 10 MOhm range at once, with or without a clock. The check now fails only where both controls are above half the supply together, which never happens, and prints the crossing. With the final tolerances (trtol = 1, reltol = 1e-4) ``make seq-gates`` gives:
+The check now fails only where both controls are above half the supply together, and prints the crossing. With the tolerances of note 52 (trtol = 1, reltol = 1e-4) ``make seq-gates`` gave, for that first logic:
 
 =======  ===============  ==============  ========
 Corner   series_on falls  shunt_on rises  Crossing
@@ -15,4 +15,6 @@ ss_cold  1.66 ns          2.06 ns         73 mV
 ff_hot   0.62 ns          0.70 ns         515 mV
 =======  ===============  ==============  ========
 
-The times are from ``rst_n`` falling to each control crossing half the supply. The drivers of the T-switches must keep each device off up to about 0.5 V, or add their own non-overlap, for this one case.
+The times are from ``rst_n`` falling to each control crossing half the supply.
+
+Fix: a reset now opens both devices at once, and the shunt closes after the counted gap once the clock runs (DR30). R2's far end is open from the reset on, so the amplifier is in the 10 MOhm range at once, and break before make holds through a reset in either range. The testbench and the reset test expect both controls low in reset and the shunt closed GAP clocks after the release.
