@@ -129,3 +129,11 @@ all: build/flow/davrin_seq_gates.vvp
 build/flow/davrin_seq_gates.vvp: $(FLOW_RESULTS)/6_final.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s davrin_seq -o $@ $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $<
 	@test -s $@ || { echo "error: iverilog wrote no gate netlist for d_cosim"; exit 1; }
+
+# The datasheet's sweeps, curves and results table, outside CI (matplotlib);
+# scripts/datasheet.py writes doc/datasheet_*.png and doc/datasheet_results.rst
+# and keeps its log in build/datasheet
+.PHONY: datasheet
+
+datasheet: all
+	python3 scripts/datasheet.py all

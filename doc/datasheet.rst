@@ -1,0 +1,123 @@
+Davrin datasheet
+================
+
+Davrin is a photocurrent front end on SKY130 for flame and smoke sensor chips. It turns the current of a photodiode of up to 30 pF into a voltage with a transimpedance of 10 MOhm or 1 MOhm, from one 1.7 to 1.9 V supply at about 51 uW. Behind 10 pF it keeps more than 50 kHz of bandwidth at every corner with no peaking, and its input-referred noise from 100 Hz to 50 kHz is about 15 pA rms in the 10 MOhm range.
+
+The feedback resistor Rf is a long serpentine of res_xhigh_po, whose own capacitance puts a pole near the band. A matched low-pass Rc-Cc in the feedback path cancels it, with (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz gives the loop the zero that sets its phase margin. The forward amplifier is a PMOS-input folded cascode, a common-source gain stage with an overload clamp and a class-A output stage under nested Miller compensation, biased by a beta multiplier. The 1 MOhm range adds R2 with its own feedback capacitor through T-switches on its driven side, so no switch touches ``iin``, and it switches in extra Miller capacitance to keep the loop's margin. A small sequencer clocked by the host changes the range with break before make and tells the host when the output has settled.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - vdd
+     - supply
+     - 1.7 to 1.9 V
+     - about 28 uA at 1.8 V
+   * - vss
+     - supply
+     - 0 V
+     - substrate
+   * - iin
+     - input
+     - 0.30 V
+     - photodiode cathode, anode on vss; photocurrent leaves ``iin``
+   * - vout
+     - output
+     - 0.30 to 1.45 V
+     - rises by the transimpedance times the photocurrent; load 2 pF
+   * - clk
+     - input
+     - 1.8 V logic
+     - host clock of the sequencer, 1 MHz nominal
+   * - rst_n
+     - input
+     - 1.8 V logic
+     - asynchronous reset, active low; the 10 MOhm range at once
+   * - range
+     - input
+     - 1.8 V logic
+     - 1 selects the 1 MOhm range; synchronised inside
+   * - ready
+     - output
+     - 1.8 V logic
+     - high once the selected range has settled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -40 to 85 C
+   * - Photodiode capacitance
+     - 0 to 30 pF (the rows hold at 10 pF; the margin rows from 0 to 30 pF)
+   * - Full scale
+     - about 115 nA in the 10 MOhm range and 1.15 uA in the 1 MOhm range, where vout reaches 1.45 V
+   * - Overload
+     - 1 uA into the 10 MOhm range, with recovery in about 25 us
+   * - Host clock
+     - 1 MHz nominal; the gate netlist is timed at 10 MHz
+
+The output rests at vref (0.30 V) with no light, so the photodiode has 0.3 V of reverse bias. In the 10 MOhm range a reading is ``(vout - 0.30 V) / 10 MOhm``, and in the 1 MOhm range it is ten times larger, within 0.5 % (row range_ratio).
+
+Changing the range
+------------------
+
+The host sets ``range`` and waits for ``ready``. On a change, the closed device of the T-switches opens first, both stay open for 4 clocks, and then the other device closes. ``ready`` rises 64 clocks after that, 70.2 us after the request at 1 MHz, and falls at once whenever ``range`` differs from the applied range, also with the clock stopped. A reset opens both devices at once, so R2 is disconnected and the amplifier is in the 10 MOhm range, and the shunt closes after the gap once the clock runs.
+
+With 50 nA of light the output is within 8 uV of its settled level when ``ready`` rises, at every corner (switch_range, which runs the flow's gate netlist in d_cosim against the transistor-level amplifier). It settles to 5 mV within 13.1 us of the series device's closing and within 7.3 us of the shunt's.
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+Curves
+------
+
+The curves come from ``make datasheet`` (scripts/datasheet.py), which runs the sweep benches of datasheet/davrin_datasheet.toml with ``signoff sim``: transistors, davrin_core drawn and extracted, the other blocks from their schematics. Every run restores res_xhigh_po's temperature coefficient, which ngspice drops, with the combined models' value (-2.47e-3/K at 2000 Ohm/sq). The photodiode is a current source with the stated capacitance, and the transimpedance is read at 10 Hz. The script keeps what it ran in build/datasheet.
+
+.. image:: datasheet_cin.png
+
+Against input capacitance at tt, the bandwidth rises from 72 kHz at 0 pF to about 100 kHz at 20 pF in the 10 MOhm range, because the loop's damping falls as the capacitance grows. At 30 pF the response peaks by 0.2 dB. The noise rises from 9.7 pA, just above Rf's Johnson floor of 9.1 pA, to 33.0 pA at 30 pF, because the OTA's voltage noise reaches the input through the capacitance. In the 1 MOhm range the floor of R2 in parallel with Rf is 28.8 pA, and the total is 37.6 pA at 10 pF.
+
+.. image:: datasheet_temperature.png
+
+Against temperature at tt and 10 pF, the transimpedance follows Rf's coefficient, from 11.73 MOhm at -40 C to 8.63 MOhm at 85 C, and the bandwidth moves the other way, from 77 to 103 kHz. The host that needs an absolute reading over temperature must calibrate for it. The noise stays between 14.2 and 16.3 pA in the 10 MOhm range.
+
+.. image:: datasheet_noise_density.png
+
+The noise density at tt and 10 pF lies near Rf's Johnson floor from about 500 Hz to 20 kHz. Below 200 Hz the 1/f noise of the OTA and the vref path rises above it, to about 1 pA/rtHz at 10 Hz in the 10 MOhm range. Above the band the OTA's noise rises with the input capacitance.
+
+.. image:: datasheet_psrr.png
+
+Supply rejection at tt and 10 pF is 44 dB at 100 Hz and 31 dB at 1 kHz in the 10 MOhm range. It falls to 12 dB at 10 kHz and below 0 dB from about 50 to 400 kHz, where ripple on the supply reaches vout amplified by up to 1.8 times. In the 1 MOhm range it stays above 14 dB. Davrin must therefore run from a quiet supply, such as its own regulator, and no row of the specification covers supply rejection.
+
+Model
+-----
+
+model/davrin_tia.va is a Verilog-A model of the transimpedance, bandwidth and noise in both ranges, compiled with OpenVAF (``make model``). The model bench fits its parameters at each corner from block runs of the transistors, with the temperature coefficient restored, and compares it with the transistors at 10 pF. It agrees to better than 0.3 % in bandwidth and 2 % in noise at every corner (rows model_bw, model_bw_range and model_noise in the table above). doc/records.rst holds the long records made on the model with ``make records``: two seconds of output noise and the response to a flickering flame. Those figures are the model's.
+
+Sequencer and flow
+------------------
+
+rtl/davrin_seq.sv goes through the PDK's stock OpenROAD flow for sky130hd (``make flow``, scripts/flow.py), timed at a 100 ns clock at the slow and fast corners with a 5 % derate. The logic and flow rows in the table above come from ``signoff sim signoff/davrin.toml logic`` and ``flow``.
+
+Known limits
+------------
+
+- Recovery from a 1 uA overload takes up to 28.7 us at ss_cold with the resistor's temperature coefficient restored, against an aim of 25 us, and stays inside the specification's 50 us.
+- Supply rejection is low near 100 kHz in the 10 MOhm range, as shown above.
+- The 1 MOhm range's noise is set by its own resistor, 28.8 pA from 100 Hz to 50 kHz at 27 C.
+- The transimpedance moves by about -31 % from -40 to 85 C with the resistor's coefficient.

@@ -4,7 +4,7 @@ Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and 
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
-Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. The drawn core's own configuration, signoff/davrin_core.toml, ends in SIGNOFF PASS. The whole circuit's, signoff/davrin.toml, ends in SIGNOFF OPEN, because the Verilog-A model, the 1 MOhm range, its sequencer and the datasheet are not built yet. Those parts, and every figure not yet met, stand in `signoff/pending`, which `make check` prints.
+Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. Both configurations, signoff/davrin_core.toml for the drawn core and signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer, end in SIGNOFF PASS. `signoff/pending`, which `make check` prints, holds only an aim that is not met (overload recovery with the resistor's temperature coefficient restored). The datasheet for users of the block is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -36,7 +36,10 @@ Everything here is transistor level, from the PDK's devices. The OTA and the fee
 | davrin_core | xschem/davrin_core.sch, layout/davrin_core.tcl | davrin_ota and davrin_fbnet, drawn and extracted; the network's inner nodes (fb, nz, r1 to r15) are named at this level, so the schematic and the extraction agree |
 | davrin_gain | xschem/davrin_gain.sch | non-inverting common-source stage (thick-oxide input) into a PMOS mirror, with the clamp that holds `out2` where its sink stays saturated |
 | davrin_out | xschem/davrin_out.sch | class-A common-source output stage with a high-Vt source and Cm2 |
-| davrin_tia | spice/davrin_tia.spice | the top, with estimated loads for the wires between blocks, which are not drawn |
+| davrin_range | xschem/davrin_range.sch | the 1 MOhm range: R2 (two segments of res_xhigh_po) with its own MIM, a T-switch from R2 to `fb` with its shunt to vref, and 4.06 pF of extra Miller capacitance between `vout` and `out1` through its own T-switch |
+| davrin_tia | spice/davrin_tia.spice | the top, with estimated loads for the wires between blocks, which are not drawn; wrappers for the 10 MOhm range, the 1 MOhm range held on, and both with the range's controls brought out |
+| davrin_seq | rtl/davrin_seq.sv | the range sequencer, through the stock OpenROAD flow for sky130hd |
+| davrin_tia_model | model/davrin_tia.va | Verilog-A model of the transimpedance, bandwidth and noise in both ranges |
 
 ## Ports
 
@@ -45,7 +48,11 @@ Everything here is transistor level, from the PDK's devices. The OTA and the fee
 | vdd | supply | 1.7 to 1.9 V | |
 | vss | supply | 0 V | substrate |
 | iin | input | vref | photodiode cathode |
-| vout | output | vref to 1.45 V | rises by 10 MOhm times the photocurrent; load 2 pF |
+| vout | output | vref to 1.45 V | rises by 10 MOhm (or 1 MOhm) times the photocurrent; load 2 pF |
+| clk | input | 1.8 V logic | host clock for the range sequencer, 1 MHz nominal |
+| rst_n | input | 1.8 V logic | asynchronous reset, active low; the 10 MOhm range at once |
+| range | input | 1.8 V logic | 1 selects the 1 MOhm range; synchronised inside |
+| ready | output | 1.8 V logic | high once the selected range has settled |
 
 ## Results
 
@@ -89,6 +96,27 @@ The kit gives two temperature coefficients for res_xhigh_po's body: the combined
 
 Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib), which runs the ac bench at the three corners and the loop bench at tt with the core extracted.
 
+## The 1 MOhm range
+
+R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T-switch on its driven side, so no switch touches `iin` and Rf stays connected in both ranges. It carries its own MIM of 3.09 pF, with R2 C2 equal to (Rc + Rz) Cc, so the one Rc-Rz-Cc network keeps both ranges flat. R2 + Ron is 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold. With the range off, R2's far end floats and the T's middle node is held at vref, so R2 adds no Johnson current. The range also switches in 4.06 pF of Miller capacitance between `vout` and `out1`, which cuts ft about five times and holds the loop's margin against R2's larger feedback capacitance (DR24). Every row of the 10 MOhm range is run with the range present and off.
+
+| (series_on, shunt_on) | State |
+|---|---|
+| (0, 1) | 10 MOhm range |
+| (1, 0) | 1 MOhm range |
+| (0, 0) | the gap between, and reset |
+| (1, 1) | illegal |
+
+## The range sequencer
+
+rtl/davrin_seq.sv synchronises `range` with two flops. On a change, the closed device opens first, both stay open for 4 clocks, and then the other closes. `ready` rises 64 clocks after that close, and falls at once whenever the raw request differs from the applied range, also with the clock stopped. A reset opens both devices at once, and the shunt closes after the gap. At 1 MHz the shunt opens on the third edge after a request, the series device closes on the seventh, and `ready` rises 70.2 us after the request.
+
+The logic bench runs a self-checking testbench on the RTL and on the flow's gate netlist in Icarus, a reset test that fails on any unknown output, and the RTL in d_cosim against the Verilog-A model. The switch_range bench runs the flow's gate netlist in d_cosim against the transistor-level circuit at every corner. `make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (scripts/flow.py), timed at a 100 ns clock at the slow and fast corners with a 5 % derate, and `make seq-gates` runs its gate netlist as kit transistors at the three corners, outside CI.
+
+## The model
+
+model/davrin_tia.va is written as its equations: a forward amplifier with a dominant pole, a complex pair and a right-half-plane zero, Rf as 16 sections with its well capacitance, Cf,eff, Rc, Rz, Cc, the 1 MOhm range's elements, and input-referred noise for the OTA (white and 1/f), the vref path and every resistor. The model bench (benches/model.py) fits it at each corner from block runs of the transistors with the resistor's temperature coefficient restored (the loop broken at Rc's vout end, the network beside the OTA, the OTA's and vref's noise), and compares it with the transistors at 10 pF. doc/records.rst holds the long records made on the model by `make records`.
+
 ## The drawn core
 
 ![davrin_core as drawn](doc/davrin_core_layout.png)
@@ -109,14 +137,19 @@ The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and th
 
 ## Running it
 
-Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds and prints one verdict on its last line, and only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there.
+Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice (with d_cosim and Icarus's ivlng), xschem, Magic, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds and prints one verdict on its last line, and only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the netlists and the drawn core from their sources and runs the main job, the square response at tt, printing the transimpedance |
 | `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ (signoff/davrin.toml and signoff/davrin_core.toml), and prints `signoff/pending` |
 
-`make netlists`, `make subcircuits` and `make layout` build the parts on their own. While working, one bench at one corner is run with `signoff sim signoff/davrin.toml BENCH --corner tt`.
+| `make datasheet` | the datasheet's sweeps, curves and results table (scripts/datasheet.py, needs matplotlib), outside CI |
+| `make records` | the long records on the model, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
+| `make seq-gates` | the sequencer's gate netlist as kit transistors at the three corners, outside CI |
+
+`make netlists`, `make subcircuits`, `make layout`, `make model` and `make flow` build the parts on their own. While working, one bench at one corner is run with `signoff sim signoff/davrin.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
@@ -128,6 +161,9 @@ Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, 
 | benches/ | ngspice decks, the Johnson noise sources, the measurement code and the runner for the TC benches |
 | signoff/ | the two configurations, the locked limits (equal copies) and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
+| datasheet/ | the configuration of the datasheet's sweeps, outside CI |
+| model/ | the Verilog-A model |
+| rtl/ | the range sequencer and its testbenches |
 | tests/ | tests of the measurements and bench pieces, with their cases and the planted faults |
-| scripts/ | the crossing runner and the plots |
-| doc/ | the design review table, the crossing runs and the notes on design failures |
+| scripts/ | the crossing runner, the plots, the datasheet's sweeps, the long records, the flow and the gate netlist's conversion to SPICE |
+| doc/ | the datasheet, the design review table, the crossing runs, the long records and the notes on design failures |
