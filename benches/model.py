@@ -195,7 +195,7 @@ def core_nodes(bench, label="xcore", **nodes):
 
 
 def bias_line(bench):
-    nodes = {name: name for name in ("vdd", "vbp", "vbn", "vcp", "vcn", "vcl", "vref")}
+    nodes = {name: name for name in ("vdd", "vbp", "vbn", "vcp", "vcn", "vcl", "vref", "vraw")}
     nodes["vss"] = "0"
     return instance("xbias", "davrin_bias", bench.ports("davrin_bias"), nodes)
 
@@ -236,7 +236,7 @@ def johnson_bias_lines():
     for line in text.split("\n"):
         words = line.split()
         if words and pattern.fullmatch(words[0].lower()):
-            lines.append(line.replace("xdut.xtia.xbias.", "xbias.").replace("xdut.xtia.vref", "vref"))
+            lines.append(line.replace("xdut.xtia.xbias.", "xbias.").replace("xdut.xtia.vref", "vref").replace("xdut.xtia.vraw", "vraw"))
     if not lines:
         raise ModelError("benches/noise.sp has no Johnson sources for the bias")
     return lines
@@ -287,7 +287,7 @@ def noise_deck(bench, out1, vref):
 
 def range_deck(bench, vref):
     """davrin_range alone in the 1 MOhm range: iin driven, fb held."""
-    nodes = {"vdd": "vdd", "vss": "0", "iin": "iin", "fb": "fb", "vref": "vref", "out1": "out1",
+    nodes = {"vdd": "vdd", "vss": "0", "iin": "iin", "fb": "fb", "vraw": "vref", "out1": "out1",
              "vout": "vout", "series_on": "vdd", "shunt_on": "0"}
     body = [
         "vsup sup 0 {vdd}",

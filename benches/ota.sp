@@ -8,7 +8,7 @@ Davrin ota: open-loop transconductance and unity-gain frequency of the OTA
 vsup sup 0 {vdd}
 rsup sup vdd 10
 
-xbias vdd 0 vbp vbn vcp vcn vcl vref davrin_bias
+xbias vdd 0 vbp vbn vcp vcn vcl vref vraw davrin_bias
 vin in vref dc 0 ac 1
 
 xa vdd 0 in vref out1a vref in fba vbp vcp vcn vcl davrin_core

@@ -46,8 +46,8 @@ xj_r2b xdut.xtia.xrange.r2m xdut.xtia.xrange.r2b johnson l=166.65
 xj_rb xdut.xtia.xbias.nr 0 johnson l=48
 xj_rcn xdut.xtia.xbias.ncr 0 johnson l=338
 xj_rcp vdd xdut.xtia.xbias.pcr johnson l=160
-xj_rv xdut.xtia.xbias.vraw 0 johnson l=21.4
-xj_rfil xdut.xtia.xbias.vraw xdut.xtia.vref johnson l=10350
+xj_rv xdut.xtia.vraw 0 johnson l=21.4
+xj_rfil xdut.xtia.vraw xdut.xtia.vref johnson l=10350
 xj_rcl xdut.xtia.xbias.ncl 0 johnson l=70
 
 .control

@@ -3,9 +3,9 @@
 * The top with Rc's driven end and the range's controls brought out as ports.
 * In use rc is tied to vout; the loop benches break the main loop there.
 .subckt davrin_tia_rc vdd vss iin vout rc series_on shunt_on
-xbias vdd vss vbp vbn vcp vcn vcl vref davrin_bias
+xbias vdd vss vbp vbn vcp vcn vcl vref vraw davrin_bias
 xcore vdd vss iin vref out1 vout rc fb vbp vcp vcn vcl davrin_core
-xrange vdd vss iin fb vref out1 vout series_on shunt_on davrin_range
+xrange vdd vss iin fb vraw out1 vout series_on shunt_on davrin_range
 xgain vdd vss out1 out2 vbn davrin_gain
 xout vdd vss out2 vout vbp davrin_out
 
@@ -17,6 +17,7 @@ cw_out1 out1 vss 15f
 cw_out2 out2 vss 10f
 cw_vout vout vss 35f
 cw_vref vref vss 25f
+cw_vraw vraw vss 15f
 cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f
 cw_vcp vcp vss 15f

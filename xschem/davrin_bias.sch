@@ -14,6 +14,7 @@ C {devices/opin.sym} -200 -840 0 0 {name=p5 lab=vcp}
 C {devices/opin.sym} -200 -800 0 0 {name=p6 lab=vcn}
 C {devices/opin.sym} -200 -760 0 0 {name=p7 lab=vcl}
 C {devices/opin.sym} -200 -720 0 0 {name=p8 lab=vref}
+C {devices/opin.sym} -200 -680 0 0 {name=p9 lab=vraw}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1000 0 0 {name=MB1
 L=4
 W=20

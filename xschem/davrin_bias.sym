@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -90 80 -90 {}
-L 4 -80 90 80 90 {}
-L 4 -80 -90 -80 90 {}
-L 4 80 -90 80 90 {}
+L 4 -80 110 80 110 {}
+L 4 -80 -90 -80 110 {}
+L 4 80 -90 80 110 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=vdd dir=inout}
 L 4 -100 -70 -80 -70 {}
 T {vdd} -75 -76 0 0 0.15 0.15 {}
@@ -36,5 +36,8 @@ T {vcl} -75 44 0 0 0.15 0.15 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=vref dir=out}
 L 4 -100 70 -80 70 {}
 T {vref} -75 64 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=vraw dir=out}
+L 4 -100 90 -80 90 {}
+T {vraw} -75 84 0 0 0.15 0.15 {}
 T {@symname} -40 -110 0 0 0.25 0.25 {}
-T {@name} -40 95 0 0 0.2 0.2 {}
+T {@name} -40 115 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ C {devices/iopin.sym} -200 -1200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -1160 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 -1120 0 0 {name=p3 lab=iin}
 C {devices/iopin.sym} -200 -1080 0 0 {name=p4 lab=fb}
-C {devices/ipin.sym} -200 -1040 0 0 {name=p5 lab=vref}
+C {devices/ipin.sym} -200 -1040 0 0 {name=p5 lab=vraw}
 C {devices/iopin.sym} -200 -1000 0 0 {name=p6 lab=out1}
 C {devices/ipin.sym} -200 -960 0 0 {name=p7 lab=vout}
 C {devices/ipin.sym} -200 -920 0 0 {name=p8 lab=series_on}
@@ -108,8 +108,8 @@ C {devices/lab_pin.sym} 620 -710 0 0 {name=l17 sig_type=std_logic lab=r2b}
 N 620 -760 660 -760 {lab=vdd}
 C {devices/lab_pin.sym} 660 -760 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {series PMOS on R2's side, low-Vt: when off it
-has vref on both sides, so it cannot leak into
-iin} 670 -720 0 0 0.2 0.2 {}
+has the reference on both sides, so it cannot
+leak into iin} 670 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -560 0 0 {name=MS2N
 L=0.15
 W=16
@@ -157,8 +157,8 @@ C {devices/lab_pin.sym} 620 -510 0 0 {name=l25 sig_type=std_logic lab=fb}
 N 620 -560 660 -560 {lab=vdd}
 C {devices/lab_pin.sym} 660 -560 0 1 {name=l26 sig_type=std_logic lab=vdd}
 T {series PMOS on fb's side, low-Vt but long: 9.5
-pA into vref at 85 C, 1.7 V and fb at 1.45 V;
-the switch stays under 3 k at ss_cold} 670 -520 0 0 0.2 0.2 {}
+pA at 85 C, 1.7 V and fb at 1.45 V, but 30 nA with
+fb railed in an overload; under 3 k at ss_cold} 670 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -660 0 0 {name=MSH
 L=0.5
 W=1
@@ -177,12 +177,14 @@ N 1020 -690 1020 -710 {lab=rm}
 C {devices/lab_pin.sym} 1020 -710 0 0 {name=l27 sig_type=std_logic lab=rm}
 N 980 -660 940 -660 {lab=shunt_on}
 C {devices/lab_pin.sym} 940 -660 0 0 {name=l28 sig_type=std_logic lab=shunt_on}
-N 1020 -630 1020 -610 {lab=vref}
-C {devices/lab_pin.sym} 1020 -610 0 0 {name=l29 sig_type=std_logic lab=vref}
+N 1020 -630 1020 -610 {lab=vraw}
+C {devices/lab_pin.sym} 1020 -610 0 0 {name=l29 sig_type=std_logic lab=vraw}
 N 1020 -660 1060 -660 {lab=vss}
 C {devices/lab_pin.sym} 1060 -660 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {shunt: holds the T's middle at vref, so that the
-off device on R2's side has no voltage across it} 1070 -620 0 0 0.2 0.2 {}
+T {shunt: holds the T's middle on vraw, vref's
+unfiltered source, so that the off device on R2's
+side has no voltage across it, and the fb side's
+overload leak stays out of vref's 33 M filter} 1070 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1100 0 0 {name=CMXA model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 N 1400 -1130 1400 -1150 {lab=vout}
 C {devices/lab_pin.sym} 1400 -1150 0 0 {name=l31 sig_type=std_logic lab=vout}
@@ -372,5 +374,5 @@ N 1420 -760 1460 -760 {lab=vdd}
 C {devices/lab_pin.sym} 1460 -760 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {complement of series_on for the PMOS halves} 1470 -720 0 0 0.2 0.2 {}
 T {Off (series_on low): R2's far end r2b floats on C2 and the open switch, so R2 adds no
-Johnson current to iin. Both shunts are NMOS at vref or vss, so shunt_on needs no
+Johnson current to iin. Both shunts are NMOS at vraw or vss, so shunt_on needs no
 complement.} -200 -1400 0 0 0.25 0.25 {}

@@ -24,9 +24,9 @@ T {iin} -75 -46 0 0 0.15 0.15 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=fb dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {fb} -75 -26 0 0 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=vref dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vraw dir=in}
 L 4 -100 0 -80 0 {}
-T {vref} -75 -6 0 0 0.15 0.15 {}
+T {vraw} -75 -6 0 0 0.15 0.15 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=out1 dir=inout}
 L 4 -100 20 -80 20 {}
 T {out1} -75 14 0 0 0.15 0.15 {}
