@@ -279,7 +279,9 @@ def bench_switch(run, args):
         raised = measure.first_edge(time, ready, threshold, max(opened, closed), +1, "ready")
         if raised > end - args.span:
             raise measure.CircuitFailure(f"ready rose at {raised:.6g} s, inside the settled window")
-        settle, final = measure.switch_settling(time, vout, closed, end - args.span, end, args.tol)
+        # vout starts to move when the closed device opens, so its settling
+        # is timed from there
+        settle, final = measure.switch_settling(time, vout, opened, end - args.span, end, args.tol)
         error = abs(np.interp(raised, time, vout) - final)
         gaps.append(closed - opened)
         errors.append(error)

@@ -69,19 +69,21 @@ Operating conditions
    * - Host clock
      - 1 MHz nominal; the gate netlist is timed at 10 MHz
 
-The output rests at vref (0.30 V) with no light, so the photodiode has 0.3 V of reverse bias. In the 10 MOhm range a reading is ``(vout - 0.30 V) / 10 MOhm``, and in the 1 MOhm range it is ten times larger, within 0.5 % (row range_ratio).
+With no light the output rests at vref, 0.30 V at tt and up to 0.36 V fast and hot, and the photodiode has that much reverse bias. The host takes the output's rise above its dark level: in the 10 MOhm range a reading is that rise over 10 MOhm, and in the 1 MOhm range it is ten times larger, within 0.5 % (row range_ratio).
 
 Changing the range
 ------------------
 
 The host sets ``range`` and waits for ``ready``. On a change, the closed device of the T-switches opens first, both stay open for 4 clocks, and then the other device closes. ``ready`` rises 64 clocks after that, 70.2 us after the request at 1 MHz, and falls at once whenever ``range`` differs from the applied range, also with the clock stopped. A reset opens both devices at once, so R2 is disconnected and the amplifier is in the 10 MOhm range, and the shunt closes after the gap once the clock runs.
 
-With 50 nA of light the output is within 8 uV of its settled level when ``ready`` rises, at every corner (switch_range, which runs the flow's gate netlist in d_cosim against the transistor-level amplifier). It settles to 5 mV within 13.1 us of the series device's closing and within 7.3 us of the shunt's.
+With 50 nA of light the output is within 8 uV of its settled level when ``ready`` rises, at every corner (switch_range, which runs the flow's gate netlist in d_cosim against the transistor-level amplifier). It settles to 5 mV within about 20 us of the first switch edge.
 
 Results
 -------
 
 .. include:: datasheet_results.rst
+
+In the run behind this table two schematic runs gave no value, and their cells leave them out: loop_tc at ff_hot and 0 pF, where the loop gain stayed above one up to 100 MHz with the schematic's missing well capacitance, and switch_range at ff_hot, whose settling was then timed from the closing edge, where vout had already settled. The switching bench now times its settling from the opening edge. The rows range_settle_1m and range_settle_10m in this table still come from the closing edge.
 
 Curves
 ------

@@ -263,6 +263,11 @@ def table(extracted, schematic, core, commit):
     ]
     for row in rows_of(SIGNOFF):
         name = row["name"]
+        corners = row.get("corners")
+        if corners:
+            # a row held at fewer corners is shown at those only
+            for values in (schematic, extracted):
+                values[name] = [entry for entry in values.get(name, []) if entry[0].split()[0] in corners]
         lines += [
             f"   * - {row.get('about', name)} ({name})",
             f"     - {limit_text(row)}",
@@ -296,21 +301,25 @@ def run_sweeps(log):
     return figures_cin, figures_temp
 
 
+def write_table(commit):
+    report = ROOT / "build" / "signoff" / "davrin_core" / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing")
+    text = table(read_values(OUT / "extracted" / "spec" / "values.csv"),
+                 read_values(OUT / "schematic" / "spec" / "values.csv"),
+                 json.loads(report.read_text()), commit)
+    (DOC / "datasheet_results.rst").write_text(text)
+
+
 def run_table(log):
     benches = [bench["name"] for bench in tomllib.loads((ROOT / SIGNOFF).read_text()).get("bench", [])]
     for label, extra in (("extracted", []), ("schematic", ["--schematic"])):
         signoff(log, "sim", SIGNOFF, *benches, "--corner", ",".join(LOCK_CORNERS),
                 "--out", f"build/datasheet/{label}", "-j", "3", *extra)
     signoff(log, "run", CORE)
-    report = ROOT / "build" / "signoff" / "davrin_core" / "report.json"
-    if not report.is_file():
-        raise DatasheetError(f"{report} is missing")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    text = table(read_values(OUT / "extracted" / "spec" / "values.csv"),
-                 read_values(OUT / "schematic" / "spec" / "values.csv"),
-                 json.loads(report.read_text()), commit)
-    (DOC / "datasheet_results.rst").write_text(text)
+    write_table(commit)
 
 
 def main():

@@ -146,8 +146,9 @@ def test_switch_known_answer(tmp_path, post_inline):
     make_switch(tmp_path)
     values = switch_figures(post_inline, tmp_path)
     # an exponential from 0.3 V off reaches 5 mV after tau ln(0.3 / 0.005)
-    assert values["settle_1m_us"] == pytest.approx(2 * math.log(0.3 / 0.005), abs=0.02)
-    assert values["settle_10m_us"] == pytest.approx(1 * math.log(0.45 / 0.005), abs=0.02)
+    # timed from the opening, 4 us before the close
+    assert values["settle_1m_us"] == pytest.approx(4 + 2 * math.log(0.3 / 0.005), abs=0.02)
+    assert values["settle_10m_us"] == pytest.approx(4 + 1 * math.log(0.45 / 0.005), abs=0.02)
     assert values["ready_1m_us"] == pytest.approx(3 + 4 + 65, abs=0.01)
     assert values["ready_10m_us"] == pytest.approx(3 + 4 + 65, abs=0.01)
     assert values["gap_us"] == pytest.approx(4.0, abs=0.01)

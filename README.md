@@ -4,7 +4,7 @@ Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and 
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
-Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. Both configurations, signoff/davrin_core.toml for the drawn core and signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer, end in SIGNOFF PASS. `signoff/pending`, which `make check` prints, holds only an aim that is not met (overload recovery with the resistor's temperature coefficient restored). The datasheet for users of the block is doc/datasheet.rst.
+Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. Both configurations, signoff/davrin_core.toml for the drawn core and signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer, end in SIGNOFF PASS. `signoff/pending`, which `make check` prints, holds only an aim that is not met (overload recovery within 25 us with the resistor's temperature coefficient restored). The datasheet for users of the block is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -36,7 +36,7 @@ Everything here is transistor level, from the PDK's devices. The OTA and the fee
 | davrin_core | xschem/davrin_core.sch, layout/davrin_core.tcl | davrin_ota and davrin_fbnet, drawn and extracted; the network's inner nodes (fb, nz, r1 to r15) are named at this level, so the schematic and the extraction agree |
 | davrin_gain | xschem/davrin_gain.sch | non-inverting common-source stage (thick-oxide input) into a PMOS mirror, with the clamp that holds `out2` where its sink stays saturated |
 | davrin_out | xschem/davrin_out.sch | class-A common-source output stage with a high-Vt source and Cm2 |
-| davrin_range | xschem/davrin_range.sch | the 1 MOhm range: R2 (two segments of res_xhigh_po) with its own MIM, a T-switch from R2 to `fb` with its shunt to vref, and 4.06 pF of extra Miller capacitance between `vout` and `out1` through its own T-switch |
+| davrin_range | xschem/davrin_range.sch | the 1 MOhm range: R2 (two segments of res_xhigh_po) with its own MIM, a T-switch from R2 to `fb` with its shunt to vraw (vref's unfiltered source), and 4.06 pF of extra Miller capacitance between `vout` and `out1` through its own T-switch |
 | davrin_tia | spice/davrin_tia.spice | the top, with estimated loads for the wires between blocks, which are not drawn; wrappers for the 10 MOhm range, the 1 MOhm range held on, and both with the range's controls brought out |
 | davrin_seq | rtl/davrin_seq.sv | the range sequencer, through the stock OpenROAD flow for sky130hd |
 | davrin_tia_model | model/davrin_tia.va | Verilog-A model of the transimpedance, bandwidth and noise in both ranges |
@@ -98,7 +98,7 @@ Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib), 
 
 ## The 1 MOhm range
 
-R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T-switch on its driven side, so no switch touches `iin` and Rf stays connected in both ranges. It carries its own MIM of 3.09 pF, with R2 C2 equal to (Rc + Rz) Cc, so the one Rc-Rz-Cc network keeps both ranges flat. R2 + Ron is 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold. With the range off, R2's far end floats and the T's middle node is held at vref, so R2 adds no Johnson current. The range also switches in 4.06 pF of Miller capacitance between `vout` and `out1`, which cuts ft about five times and holds the loop's margin against R2's larger feedback capacitance (DR24). Every row of the 10 MOhm range is run with the range present and off.
+R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T-switch on its driven side, so no switch touches `iin` and Rf stays connected in both ranges. It carries its own MIM of 3.09 pF, with R2 C2 equal to (Rc + Rz) Cc, so the one Rc-Rz-Cc network keeps both ranges flat. R2 + Ron is 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold. With the range off, R2's far end floats and the T's middle node is held on vraw, vref's unfiltered source in davrin_bias, so R2 adds no Johnson current and a leak through the off switch in an overload stays out of vref's filter. The range also switches in 4.06 pF of Miller capacitance between `vout` and `out1`, which cuts ft about five times and holds the loop's margin against R2's larger feedback capacitance (DR24). Every row of the 10 MOhm range is run with the range present and off.
 
 | (series_on, shunt_on) | State |
 |---|---|
