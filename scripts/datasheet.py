@@ -205,11 +205,16 @@ def read_values(path):
     return values
 
 
+def corner_of(where):
+    """The corner at the head of a values table's where, such as 'ss_cold, 3sigma of 30 samples'."""
+    return re.split(r"[ ,]", where, maxsplit=1)[0]
+
+
 def spread(entries):
     """Least, typical (the value at tt, worst of its own sweep) and greatest, with where."""
     least = min(entries, key=lambda entry: entry[1])
     greatest = max(entries, key=lambda entry: entry[1])
-    typical = [entry for entry in entries if entry[0].split()[0] == "tt"]
+    typical = [entry for entry in entries if corner_of(entry[0]) == "tt"]
     return least, typical, greatest
 
 
@@ -267,7 +272,7 @@ def table(extracted, schematic, core, commit):
         if corners:
             # a row held at fewer corners is shown at those only
             for values in (schematic, extracted):
-                values[name] = [entry for entry in values.get(name, []) if entry[0].split()[0] in corners]
+                values[name] = [entry for entry in values.get(name, []) if corner_of(entry[0]) in corners]
         lines += [
             f"   * - {row.get('about', name)} ({name})",
             f"     - {limit_text(row)}",
