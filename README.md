@@ -95,6 +95,8 @@ The figures below are worst cases over the lock's corners: tt (1.8 V, 27 C), ss_
 
 Two schematic runs gave no value in that run: loop_tc at ff_hot and 0 pF, where the loop gain stayed above one up to 100 MHz without the well capacitance that only extraction gives, and switch_range at ff_hot, whose settling the bench then timed from the closing edge, when vout had already settled. The bench now times it from the opening edge.
 
+In `signoff run signoff/davrin.toml`, signoff notes that the square bench's operating point at ss_cold converged only by ngspice's transient fallback (source stepping failed there). The bench checks the working state in its own transient and its figures match the other corners' within 0.01 %, but the note stands open.
+
 The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. At tt the bench's own breakdown gives 12.0 pA for the OTA (8.1 pA of it the input pair), 9.1 pA for Rf, 2.4 pA for the bias and vref path, 0.7 pA for the rest of the network and 0.2 pA for the gain and output stages (extracted core).
 
 The kit gives two temperature coefficients for res_xhigh_po's body: the combined models' -2.47e-3/K at 2000 Ohm/sq, and the libs.ref model's -1.47e-3/K at nominal. The TC benches, the model bench and the datasheet's sweeps restore the larger one, because it raises Rf most at -40 C, which is the bandwidth's worst case.
