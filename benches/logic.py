@@ -59,13 +59,17 @@ def read_count(text, name):
     return int(found[0])
 
 
-def run_icarus(sources, folder, name, options=()):
-    """Compile and run one testbench, and return its log."""
-    binary = folder / f"{name}.vvp"
+def compile_icarus(sources, binary, label, options=()):
     compile_run = subprocess.run(["iverilog", "-g2012", *options, "-o", str(binary), *map(str, sources)],
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed on {name}:\n{compile_run.stderr}")
+        raise BenchError(f"iverilog failed {label}:\n{compile_run.stderr}")
+
+
+def run_icarus(sources, folder, name, options=()):
+    """Compile and run one testbench, and return its log."""
+    binary = folder / f"{name}.vvp"
+    compile_icarus(sources, binary, f"on {name}", options)
     try:
         run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
                              timeout=VVP_TIMEOUT_S, cwd=folder)
@@ -177,11 +181,7 @@ def settling(time, vout, ready, series_on, shunt_on, request):
 
 def run_model(folder, osdi):
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "davrin_seq.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(RTL)],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed for d_cosim:\n{compile_run.stderr}")
+    compile_icarus([RTL], folder / "davrin_seq.vvp", "for d_cosim")
     shutil.copyfile(osdi, folder / "davrin_tia.osdi")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     data = folder / "logic_model.dat"

@@ -122,9 +122,7 @@ def curves(figures_cin, figures_temp, plt):
     plot_against(axes, list(INPUTS_PF), figures_cin, lambda value: ("tt", value), "input capacitance (pF)")
     figure.suptitle("Against input capacitance at tt, 27 C (transistors, core extracted, resistor TC restored)",
                     fontsize=10)
-    figure.tight_layout()
-    figure.savefig(DOC / "datasheet_cin.png", metadata=STAMP)
-    plt.close(figure)
+    save(figure, plt, "datasheet_cin.png")
 
     corner_of = dict((temp, corner) for corner, temp in TEMPERATURES)
     figure, axes = plt.subplots(1, 3, figsize=(12, 3.6), dpi=80)
@@ -132,9 +130,22 @@ def curves(figures_cin, figures_temp, plt):
                  lambda value: (corner_of[value], 10), "temperature (C)")
     figure.suptitle("Against temperature at tt, 1.8 V, 10 pF (transistors, core extracted, resistor TC restored)",
                     fontsize=10)
+    save(figure, plt, "datasheet_temperature.png")
+
+
+def save(figure, plt, name):
     figure.tight_layout()
-    figure.savefig(DOC / "datasheet_temperature.png", metadata=STAMP)
+    figure.savefig(DOC / name, metadata=STAMP)
     plt.close(figure)
+
+
+def frequency_axes(axes, high, ylabel, title, legend_size):
+    axes.set_xlim(10, high)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=legend_size)
 
 
 def density(plt):
@@ -149,15 +160,9 @@ def density(plt):
         line, = axes.loglog(freq, inoise * 1e15, label=f"{name}, total")
         axes.axhline(floor * 1e15, color=line.get_color(), linestyle="--", linewidth=0.8,
                      label=f"{name}, Johnson floor of {resistance / 1e6:.2f} MOhm")
-    axes.set_xlim(10, 1e6)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input current noise (fA/rtHz)")
-    axes.set_title("Noise density at tt, 10 pF (transistors, core extracted)", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(DOC / "datasheet_noise_density.png", metadata=STAMP)
-    plt.close(figure)
+    frequency_axes(axes, 1e6, "input current noise (fA/rtHz)",
+                   "Noise density at tt, 10 pF (transistors, core extracted)", 7)
+    save(figure, plt, "datasheet_noise_density.png")
 
 
 def supply_rejection(plt):
@@ -165,15 +170,9 @@ def supply_rejection(plt):
     for range1m, name in RANGES:
         freq, (gain,) = measure.read_sweep(run_folder("psrr", "psrr", "tt", 10, range1m) / "psrr.dat", 1, True)
         axes.semilogx(freq, -20 * np.log10(np.abs(gain)), label=name)
-    axes.set_xlim(10, 10e6)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("supply rejection (dB)")
-    axes.set_title("Supply to vout at tt, 10 pF (transistors, core extracted)", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "datasheet_psrr.png", metadata=STAMP)
-    plt.close(figure)
+    frequency_axes(axes, 10e6, "supply rejection (dB)",
+                   "Supply to vout at tt, 10 pF (transistors, core extracted)", 8)
+    save(figure, plt, "datasheet_psrr.png")
 
 
 # results table
