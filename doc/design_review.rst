@@ -164,7 +164,7 @@ Review of the later parts
    * - DR25
      - The range is Rc + Rf in parallel with (R2 + Ron), and every 10 kOhm of switch resistance adds 0.8 %, moving with the level of ``fb``.
      - the range's transimpedance
-     - R2 is two 166.65 um segments of res_xhigh_po, R2 + Ron = 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold. The PMOS on ``fb``'s side is 40/1.5 um, so it leaks 9.5 pA at ff_hot and 1.7 V up to the 1.45 V top (note 43). With vout railed in an overload it leaks 30 nA, so the T's shunt holds the middle node on vraw, vref's unfiltered source, not on vref behind its 33 MOhm filter (note 56).
+     - R2 is two 166.65 um segments of res_xhigh_po, R2 + Ron = 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold (DC runs of the range alone, schematic). The PMOS on ``fb``'s side is 40/1.5 um, so it leaks 9.5 pA at ff_hot and 1.7 V up to the 1.45 V top (note 43). With vout railed in an overload it leaks 30 nA, so the T's shunt holds the middle node on vraw, vref's unfiltered source, not on vref behind its 33 MOhm filter (note 56).
      - function_range_tt (0.9996 MOhm), function_range, linearity_range and range_ratio at every corner; overload and overload_ring at ff_hot; tests/test_range.py
    * - DR26
      - On a change of ``range`` the synchroniser takes two or three edges while ``ready`` still reports the old range, and with ``clk`` stopped it stays wrong.

@@ -109,7 +109,7 @@ Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib), 
 
 ## The 1 MOhm range
 
-R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T-switch on its driven side, so no switch touches `iin` and Rf stays connected in both ranges. It carries its own MIM of 3.09 pF, with R2 C2 equal to (Rc + Rz) Cc, so the one Rc-Rz-Cc network keeps both ranges flat. R2 + Ron is 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold. With the range off, R2's far end floats and the T's middle node is held on vraw, vref's unfiltered source in davrin_bias, so R2 adds no Johnson current and a leak through the off switch in an overload stays out of vref's filter. The range also switches in 4.06 pF of Miller capacitance between `vout` and `out1`, which cuts ft about five times and holds the loop's margin against R2's larger feedback capacitance (DR24). Every row of the 10 MOhm range is run with the range present and off.
+R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T-switch on its driven side, so no switch touches `iin` and Rf stays connected in both ranges. It carries its own MIM of 3.09 pF, with R2 C2 equal to (Rc + Rz) Cc, so the one Rc-Rz-Cc network keeps both ranges flat. R2 + Ron is 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold (DC runs of davrin_range alone, schematic). With the range off, R2's far end floats and the T's middle node is held on vraw, vref's unfiltered source in davrin_bias, so R2 adds no Johnson current and a leak through the off switch in an overload stays out of vref's filter. The range also switches in 4.06 pF of Miller capacitance between `vout` and `out1`, which cuts ft about five times and holds the loop's margin against R2's larger feedback capacitance (DR24). Every row of the 10 MOhm range is run with the range present and off.
 
 | (series_on, shunt_on) | State |
 |---|---|
@@ -120,7 +120,7 @@ R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T
 
 ## The range sequencer
 
-rtl/davrin_seq.sv synchronises `range` with two flops. On a change, the closed device opens first, both stay open for 4 clocks, and then the other closes. `ready` rises 64 clocks after that close, and falls at once whenever the raw request differs from the applied range, also with the clock stopped. A reset opens both devices at once, and the shunt closes after the gap. At 1 MHz the shunt opens on the third edge after a request, the series device closes on the seventh, and `ready` rises 70.2 us after the request.
+rtl/davrin_seq.sv synchronises `range` with two flops. On a change, the closed device opens first, both stay open for 4 clocks, and then the other closes. `ready` rises 64 clocks after that close, and falls at once whenever the raw request differs from the applied range, also with the clock stopped. A reset opens both devices at once, and the shunt closes after the gap. At 1 MHz the shunt opens on the third edge after a request, the series device closes on the seventh, and `ready` rises 70.2 us after the request (switch_range in `signoff run signoff/davrin.toml`, with the gate netlist in d_cosim and the core extracted).
 
 The logic bench runs a self-checking testbench on the RTL and on the flow's gate netlist in Icarus, a reset test that fails on any unknown output, and the RTL in d_cosim against the Verilog-A model. The switch_range bench runs the flow's gate netlist in d_cosim against the transistor-level circuit at every corner. `make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (scripts/flow.py), timed at a 100 ns clock at the slow and fast corners with a 5 % derate, and `make seq-gates` runs its gate netlist as kit transistors at the three corners, outside CI.
 
