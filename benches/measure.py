@@ -178,6 +178,23 @@ def magnitude_at(freq, response, at):
     return 10.0 ** np.interp(math.log10(at), np.log10(freq), np.log10(magnitude))
 
 
+def least_rejection(freq, gain, low, high):
+    """The least of -20 log10 |gain| over the sweep's points from low to high, and its frequency."""
+    if not (freq[0] <= low * (1 + 1e-9) and freq[-1] >= high * (1 - 1e-9)):
+        raise MeasureError(f"the sweep does not reach {low:.4g} to {high:.4g} Hz")
+    inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    magnitude = np.abs(gain[inside])
+    if np.any(magnitude <= 0):
+        raise MeasureError("zero response in the sweep")
+    worst = int(np.argmax(magnitude))
+    return -20.0 * math.log10(magnitude[worst]), float(freq[inside][worst])
+
+
+def ripple_current(freq, gain, zt, at, ripple):
+    """The input current that gives the same vout as a ripple on the supply at the frequency at."""
+    return ripple * magnitude_at(freq, gain, at) / magnitude_at(freq, zt, at)
+
+
 def transconductance(freq, current, at):
     """|current| per volt of drive at the frequency at."""
     return magnitude_at(freq, current, at)

@@ -136,15 +136,26 @@ def bench_noise(run, args):
     ] + [(f"{group}_pa", groups[group] * 1e12) for group in NOISE_GROUPS if group != "ota"]
 
 
-# supply rejection, printed at these frequencies
-PSRR_HZ = (100.0, 1e3, 10e3, 50e3)
+# supply rejection: at 1 and 10 kHz, and the least over the band, each with
+# the input current that 10 mV of ripple stands for
+PSRR_HZ = (("1khz", 1e3), ("10khz", 10e3))
+PSRR_BAND_HZ = (100.0, 1e6)
+PSRR_RIPPLE_V = 10e-3
 
 
 def bench_psrr(run, args):
     operating_point(run)
-    freq, (gain,) = measure.read_sweep(run / "psrr.dat", 1, True)
-    return [(f"psrr_{label}_db", -20.0 * math.log10(measure.magnitude_at(freq, gain, at)))
-            for label, at in zip(("100hz", "1khz", "10khz", "50khz"), PSRR_HZ)]
+    freq, (gain, zt) = measure.read_sweep(run / "psrr.dat", 2, True)
+    figures = []
+    for label, at in PSRR_HZ:
+        figures += [(f"psrr_{label}_db", -20.0 * math.log10(measure.magnitude_at(freq, gain, at))),
+                    (f"ripple_{label}_pa", measure.ripple_current(freq, gain, zt, at, PSRR_RIPPLE_V) * 1e12)]
+    least, where = measure.least_rejection(freq, gain, *PSRR_BAND_HZ)
+    return figures + [
+        ("psrr_min_db", least),
+        ("psrr_min_khz", where / 1e3),
+        ("ripple_min_pa", measure.ripple_current(freq, gain, zt, where, PSRR_RIPPLE_V) * 1e12),
+    ]
 
 
 def bench_ota(run, args):

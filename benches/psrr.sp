@@ -1,8 +1,9 @@
-Davrin psrr: supply to output, either range, 10 pF input
+Davrin psrr: supply ripple to vout and the transimpedance, either range, 10 pF input
 .include ../spice/davrin_tia.spice
 .include nodeset_tia.spice
 .nodeset v(xdut.xtia.xrange.r2m)=0.3 v(xdut.xtia.xrange.r2b)=0.3 v(xdut.xtia.xrange.rm)=0.3
 .nodeset v(xdut.xtia.out1)=0.85 v(xdut.xtia.xrange.ma)=0.85 v(xdut.xtia.xrange.mm)=0.85
+.nodeset v(xdut.xtia.xrange.series_off)={vdd*(1-range1m)} v(xdut.xtia.out2)=0.3
 .param cin=10p range1m=0
 
 * the supply's ripple through its source resistance
@@ -17,14 +18,23 @@ eshunt shunt 0 vdd 0 {1 - range1m}
 rseries series series_on 1k
 rshunt shunt shunt_on 1k
 
+* photodiode with its anode on vss, and a light source for the transimpedance
 cpd iin 0 {cin}
+ilight 0 iin dc 0 ac 0
 cl vout 0 2p
 
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
-ac dec 20 10 10meg
-let gain = v(vout)/v(sup)
-wrdata psrr.dat gain
+
+* supply to vout
+ac dec 40 100 1meg
+let ripple = v(vout)
+* light to vout, for the input-referred current
+alter @vsup[acmag]=0
+alter @ilight[acmag]=1
+ac dec 40 100 1meg
+let zt = v(vout)
+wrdata psrr.dat ac1.ripple zt
 .endc
 .end

@@ -152,10 +152,15 @@ def supply_gain(freq, flat=0.01, corner=1e3):
     return flat * (1 + 1j * freq / corner)
 
 
-def make_psrr(run, flat=0.01, corner=1e3):
+def supply_zt(freq, resistance=1e7, pole=50e3):
+    return resistance / (1 + 1j * freq / pole)
+
+
+def make_psrr(run, flat=0.01, corner=1e3, gain=None):
     write_op(run)
     freq = sweep(high=1e7)
-    write_wrdata(run / "psrr.dat", freq, [supply_gain(freq, flat, corner)])
+    supply = supply_gain(freq, flat, corner) if gain is None else gain(freq)
+    write_wrdata(run / "psrr.dat", freq, [supply, supply_zt(freq)])
 
 
 def make_loop(run, dc_gain=LOOP_GAIN):
@@ -1275,14 +1280,46 @@ def test_ota_fails_outside_the_sweep():
 def test_post_psrr(tmp_path, post_inline, flat, corner):
     make_psrr(tmp_path, flat, corner)
     values = figures(post_inline(tmp_path, "psrr"))
-    for label, at in (("100hz", 100.0), ("1khz", 1e3), ("10khz", 10e3), ("50khz", 50e3)):
-        expected = -20 * math.log10(flat * math.hypot(1, at / corner))
-        assert values[f"psrr_{label}_db"] == pytest.approx(expected, abs=0.01)
+    for label, at in (("1khz", 1e3), ("10khz", 10e3)):
+        gain = flat * math.hypot(1, at / corner)
+        assert values[f"psrr_{label}_db"] == pytest.approx(-20 * math.log10(gain), abs=0.01)
+        current = 10e-3 * gain / abs(supply_zt(at))
+        assert values[f"ripple_{label}_pa"] == pytest.approx(current * 1e12, rel=1e-3)
+    # rising to the band's top, where the last grid point sits just under 1 MHz
+    top = 1e6 * 10 ** -0.007
+    assert values["psrr_min_khz"] == pytest.approx(top / 1e3, rel=1e-3)
+    assert values["psrr_min_db"] == pytest.approx(-20 * math.log10(flat * math.hypot(1, top / corner)), abs=0.01)
+
+
+def resonance(freq, peak_hz, depth=0.5, q=4.0):
+    # a supply path that peaks at peak_hz over a floor of 0.01
+    s = 1j * freq / peak_hz
+    return 0.01 + depth * (s / q) / (1 + s / q + s * s)
+
+
+@pytest.mark.parametrize("peak_hz", [3e3, 300e3])
+def test_psrr_least_finds_the_peak(tmp_path, post_inline, peak_hz):
+    make_psrr(tmp_path, gain=lambda freq: resonance(freq, peak_hz))
+    values = figures(post_inline(tmp_path, "psrr"))
+    assert values["psrr_min_khz"] == pytest.approx(peak_hz / 1e3, rel=0.03)
+    peak = abs(resonance(np.array([peak_hz]), peak_hz)[0])
+    assert values["psrr_min_db"] == pytest.approx(-20 * math.log10(peak), abs=0.05)
+    current = 10e-3 * peak / abs(supply_zt(peak_hz))
+    assert values["ripple_min_pa"] == pytest.approx(current * 1e12, rel=0.03)
+
+
+def test_psrr_least_below_the_band_is_not_counted(tmp_path, post_inline):
+    # falling from a large gain at 10 Hz: the least inside the band is at 100 Hz
+    make_psrr(tmp_path, gain=lambda freq: 0.01 * (1 + 1e3 / (1j * freq)))
+    values = figures(post_inline(tmp_path, "psrr"))
+    assert 0.1 <= values["psrr_min_khz"] <= 0.1025
+    assert values["psrr_min_db"] == pytest.approx(-20 * math.log10(0.01 * math.hypot(1, 1e3 / 100)), abs=0.1)
 
 
 def test_psrr_fails_outside_the_sweep(tmp_path, post_inline):
     make_psrr(tmp_path)
-    freq = sweep(low=1e3, high=1e7)
-    write_wrdata(tmp_path / "psrr.dat", freq, [supply_gain(freq)])
-    result = post_inline(tmp_path, "psrr")
-    assert result.returncode != 0 and "does not reach" in result.stderr
+    for low, high in ((1e3, 1e7), (10.0, 5e5)):
+        freq = sweep(low=low, high=high)
+        write_wrdata(tmp_path / "psrr.dat", freq, [supply_gain(freq), supply_zt(freq)])
+        result = post_inline(tmp_path, "psrr")
+        assert result.returncode != 0 and "does not reach" in result.stderr
