@@ -17,9 +17,12 @@ cdrv drv iin 1p
 vdrv drv 0 dc 0 ac 1
 cl vout 0 2p
 
+* Each analysis starts from the deck afresh (reset), so that its operating point takes
+* the same path as op's: from op's solution ngspice can reach a false state of res_xhigh_po.
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
+reset
 ac dec 40 10 10meg
 * the drive current is j w 1 pF times the source
 let zt = v(vout)/(j(2*pi*frequency)*1e-12)

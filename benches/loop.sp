@@ -21,15 +21,19 @@ iprobe 0 rc dc 0 ac 0
 cpd iin 0 {cin}
 cl vout 0 2p
 
+* Each analysis starts from the deck afresh (reset), so that its operating point takes
+* the same path as op's: from op's solution ngspice can reach a false state of res_xhigh_po.
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.vref)
 
 * voltage injection
+reset
 ac dec 40 0.1 100meg
 wrdata loop1.dat v(vout) v(rc) v(xdut.fb)
 
 * current injection
+reset
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
 ac dec 40 0.1 100meg

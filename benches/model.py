@@ -128,9 +128,13 @@ class Bench:
                f".include {self.netlist}\n" + "\n".join(body + self.params) + "\n.end\n"
 
 
+# the input pair's tail sits about 1 V above vref
+TAIL_ABOVE_VREF = 1.0
+
+
 def core_nodesets(prefix, level):
     names = " ".join(f"v({prefix}{name})={level:g}" for name in NODESET_CORE)
-    return f".nodeset {names}"
+    return f".nodeset {names} v({prefix}tail)={level + TAIL_ABOVE_VREF:g}"
 
 
 # transistor block runs
@@ -154,8 +158,10 @@ def open_loop_deck(bench, range_on=False):
         ".control",
         "op",
         "wrdata op.dat i(vsup) v(vout) v(xdut.vref) v(xdut.out1) v(factor)",
+        "reset",
         "ac dec 20 1 100meg",
         "wrdata open_voltage.dat v(vout) v(iin) v(xdut.vref) i(vprobe)",
+        "reset",
         "alter @vprobe[acmag]=0",
         "alter @iprobe[acmag]=1",
         "ac dec 20 1 100meg",
@@ -217,8 +223,10 @@ def network_deck(bench, out1, vref):
         ".control",
         "op",
         "wrdata op.dat i(vsup) v(vref)",
+        "reset",
         "ac dec 20 1 100meg",
         "wrdata network_rc.dat i(vrc) i(viin)",
+        "reset",
         "alter vrc acmag=0",
         "alter viin acmag=1",
         "ac dec 20 1 100meg",
@@ -271,12 +279,15 @@ def noise_deck(bench, out1, vref):
         ".control",
         "op",
         "wrdata op.dat i(vsup) v(vref)",
+        "reset",
         "noise v(out1) vin dec 20 10 1meg",
         "setplot previous",
         "wrdata ota_noise.dat inoise_spectrum",
+        "reset",
         "noise v(vref) vin dec 20 10 1meg",
         "setplot previous",
         "wrdata vref_noise.dat onoise_spectrum",
+        "reset",
         "noise v(sense) vin dec 20 10 1meg",
         "setplot previous",
         "wrdata input_noise.dat onoise_spectrum",
@@ -300,6 +311,7 @@ def range_deck(bench, vref):
         "vvout vout vref dc 0",
         ".control",
         "op",
+        "reset",
         "ac dec 20 1 100meg",
         "wrdata range_r2.dat i(vfb)",
         ".endc",
@@ -501,10 +513,12 @@ def model_deck(card, temp):
         ".control",
         "op",
         "wrdata op.dat v(vout) v(iin) v(vout2) v(vout3)",
+        "reset",
         "ac dec 40 10 10meg",
         "let zt = v(vout)/(j(2*pi*frequency)*1e-12)",
         "let zt_range = v(vout3)/(j(2*pi*frequency)*1e-12)",
         "wrdata ac.dat zt zt_range",
+        "reset",
         "noise v(vout2) isig dec 40 10 1meg",
         "setplot previous",
         "wrdata noise.dat inoise_spectrum",

@@ -41,10 +41,13 @@ xj_rv xdut.xtia.vraw 0 johnson l=21.4
 xj_rfil xdut.xtia.vraw xdut.xtia.vref johnson l=10350
 xj_rcl xdut.xtia.xbias.ncl 0 johnson l=70
 
+* Each analysis starts from the deck afresh (reset), so that its operating point takes
+* the same path as op's: from op's solution ngspice can reach a false state of res_xhigh_po.
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
 * each generator's own density too, for the breakdown
+reset
 noise v(vout) isig dec 40 10 1meg 1
 setplot previous
 set filetype=ascii

@@ -83,7 +83,39 @@ JOHNSON_GROUPS = (
 )
 
 
-def noise_group(name):
+def subcircuit_lines(text, name):
+    """The device lines of one .subckt in a netlist, continuations joined."""
+    lines = re.sub(r"\n\+", " ", text).split("\n")
+    start = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
+    if len(start) != 1:
+        raise MeasureError(f"the netlist holds {len(start)} definitions of {name}")
+    end = next((i for i in range(start[0], len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise MeasureError(f"{name} has no .ends")
+    return [line.split() for line in lines[start[0] + 1:end] if line[:1].lower() == "x"]
+
+
+def pair_devices(netlist):
+    """Instance paths of the input pair: the core's PMOS whose gates are iin and vref.
+
+    The pair is found by its gates, because the extracted core renumbers its
+    devices and splits them into fingers. In the schematic the pair sits in
+    davrin_ota, where iin and vref are its ports inp and inn.
+    """
+    pair = set()
+    for words in subcircuit_lines(netlist, "davrin_core"):
+        if len(words) > 5 and "pfet" in words[5] and words[2] in ("iin", "vref"):
+            pair.add(f"xdut.xtia.xcore.{words[0].lower()}")
+        elif words[-1] == "davrin_ota":
+            for inner in subcircuit_lines(netlist, "davrin_ota"):
+                if len(inner) > 5 and "pfet" in inner[5] and inner[2] in ("inp", "inn"):
+                    pair.add(f"xdut.xtia.xcore.{words[0].lower()}.{inner[0].lower()}")
+    if not pair:
+        raise MeasureError("no input pair in the netlist: no PMOS of davrin_core has its gate on iin or vref")
+    return pair
+
+
+def noise_group(name, pair):
     """The group of one noise generator of the noise bench, from its instance path."""
     path = re.sub(r"^onoise[._]", "", name)
     johnson = re.fullmatch(r"r\.(xj_\w+)\.rplain", path)
@@ -100,8 +132,8 @@ def noise_group(name):
         # res_xhigh_po's heads are the network's; the core keeps no other one
         if ".xcore.xfb." in path or re.search(r"\.rend[12]$", path):
             return "network"
-        # the input pair is the core's only low-Vt PMOS
-        return "pair" if "pfet_01v8_lvt" in path else "ota"
+        device = re.fullmatch(r"m\.(\S+)\.msky130_fd_pr__\w+", path)
+        return "pair" if device and device[1] in pair else "ota"
     return "rest"
 
 
@@ -117,7 +149,12 @@ def bench_noise(run, args):
     inoise, onoise = columns["inoise_spectrum"], columns["onoise_spectrum"]
     contributions = {name: columns[name] for name in measure.device_totals(names, "onoise")
                      if name != "onoise_spectrum"}
-    groups = measure.noise_groups(freq, inoise, onoise, contributions, noise_group,
+    try:
+        netlist = (run / "cells.spice").read_text()
+    except OSError as error:
+        raise MeasureError(f"{run / 'cells.spice'}: cannot read ({error.strerror})") from None
+    pair = pair_devices(netlist)
+    groups = measure.noise_groups(freq, inoise, onoise, contributions, lambda name: noise_group(name, pair),
                                   NOISE_LOW_HZ, NOISE_HIGH_HZ)
 
     # the network's resistance is the transimpedance at the sweep's lowest

@@ -23,14 +23,18 @@ cpd iin 0 {cin}
 ilight 0 iin dc 0 ac 0
 cl vout 0 2p
 
+* Each analysis starts from the deck afresh (reset), so that its operating point takes
+* the same path as op's: from op's solution ngspice can reach a false state of res_xhigh_po.
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
 
 * supply to vout
+reset
 ac dec 40 100 1meg
 let ripple = v(vout)
 * light to vout, for the input-referred current
+reset
 alter @vsup[acmag]=0
 alter @ilight[acmag]=1
 ac dec 40 100 1meg

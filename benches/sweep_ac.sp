@@ -21,9 +21,12 @@ cpd iin 0 {cin}
 isig 0 iin dc 0 ac 1
 cl vout 0 2p
 
+* Each analysis starts from the deck afresh (reset), so that its operating point takes
+* the same path as op's: from op's solution ngspice can reach a false state of res_xhigh_po.
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
+reset
 ac dec 40 10 10meg
 let zt = v(vout)
 wrdata ac.dat zt

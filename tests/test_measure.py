@@ -1,6 +1,7 @@
 """Tests of the bench measurements and post.py, on synthetic wrdata files."""
 
 import math
+import shutil
 import os
 import subprocess
 import sys
@@ -190,9 +191,10 @@ def write_raw(path, freq, vectors):
 
 # input-referred densities of each group's generators, in fA/rtHz, named as ngspice names them
 NOISE_GENERATORS = {
-    "onoise.m.xdut.xtia.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt": ("pair", 24.0),
-    "onoise.m.xdut.xtia.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt": ("pair", 18.0),
+    "onoise.m.xdut.xtia.xcore.xota.xm1.msky130_fd_pr__pfet_01v8": ("pair", 24.0),
+    "onoise.m.xdut.xtia.xcore.xota.xm2.msky130_fd_pr__pfet_01v8": ("pair", 18.0),
     "onoise.m.xdut.xtia.xcore.xota.xm3.msky130_fd_pr__nfet_01v8": ("ota", 12.0),
+    "onoise.m.xdut.xtia.xcore.xota.xmt.msky130_fd_pr__pfet_01v8": ("ota", 0.0),
     "onoise_r.xdut.xtia.xcore.xota.xrs3.x0.rbody": ("ota", 5.0),
     "onoise.m.xdut.xtia.xbias.xmb1.msky130_fd_pr__nfet_01v8": ("vref", 6.0),
     "onoise_r.xj_rfil.rplain": ("vref", 8.0),
@@ -222,8 +224,10 @@ def noise_vectors(freq, generators=NOISE_GENERATORS, skew=1.0):
     return vectors
 
 
-def make_noise(run, high=1e6, **options):
+def make_noise(run, high=1e6, cells="noise_cells_schematic.spice", **options):
     write_op(run)
+    if cells:
+        shutil.copy(CASES / cells, run / "cells.spice")
     freq = sweep(10.0, high, 20)
     write_raw(run / "noise.raw", freq, noise_vectors(freq, **options))
 
@@ -727,14 +731,42 @@ def test_post_noise(tmp_path, post_inline):
 
 def test_noise_groups_of_extracted_names():
     # an extracted core has no xota or xfb level, and its devices are renumbered
-    assert post_script.noise_group("onoise.m.xdut.xtia.xcore.x7.msky130_fd_pr__nfet_01v8") == "ota"
-    assert post_script.noise_group("onoise.m.xdut.xtia.xcore.x2.msky130_fd_pr__pfet_01v8_lvt") == "pair"
-    assert post_script.noise_group("onoise_r.xdut.xtia.xcore.x31.x0.rend2") == "network"
-    assert post_script.noise_group("onoise_r.xdut.xtia.xcore.x40.x0.rhead") == "ota"
-    assert post_script.noise_group("onoise.m.xdut.xtia.xbias.xmb4.msky130_fd_pr__pfet_01v8") == "vref"
-    assert post_script.noise_group("onoise_r.xj_rz.rplain") == "network"
-    assert post_script.noise_group("onoise_r.xj_rf16.rplain") == "rf"
-    assert post_script.noise_group("onoise_d.xnet.xdnw.dsky130_fd_pr__photodiode") == "rest"
+    pair = post_script.pair_devices((CASES / "noise_cells_extracted.spice").read_text())
+    assert pair == {"xdut.xtia.xcore.x2", "xdut.xtia.xcore.x4"}
+    group = lambda name: post_script.noise_group(name, pair)
+    assert group("onoise.m.xdut.xtia.xcore.x7.msky130_fd_pr__nfet_01v8") == "ota"
+    assert group("onoise.m.xdut.xtia.xcore.x2.msky130_fd_pr__pfet_01v8") == "pair"
+    assert group("onoise.m.xdut.xtia.xcore.x4.msky130_fd_pr__pfet_01v8") == "pair"
+    # the tail source and a dummy share the pair's model and well
+    assert group("onoise.m.xdut.xtia.xcore.x3.msky130_fd_pr__pfet_01v8") == "ota"
+    assert group("onoise.m.xdut.xtia.xcore.x9.msky130_fd_pr__pfet_01v8") == "ota"
+    assert group("onoise_r.xdut.xtia.xcore.x31.x0.rend2") == "network"
+    assert group("onoise_r.xdut.xtia.xcore.x40.x0.rhead") == "ota"
+    assert group("onoise.m.xdut.xtia.xbias.xmb4.msky130_fd_pr__pfet_01v8") == "vref"
+    assert group("onoise_r.xj_rz.rplain") == "network"
+    assert group("onoise_r.xj_rf16.rplain") == "rf"
+    assert group("onoise_d.xnet.xdnw.dsky130_fd_pr__photodiode") == "rest"
+
+
+def test_pair_of_the_schematic():
+    pair = post_script.pair_devices((CASES / "noise_cells_schematic.spice").read_text())
+    assert pair == {"xdut.xtia.xcore.xota.xm1", "xdut.xtia.xcore.xota.xm2"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt davrin_core vdd vss iin vref\nX1 a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n", "no input pair"),
+    (".subckt davrin_core vdd vss iin vref\nX1 a iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n", "no .ends"),
+    ("* nothing here\n", "0 definitions"),
+])
+def test_pair_fails_without_one(text, message):
+    with pytest.raises(MeasureError, match=message):
+        post_script.pair_devices(text)
+
+
+def test_noise_fails_without_a_netlist(tmp_path, post_inline):
+    make_noise(tmp_path, cells=None)
+    result = post_inline(tmp_path, "noise")
+    assert result.returncode != 0 and "cells.spice" in result.stderr
 
 
 @pytest.mark.parametrize("label, options, text", [

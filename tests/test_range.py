@@ -76,12 +76,12 @@ def test_range_off_disconnects_the_miller_capacitor(alone):
     "onoise_r.xdut.xtia.xrange.xr2a.x0.rend1",
 ])
 def test_range_noise_is_the_networks(name):
-    assert post_script.noise_group(name) == "network"
+    assert post_script.noise_group(name, {"xdut.xtia.xcore.xota.xm1"}) == "network"
 
 
 def test_unknown_range_resistor_source_fails():
     with pytest.raises(measure.MeasureError):
-        post_script.noise_group("onoise_r.xj_r2c.rplain")
+        post_script.noise_group("onoise_r.xj_r2c.rplain", {"xdut.xtia.xcore.xota.xm1"})
 
 
 # the TC runner

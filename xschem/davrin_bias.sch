@@ -577,8 +577,8 @@ C {devices/lab_pin.sym} 1280 40 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {timer inverter} 1290 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=MC2
 L=1
-W=10
-nf=2
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -591,13 +591,13 @@ spiceprefix=X
 }
 N 220 530 220 510 {lab=vbp}
 C {devices/lab_pin.sym} 220 510 0 0 {name=l104 sig_type=std_logic lab=vbp}
-N 180 560 140 560 {lab=vcn}
-C {devices/lab_pin.sym} 140 560 0 0 {name=l105 sig_type=std_logic lab=vcn}
+N 180 560 140 560 {lab=vbn}
+C {devices/lab_pin.sym} 140 560 0 0 {name=l105 sig_type=std_logic lab=vbn}
 N 220 590 220 610 {lab=nc}
 C {devices/lab_pin.sym} 220 610 0 0 {name=l106 sig_type=std_logic lab=nc}
 N 220 560 260 560 {lab=vss}
 C {devices/lab_pin.sym} 260 560 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {cascode of MB2: holds its drain as vdd moves, for line regulation} 270 600 0 0 0.2 0.2 {}
+T {cascode of MB2 on vbn, wide: its source sits a Vgs difference above MB2, clear of MB2 at low vdd, and vbp keeps room under vdd} 270 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 560 0 0 {name=MG1
 L=4
 W=2

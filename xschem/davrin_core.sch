@@ -19,6 +19,8 @@ C {devices/ipin.sym} -200 -680 0 0 {name=p9 lab=vcp}
 C {devices/ipin.sym} -200 -600 0 0 {name=p11 lab=vcn}
 C {devices/ipin.sym} -200 -560 0 0 {name=p12 lab=vcl}
 C {davrin_ota.sym} 200 -1000 0 0 {name=xota}
+N 300 -1100 340 -1100 {lab=tail}
+C {devices/lab_pin.sym} 340 -1100 0 1 {name=l40 sig_type=std_logic lab=tail}
 N 100 -1100 60 -1100 {lab=vdd}
 C {devices/lab_pin.sym} 60 -1100 0 0 {name=l1 sig_type=std_logic lab=vdd}
 N 100 -1080 60 -1080 {lab=vss}

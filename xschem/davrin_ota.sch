@@ -16,6 +16,7 @@ C {devices/ipin.sym} -200 -760 0 0 {name=p7 lab=vbp}
 C {devices/ipin.sym} -200 -720 0 0 {name=p8 lab=vcp}
 C {devices/ipin.sym} -200 -640 0 0 {name=p10 lab=vcn}
 C {devices/ipin.sym} -200 -600 0 0 {name=p11 lab=vcl}
+C {devices/iopin.sym} -200 -560 0 0 {name=p12 lab=tail}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -1000 0 0 {name=MT
 L=4
 W=40
@@ -32,14 +33,14 @@ spiceprefix=X
 }
 N 220 -1030 220 -1050 {lab=vdd}
 C {devices/lab_pin.sym} 220 -1050 0 0 {name=l1 sig_type=std_logic lab=vdd}
-N 180 -1000 140 -1000 {lab=vbp}
-C {devices/lab_pin.sym} 140 -1000 0 0 {name=l2 sig_type=std_logic lab=vbp}
+N 180 -1000 140 -1000 {lab=vbt}
+C {devices/lab_pin.sym} 140 -1000 0 0 {name=l2 sig_type=std_logic lab=vbt}
 N 220 -970 220 -950 {lab=tail}
 C {devices/lab_pin.sym} 220 -950 0 0 {name=l3 sig_type=std_logic lab=tail}
 N 220 -1000 260 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 260 -1000 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {20 unit sources: 9 uA tail} 270 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -1000 0 0 {name=M1
+T {20 unit sources: 9 uA tail; gate on vbt, which follows vdd above 20 kHz, so supply ripple leaves the tail current alone} 270 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -1000 0 0 {name=M1
 L=2
 W=180
 nf=18
@@ -50,7 +51,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 560 -1030 560 -1050 {lab=tail}
@@ -59,10 +60,10 @@ N 520 -1000 480 -1000 {lab=inp}
 C {devices/lab_pin.sym} 480 -1000 0 0 {name=l6 sig_type=std_logic lab=inp}
 N 560 -970 560 -950 {lab=f1}
 C {devices/lab_pin.sym} 560 -950 0 0 {name=l7 sig_type=std_logic lab=f1}
-N 560 -1000 600 -1000 {lab=vdd}
-C {devices/lab_pin.sym} 600 -1000 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {W/L = 90 for gm1 of 80 uS; 360 um2 for offset and 1/f} 610 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M2
+N 560 -1000 600 -1000 {lab=tail}
+C {devices/lab_pin.sym} 600 -1000 0 1 {name=l8 sig_type=std_logic lab=tail}
+T {W/L = 90 for gm1 of 80 uS; 360 um2 for offset and 1/f; standard Vt with its well on the tail, so vdd ripple stays off both gates and the tail sits 1 V up} 610 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -1000 0 0 {name=M2
 L=2
 W=180
 nf=18
@@ -73,7 +74,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 900 -1030 900 -1050 {lab=tail}
@@ -82,12 +83,12 @@ N 860 -1000 820 -1000 {lab=inn}
 C {devices/lab_pin.sym} 820 -1000 0 0 {name=l10 sig_type=std_logic lab=inn}
 N 900 -970 900 -950 {lab=f2}
 C {devices/lab_pin.sym} 900 -950 0 0 {name=l11 sig_type=std_logic lab=f2}
-N 900 -1000 940 -1000 {lab=vdd}
-C {devices/lab_pin.sym} 940 -1000 0 1 {name=l12 sig_type=std_logic lab=vdd}
+N 900 -1000 940 -1000 {lab=tail}
+C {devices/lab_pin.sym} 940 -1000 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {matches M1} 950 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -1000 0 0 {name=M3
 L=10
-W=11.05
+W=16.575
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,10 +108,10 @@ N 1240 -970 1240 -950 {lab=s3}
 C {devices/lab_pin.sym} 1240 -950 0 0 {name=l15 sig_type=std_logic lab=s3}
 N 1240 -1000 1280 -1000 {lab=vss}
 C {devices/lab_pin.sym} 1280 -1000 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {13 fingers of MD: Vov 0.2 V over 0.2 V on RS3, so gm3 stays a third of gm1} 1290 -960 0 0 0.2 0.2 {}
+T {13 fingers of MD, 1.275 um each: Vdsat stays 0.1 V under the 0.35 V that the fold leaves above RS3 at ff and 85 C} 1290 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -1000 0 0 {name=M4
 L=10
-W=11.05
+W=16.575
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,12 +276,12 @@ C {devices/lab_pin.sym} 1900 -790 0 0 {name=l45 sig_type=std_logic lab=out1}
 N 1900 -710 1900 -690 {lab=vout}
 C {devices/lab_pin.sym} 1900 -690 0 0 {name=l46 sig_type=std_logic lab=vout}
 T {0.81 pF: ft about 15 MHz with gm1, for the bandwidth at -40 C} 1970 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=CIN model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=CIN model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 N 200 -510 200 -530 {lab=inp}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l47 sig_type=std_logic lab=inp}
 N 200 -450 200 -430 {lab=vss}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {1.17 pF: with the 0.63 pF gate, about 1.8 pF on iin, which holds the 0 pF crossover down} 270 -440 0 0 0.2 0.2 {}
+T {0.9 pF: with the gate, about 1.8 pF on iin, which holds the 0 pF crossover down; the standard-Vt gate on its tail well takes 0.2 pF more than the low-Vt one did} 270 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -480 0 0 {name=MCL
 L=1
 W=2
@@ -320,7 +321,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -220 0 0 {name=MD
 L=10
-W=0.85
+W=1.275
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -366,7 +367,7 @@ C {devices/lab_pin.sym} 600 -220 0 1 {name=l207 sig_type=std_logic lab=vdd}
 T {unit source for MD} 610 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 -220 0 0 {name=RS3
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -376,10 +377,10 @@ N 880 -190 880 -170 {lab=vss}
 C {devices/lab_pin.sym} 880 -170 0 0 {name=l209 sig_type=std_logic lab=vss}
 N 860 -220 820 -220 {lab=vss}
 C {devices/lab_pin.sym} 820 -220 0 0 {name=l210 sig_type=std_logic lab=vss}
-T {34 k, 0.2 V: degenerates M3, linear and not xhigh} 950 -180 0 0 0.2 0.2 {}
+T {23 k, 0.14 V at tt: degenerates M3, linear and not xhigh; short, since its drop moves apart from the xhigh-set fold node with temperature} 950 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1220 -220 0 0 {name=RS4
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -392,7 +393,7 @@ C {devices/lab_pin.sym} 1160 -220 0 0 {name=l213 sig_type=std_logic lab=vss}
 T {matches RS3} 1290 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 40 0 0 {name=RD1
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -405,7 +406,7 @@ C {devices/lab_pin.sym} 140 40 0 0 {name=l216 sig_type=std_logic lab=vss}
 T {RD1 to RD13: 13 units of RS3 in series under MD} 270 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 540 40 0 0 {name=RD2
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -417,7 +418,7 @@ N 520 40 480 40 {lab=vss}
 C {devices/lab_pin.sym} 480 40 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 40 0 0 {name=RD3
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -429,7 +430,7 @@ N 860 40 820 40 {lab=vss}
 C {devices/lab_pin.sym} 820 40 0 0 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1220 40 0 0 {name=RD4
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -441,7 +442,7 @@ N 1200 40 1160 40 {lab=vss}
 C {devices/lab_pin.sym} 1160 40 0 0 {name=l225 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1560 40 0 0 {name=RD5
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -453,7 +454,7 @@ N 1540 40 1500 40 {lab=vss}
 C {devices/lab_pin.sym} 1500 40 0 0 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1900 40 0 0 {name=RD6
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -465,7 +466,7 @@ N 1880 40 1840 40 {lab=vss}
 C {devices/lab_pin.sym} 1840 40 0 0 {name=l231 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 300 0 0 {name=RD7
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -477,7 +478,7 @@ N 180 300 140 300 {lab=vss}
 C {devices/lab_pin.sym} 140 300 0 0 {name=l234 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 540 300 0 0 {name=RD8
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -489,7 +490,7 @@ N 520 300 480 300 {lab=vss}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l237 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 300 0 0 {name=RD9
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -501,7 +502,7 @@ N 860 300 820 300 {lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l240 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1220 300 0 0 {name=RD10
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -513,7 +514,7 @@ N 1200 300 1160 300 {lab=vss}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1560 300 0 0 {name=RD11
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -525,7 +526,7 @@ N 1540 300 1500 300 {lab=vss}
 C {devices/lab_pin.sym} 1500 300 0 0 {name=l246 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1900 300 0 0 {name=RD12
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -537,7 +538,7 @@ N 1880 300 1840 300 {lab=vss}
 C {devices/lab_pin.sym} 1840 300 0 0 {name=l249 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 560 0 0 {name=RD13
 W=0.69
-L=72.5
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -556,3 +557,118 @@ C {devices/lab_pin.sym} 2820 -430 0 0 {name=lcl3 sig_type=std_logic lab=vss}
 N 2820 -480 2860 -480 {lab=vss}
 C {devices/lab_pin.sym} 2860 -480 0 1 {name=lcl4 sig_type=std_logic lab=vss}
 T {overload detector: holds vcl near 0 V while out1 is up, lets go when out1 falls to its rail} 2870 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MR1
+L=20
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 770 220 750 {lab=bt1}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l301 sig_type=std_logic lab=bt1}
+N 180 800 140 800 {lab=vdd}
+C {devices/lab_pin.sym} 140 800 0 0 {name=l302 sig_type=std_logic lab=vdd}
+N 220 830 220 850 {lab=vbp}
+C {devices/lab_pin.sym} 220 850 0 0 {name=l303 sig_type=std_logic lab=vbp}
+N 220 800 260 800 {lab=vss}
+C {devices/lab_pin.sym} 260 800 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {vbp to vbt: four long NMOS on vdd, about 1.1 MOhm in all, with no DC current} 270 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 800 0 0 {name=MR2
+L=20
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 560 770 560 750 {lab=bt2}
+C {devices/lab_pin.sym} 560 750 0 0 {name=l305 sig_type=std_logic lab=bt2}
+N 520 800 480 800 {lab=vdd}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l306 sig_type=std_logic lab=vdd}
+N 560 830 560 850 {lab=bt1}
+C {devices/lab_pin.sym} 560 850 0 0 {name=l307 sig_type=std_logic lab=bt1}
+N 560 800 600 800 {lab=vss}
+C {devices/lab_pin.sym} 600 800 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {matches MR1} 610 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 800 0 0 {name=MR3
+L=20
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 900 770 900 750 {lab=bt3}
+C {devices/lab_pin.sym} 900 750 0 0 {name=l309 sig_type=std_logic lab=bt3}
+N 860 800 820 800 {lab=vdd}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l310 sig_type=std_logic lab=vdd}
+N 900 830 900 850 {lab=bt2}
+C {devices/lab_pin.sym} 900 850 0 0 {name=l311 sig_type=std_logic lab=bt2}
+N 900 800 940 800 {lab=vss}
+C {devices/lab_pin.sym} 940 800 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {matches MR1} 950 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 800 0 0 {name=MR4
+L=20
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1240 770 1240 750 {lab=vbt}
+C {devices/lab_pin.sym} 1240 750 0 0 {name=l313 sig_type=std_logic lab=vbt}
+N 1200 800 1160 800 {lab=vdd}
+C {devices/lab_pin.sym} 1160 800 0 0 {name=l314 sig_type=std_logic lab=vdd}
+N 1240 830 1240 850 {lab=bt3}
+C {devices/lab_pin.sym} 1240 850 0 0 {name=l315 sig_type=std_logic lab=bt3}
+N 1240 800 1280 800 {lab=vss}
+C {devices/lab_pin.sym} 1280 800 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {matches MR1} 1290 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 800 0 0 {name=MCT
+L=8
+W=96
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1580 770 1580 750 {lab=vdd}
+C {devices/lab_pin.sym} 1580 750 0 0 {name=l317 sig_type=std_logic lab=vdd}
+N 1540 800 1500 800 {lab=vbt}
+C {devices/lab_pin.sym} 1500 800 0 0 {name=l318 sig_type=std_logic lab=vbt}
+N 1580 830 1580 850 {lab=vdd}
+C {devices/lab_pin.sym} 1580 850 0 0 {name=l319 sig_type=std_logic lab=vdd}
+N 1580 800 1620 800 {lab=vdd}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l320 sig_type=std_logic lab=vdd}
+T {6.5 pF to vdd, low Vt so it stays inverted: with MR1 to MR4 a 20 kHz pole} 1630 840 0 0 0.2 0.2 {}

@@ -42,5 +42,8 @@ T {vcn} -75 74 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=vcl dir=in}
 L 4 -100 100 -80 100 {}
 T {vcl} -75 94 0 0 0.15 0.15 {}
+B 5 97.5 -102.5 102.5 -97.5 {name=tail dir=inout}
+L 4 80 -100 100 -100 {}
+T {tail} 75 -106 0 1 0.15 0.15 {}
 T {@symname} -40 -140 0 0 0.25 0.25 {}
 T {@name} -40 125 0 0 0.2 0.2 {}
