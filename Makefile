@@ -41,10 +41,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/davrin_core.gds doc/davrin_core_layout.png
 
-build/layout/davrin_core.gds: layout/davrin_core.tcl
+# Magic goes on after a failed generator or draw, so its log is read too
+build/layout/davrin_core.gds: layout/davrin_core.tcl layout/magic_log.py
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/davrin_core.tcl < /dev/null > magic.log 2>&1
+	@python3 layout/magic_log.py build/layout/magic.log --cell davrin_core || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "error: Magic wrote no layout; see build/layout/magic.log"; exit 1; }
 
 doc/davrin_core_layout.png: build/layout/davrin_core.gds layout/picture.py

@@ -79,12 +79,46 @@ proc extent {layers x0 y0 x1 y1} {
 
 # Place a generated device with its lower left corner at x y; returns its box
 proc device {name kind x y args} {
+    # gencell takes an unknown parameter without a word; res_spacing is read
+    # by the kit's draw procedure only
+    set known [concat [dict keys [sky130::sky130_fd_pr__${kind}_defaults]] res_spacing]
+    foreach key [dict keys $args] {
+        if {$key ni $known} { error "$name: $kind takes no parameter $key" }
+    }
     at $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
     select cell $name
     set placed [lmap value [box values] {expr {$value / 200.0}}]
     select clear
+    drawn $name $kind $placed $args
     return $placed
+}
+
+# The kit's checks print a message and draw something else, so the device's
+# own layer must span the size asked. The kit draws a resistor's body 0.08 um
+# short at each end (l_delta) and spaces fingers by twice gate_to_diffcont.
+proc drawn {name kind box asked} {
+    dict with asked {}
+    set nx [expr {[info exists nx] ? $nx : 1}]
+    set nf [expr {[info exists nf] ? $nf : 1}]
+    set gap [expr {2 * [dict get $sky130::ruleset gate_to_diffcont]}]
+    set spacing [expr {[info exists res_spacing] ? $res_spacing : 0.48}]
+    switch $kind {
+        cap_mim_m3_1 { set layer capm; set size [list $w $l] }
+        res_xhigh_po_0p69 - res_high_po_0p69 {
+            set layer [expr {$kind eq "res_high_po_0p69" ? "ppres" : "xres"}]
+            set size [list [expr {$nx * $w + ($nx - 1) * $spacing}] [expr {$l - 0.16}]]
+        }
+        nfet_01v8 - pfet_01v8 - pfet_01v8_lvt {
+            set layer [string map {_01v8 "" _ ""} $kind]
+            set size [list [expr {$nf * $l + ($nf - 1) * $gap}] $w]
+        }
+        default { error "$name: no size check for $kind" }
+    }
+    lassign [extent $layer {*}$box] x0 y0 x1 y1
+    if {abs($x1 - $x0 - [lindex $size 0]) > 0.003 || abs($y1 - $y0 - [lindex $size 1]) > 0.003} {
+        error "$name: $kind drawn [expr {$x1 - $x0}] x [expr {$y1 - $y0}] um, not [join $size { x }]"
+    }
 }
 
 # Trunks: one vertical metal3 line for each net, left of the transistor rows
