@@ -49,6 +49,13 @@ build/layout/davrin_core.gds: layout/davrin_core.tcl layout/magic_log.py
 	@python3 layout/magic_log.py build/layout/magic.log --cell davrin_core || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "error: Magic wrote no layout; see build/layout/magic.log"; exit 1; }
 
+# The planted layout faults, written again from layout/davrin_core.tcl after a
+# change to it; scripts/fault_patches.py names the lines that they edit
+.PHONY: fault-patches
+
+fault-patches:
+	python3 scripts/fault_patches.py
+
 doc/davrin_core_layout.png: build/layout/davrin_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
