@@ -4,7 +4,7 @@ LEAVES := davrin_bias davrin_core davrin_gain davrin_out davrin_range
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists subcircuits layout sim check test plots crossings clean
+.PHONY: all netlists subcircuits layout sim check test plots crossings clean mim-overlap
 
 all: netlists subcircuits layout
 
@@ -85,6 +85,12 @@ plots: all
 
 clean:
 	rm -rf build spec
+
+# The small-signal rows at their worst case again without the metal3 to metal4
+# overlap that Magic adds across each MIM, outside CI; doc/mim_overlap.rst
+# keeps the table that scripts/mim_overlap.py prints
+mim-overlap: all
+	python3 scripts/mim_overlap.py
 
 # The Verilog-A model, compiled for ngspice, and its long records (outside CI)
 .PHONY: model records
