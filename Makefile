@@ -87,7 +87,7 @@ clean:
 	rm -rf build spec
 
 # The small-signal rows at their worst case again without the metal3 to metal4
-# overlap that Magic adds across each MIM, outside CI; doc/mim_overlap.rst
+# overlap that Magic adds across each MIM, outside CI; doc/extraction.rst
 # keeps the table that scripts/mim_overlap.py prints
 mim-overlap: all
 	python3 scripts/mim_overlap.py
