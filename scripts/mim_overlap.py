@@ -5,6 +5,7 @@ import argparse
 import csv
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -137,7 +138,7 @@ def signoff_sim(config, benches, folder, corners=None):
     command = ["signoff", "sim", config, *benches, "-j", "2", "--out", str(folder)]
     if corners:
         command += ["--corner", corners]
-    log = folder.with_suffix(".log")
+    log = folder.parent / f"{folder.name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode:
@@ -171,7 +172,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     out = ROOT / OUT
-    out.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
     try:
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
