@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, and DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
+The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them, and DR34 and DR35 from the review of the signed circuit. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
 
 The plan and the first circuit
 ------------------------------
@@ -196,3 +196,26 @@ Review of the later parts
      - CI time
      - The switching bench runs the flow's gate netlist of kit cells in d_cosim with the kit's cell models, driving the transistor-level T-switches through 1 kOhm with 2 ns edges (about 1 minute a corner). The transistor-level run of the same netlist alone stays a make target (``make seq-gates``, note 52).
      - switch_range at every corner; ``make seq-gates`` at tt, ss_cold and ff_hot
+
+Review of the signed circuit
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR34
+     - signoff's LVS merges Rf's segments into one resistor and compares no resistor body. With the contact from Rf's well ring to ``fb`` deleted, LVS passed and the bodies sat on a floating net, and the planted well fault was caught only by pm at ff_hot and 30 pF, by about 1 deg.
+     - a wrong or floating well reaches silicon
+     - The bench ``bodies`` (benches/bodies.py) compares every resistor's body and ends, and Rf's chain from ``iin`` through r1 to r15 to ``fb``, in the extracted netlist with the schematic (doc/extraction.rst). The tool row lvs_resistor_bodies in signoff/pending says what signoff leaves out.
+     - row resistor_bodies in the core run (0 faults); faults rf_well_on_vss (16 faults) and rf_well_open (18) aimed at it; tests/test_bodies.py on small netlists with a wrong net, a floating well, a chain out of order, a missing segment and a garbled line
+   * - DR35
+     - Magic's extraction adds the metal3 to metal4 overlap across each MIM (84.03 aF/um2) to the MIM's model value, 58.5 fF on a 1412 fF unit. Cc carries 1047.7 fF of wiring where the plates alone give 935.6 fF.
+     - every extracted MIM about 4 % large, margins slightly optimistic
+     - The tool row mim_overlap in signoff/pending. ``make mim-overlap`` runs the worst case of each small-signal row again with the plates' overlap taken out of the extracted netlist. pm at ff_hot and 30 pF falls from 55.59 to 54.99 deg and bw at ss_cold rises from 66.78 to 68.66 kHz, and every row keeps its limit.
+     - ``make mim-overlap`` at commit a8c3970, outside CI (table in doc/extraction.rst)

@@ -4,7 +4,7 @@ Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and 
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
-Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. Both configurations, signoff/davrin_core.toml for the drawn core and signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer, end in SIGNOFF PASS. `signoff/pending`, which `make check` prints, holds only an aim that is not met (overload recovery within 25 us with the resistor's temperature coefficient restored). The datasheet for users of the block is doc/datasheet.rst.
+Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. Both configurations, signoff/davrin_core.toml for the drawn core and signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer, end in SIGNOFF PASS. `signoff/pending`, which `make check` prints, holds an aim that is not met (overload recovery within 25 us with the resistor's temperature coefficient restored) and two 'tool:' rows for what signoff does not see in the drawn core (resistor bodies in LVS and the MIMs' metal overlap in extraction, doc/extraction.rst). The datasheet for users of the block is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -132,9 +132,9 @@ model/davrin_tia.va is written as its equations: a forward amplifier with a domi
 
 ![davrin_core as drawn](doc/davrin_core_layout.png)
 
-layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D), the folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py).
+layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D), the folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py). It fails on any line of Magic's log that layout/magic_log.py does not know to be harmless, on a parameter that the kit's generator does not take, and on a device whose own layer does not span the size asked.
 
-`signoff run signoff/davrin_core.toml` checks the core on its own: zero errors in Magic's full DRC and in KLayout's deck, an LVS match of its 67 devices and 11 ports, and the loop margin on the extracted core. It ends in SIGNOFF PASS, and the core is 174.3 x 219.3 um (38,054 um2).
+`signoff run signoff/davrin_core.toml` checks the core on its own: zero errors in Magic's full DRC and in KLayout's deck, an LVS match of its 67 devices and 11 ports, the loop margin on the extracted core, and no fault in the resistors' bodies and Rf's chain (the bench bodies, which compares the extracted netlist with the schematic, because signoff's LVS does not). It ends in SIGNOFF PASS, and the core is 174.3 x 219.3 um (38,054 um2).
 
 | Loop margin, extracted core | 0 pF | 3 pF | 10 pF | 30 pF |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ layout/davrin_core.tcl draws davrin_core with Magic's device generators for the 
 | ss_cold | 63.3 deg | 69.9 deg | 69.4 deg | 58.6 deg |
 | ff_hot | 59.6 deg | 69.0 deg | 68.3 deg | 55.7 deg |
 
-Its planted fault ties Rf's well to vss in the Magic script. signoff's LVS leaves resistor bodies out, so it is the loop on the extracted core that catches the slip, with 44.0 deg at ff_hot and 30 pF (the fault's run in `signoff run signoff/davrin_core.toml`). Note that this is only 1 deg inside the limit, so a change that adds margin at 30 pF can hide the fault, and the fault's run must be read again after any retune.
+Its two planted faults tie Rf's well to vss and leave its tie to `fb` out. signoff's LVS passes both, and the bench bodies finds 16 and 18 faults in them (`signoff run signoff/davrin_core.toml --only faults,spec`). The loop alone caught the first only by about 1 deg at ff_hot and 30 pF. scripts/fault_patches.py writes both patches from the Magic script, and `make fault-patches` writes them again after a change to it. doc/extraction.rst describes the check, and the MIMs' metal3 to metal4 overlap that Magic adds to every extracted row (`make mim-overlap`).
 
 The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and the resistors and capacitors against the process) were run once with `make crossings`, and doc/crossings.rst records what it printed. Every block kept working there and every row that holds there was met.
 
@@ -154,11 +154,12 @@ Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice (with d_cosim and Icarus'
 |---|---|
 | `make sim` | builds the netlists and the drawn core from their sources and runs the main job, the square response at tt, printing the transimpedance |
 | `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ (signoff/davrin.toml and signoff/davrin_core.toml), and prints `signoff/pending` |
-
 | `make datasheet` | the datasheet's sweeps, curves and results table (scripts/datasheet.py, needs matplotlib), outside CI |
 | `make records` | the long records on the model, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make seq-gates` | the sequencer's gate netlist as kit transistors at the three corners, outside CI |
+| `make mim-overlap` | the worst case of each small-signal row again without the MIMs' metal overlap (scripts/mim_overlap.py), outside CI |
+| `make fault-patches` | the core's planted layout faults written again from layout/davrin_core.tcl |
 
 `make netlists`, `make subcircuits`, `make layout`, `make model` and `make flow` build the parts on their own. While working, one bench at one corner is run with `signoff sim signoff/davrin.toml BENCH --corner tt`.
 
@@ -168,13 +169,13 @@ Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice (with d_cosim and Icarus'
 |---|---|
 | xschem/ | leaf schematics and their symbols |
 | spice/ | the hand-written top level |
-| layout/ | the Magic script of the drawn core and the script of its picture |
-| benches/ | ngspice decks, the Johnson noise sources, the measurement code and the runner for the TC benches |
+| layout/ | the Magic script of the drawn core, the check of Magic's log and the script of its picture |
+| benches/ | ngspice decks, the Johnson noise sources, the measurement code, the runner for the TC benches and the check of resistor bodies |
 | signoff/ | the two configurations, the locked limits (equal copies) and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | datasheet/ | the configuration of the datasheet's sweeps, outside CI |
 | model/ | the Verilog-A model |
 | rtl/ | the range sequencer and its testbenches |
 | tests/ | tests of the measurements and bench pieces, with their cases and the planted faults |
-| scripts/ | the crossing runner, the plots, the datasheet's sweeps, the long records, the flow and the gate netlist's conversion to SPICE |
-| doc/ | the datasheet, the design review table, the crossing runs, the long records and the notes on design failures |
+| scripts/ | the crossing runner, the plots, the datasheet's sweeps, the long records, the flow, the gate netlist's conversion to SPICE, the MIM overlap runs and the layout faults' patches |
+| doc/ | the datasheet, the design review table, the crossing runs, the long records, what signoff does not see in the drawn core and the notes on design failures |
