@@ -4,7 +4,7 @@ LEAVES := davrin_bias davrin_core davrin_gain davrin_out davrin_range
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists subcircuits layout sim check test plots crossings clean
+.PHONY: all netlists subcircuits layout sim check test plots crossings clean mim-overlap
 
 all: netlists subcircuits layout
 
@@ -41,11 +41,20 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/davrin_core.gds doc/davrin_core_layout.png
 
-build/layout/davrin_core.gds: layout/davrin_core.tcl
+# Magic goes on after a failed generator or draw, so its log is read too
+build/layout/davrin_core.gds: layout/davrin_core.tcl layout/magic_log.py
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/davrin_core.tcl < /dev/null > magic.log 2>&1
+	@python3 layout/magic_log.py build/layout/magic.log --cell davrin_core || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "error: Magic wrote no layout; see build/layout/magic.log"; exit 1; }
+
+# The planted layout faults, written again from layout/davrin_core.tcl after a
+# change to it; scripts/fault_patches.py names the lines that they edit
+.PHONY: fault-patches
+
+fault-patches:
+	python3 scripts/fault_patches.py
 
 doc/davrin_core_layout.png: build/layout/davrin_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
@@ -76,6 +85,12 @@ plots: all
 
 clean:
 	rm -rf build spec
+
+# The small-signal rows at their worst case again without the metal3 to metal4
+# overlap that Magic adds across each MIM, outside CI; doc/extraction.rst
+# keeps the table that scripts/mim_overlap.py prints
+mim-overlap: all
+	python3 scripts/mim_overlap.py
 
 # The Verilog-A model, compiled for ngspice, and its long records (outside CI)
 .PHONY: model records
