@@ -5,7 +5,9 @@
 // ready is raised SETTLE clocks after the last close, and drops at once while
 // the raw request, the synchronised request and the applied range disagree.
 // A reset opens both devices at once and the shunt closes after the gap, so
-// break before make holds through a reset in the 1 MOhm range too.
+// break before make holds through a reset in the 1 MOhm range too. rst_n
+// reaches only a two-flop reset synchroniser, whose output falls with rst_n
+// and rises on the second clock edge after its release, and resets the rest.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +32,8 @@ module davrin_seq #(
     localparam int GAP_BITS = $clog2(GAP + 1);
     localparam int SETTLE_BITS = $clog2(SETTLE + 1);
 
+    logic reset_meta_n;
+    logic reset_sync_n;
     logic range_meta;
     logic range_sync;
     logic range_late;
@@ -49,9 +53,23 @@ module davrin_seq #(
     assign on_request = range_sync ? (series_q && !shunt_q) : (shunt_q && !series_q);
     assign stable = on_request && (range_meta == range_sync) && (range_sync == range_late);
 
-    // request synchroniser
+    // reset synchroniser
+    // These two flops are the only ones on rst_n. Their clear takes
+    // reset_sync_n low at once, with the clock stopped too, so the switches
+    // open at once. The release reaches the rest on a clock edge only.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_meta_n <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_sync_n <= reset_meta_n;
+        end
+    end
+
+    // request synchroniser
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
             range_meta <= 1'b0;
             range_sync <= 1'b0;
             range_late <= 1'b0;
@@ -63,8 +81,8 @@ module davrin_seq #(
     end
 
     // switch sequence
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
             series_q <= 1'b0;
             shunt_q <= 1'b0;
             gap_count <= '0;
@@ -84,8 +102,8 @@ module davrin_seq #(
     end
 
     // settling count
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
             settle_count <= '0;
             ready_q <= 1'b0;
         end else if (!stable) begin

@@ -6,6 +6,10 @@
 module davrin_seq_reset_tb;
 
     localparam real PERIOD = 1000.0;
+    // release to the series close: two reset synchroniser edges and the gap,
+    // and the settling count after it
+    localparam int CLOSE_EDGE = 2 + 4;
+    localparam int READY_EDGE = CLOSE_EDGE + 64;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -17,6 +21,9 @@ module davrin_seq_reset_tb;
     logic [2:0] unknown = 3'b000;
     integer checks = 0;
     integer failures = 0;
+    integer edges = 0;
+    integer close_edge = -1;
+    integer ready_edge = -1;
 
     davrin_seq dut (
         .clk(clk),
@@ -60,12 +67,21 @@ module davrin_seq_reset_tb;
         #(PERIOD / 4) rst_n = 1'b1;
         repeat (100) begin
             #(PERIOD / 2) clk = 1'b1;
+            edges = edges + 1;
             #(PERIOD / 4) check("after reset, high clock");
+            if (series_on === 1'b1 && close_edge < 0) close_edge = edges;
+            if (ready === 1'b1 && ready_edge < 0) ready_edge = edges;
             #(PERIOD / 4) clk = 1'b0;
         end
         if (series_on !== 1'b1 || shunt_on !== 1'b0 || ready !== 1'b1) begin
             $display("no settled 1 MOhm range after reset: ready %b series_on %b shunt_on %b",
                      ready, series_on, shunt_on);
+            failures = failures + 1;
+        end
+
+        if (close_edge != CLOSE_EDGE || ready_edge != READY_EDGE) begin
+            $display("series_on closed on edge %0d and ready rose on edge %0d after the release, not %0d and %0d",
+                     close_edge, ready_edge, CLOSE_EDGE, READY_EDGE);
             failures = failures + 1;
         end
 

@@ -11,6 +11,8 @@ module davrin_seq_tb;
     localparam real PERIOD = 1000.0;
     // raw change to the opening edge: two synchroniser edges, then the open
     localparam int SYNC_EDGES = 3;
+    // release of rst_n to the first edge that counts the gap
+    localparam int RESET_EDGES = 2;
     // Outputs are checked this long after an edge or a change of the
     // request. A gate netlist with unit delays needs some tens of ns.
     parameter real CHECK = 1.0;
@@ -87,6 +89,32 @@ module davrin_seq_tb;
     end
 
     always @(range) request_edge = edges;
+
+    // The testbench's own two-flop copy of the request synchroniser. ready
+    // may be high only while the applied range matches it and has done so
+    // for the settling count, which the raw request alone cannot show.
+    logic request_meta = 1'b0;
+    logic request_sync = 1'b0;
+    integer sync_edge = 0;
+
+    always @(posedge clk) begin
+        request_meta <= range;
+        request_sync <= request_meta;
+    end
+
+    always @(request_sync) sync_edge = edges;
+
+    always @(ready or series_on or shunt_on or request_sync) begin
+        #(CHECK);
+        if (ready === 1'b1) begin
+            if (!(series_on === request_sync && shunt_on === !request_sync))
+                fail($sformatf("ready high while the applied range differs from the synchronised request %b",
+                               request_sync));
+            if (edges - sync_edge < SETTLE || edges - close_edge < SETTLE)
+                fail($sformatf("ready high %0d clocks after a change of the synchronised request, %0d after the last close",
+                               edges - sync_edge, edges - close_edge));
+        end
+    end
 
     // A request pulse takes ready down for its own length. When an edge has
     // sampled it, ready_q falls on the next edge, so ready can come back
@@ -181,7 +209,7 @@ module davrin_seq_tb;
         #(CHECK) expect_state(1'b0, 1'b0, "in reset");
         expect_ready(1'b0, "in reset");
         rst_n = 1'b1;
-        clocks(GAP - 1);
+        clocks(RESET_EDGES + GAP - 1);
         #(CHECK) expect_state(1'b0, 1'b0, "last clock of the gap after reset");
         clocks(1);
         #(CHECK) expect_state(1'b0, 1'b1, "shunt closed after reset");
@@ -283,6 +311,27 @@ module davrin_seq_tb;
         range = 1'b0;
         #(PERIOD * 2) rst_n = 1'b1;
         settle("after reset in the gap");
+
+        // reset in 1M with the clock stopped: both open at once and stay
+        // open, and the shunt closes a full gap after the synchronised release
+        change_range(1'b1, "to 1M before a reset with the clock stopped");
+        @(negedge clk);
+        clock_running = 1'b0;
+        #(PERIOD * 0.3) rst_n = 1'b0;
+        #(CHECK) expect_state(1'b0, 1'b0, "reset with the clock stopped");
+        expect_ready(1'b0, "reset with the clock stopped");
+        range = 1'b0;
+        #(PERIOD * 20);
+        expect_state(1'b0, 1'b0, "reset held with the clock stopped");
+        rst_n = 1'b1;
+        #(PERIOD * 5);
+        expect_state(1'b0, 1'b0, "reset released with the clock stopped");
+        clock_running = 1'b1;
+        clocks(RESET_EDGES + GAP - 1);
+        #(CHECK) expect_state(1'b0, 1'b0, "last clock of the gap after a reset with the clock stopped");
+        clocks(1);
+        #(CHECK) expect_state(1'b0, 1'b1, "shunt closed after a reset with the clock stopped");
+        settle("after a reset with the clock stopped");
 
         // random requests, each held over at least one edge, with the
         // monitors checking every change

@@ -34,6 +34,18 @@ set_clock_transition 0.5 [get_clocks clk]
 set inputs [list [get_ports range] [get_ports rst_n]]
 set_input_delay {IO_DELAY_NS} -clock clk $inputs
 set_input_transition 1.0 $inputs
+
+# rst_n is released with no relation to clk, and only the reset synchroniser's
+# two flops see it. The first can go metastable on the release, and the second,
+# whose D is still the first one's reset value, gives it a clock to settle, so
+# their recovery and removal against rst_n are left untimed. Any other pin that
+# rst_n reached would still be timed against it. get_pins only warns when
+# nothing matches, so the flow stops instead.
+set reset_pins [get_pins {{reset_meta_n*/RESET_B reset_sync_n*/RESET_B}}]
+if {{[llength $reset_pins] != 2}} {{
+    error "expected the reset synchroniser's two RESET_B pins, found [llength $reset_pins]"
+}}
+set_false_path -from [get_ports rst_n] -to $reset_pins
 set_output_delay {IO_DELAY_NS} -clock clk [all_outputs]
 set_load {OUTPUT_LOAD_PF} [all_outputs]
 
