@@ -28,12 +28,13 @@ Range sequencer from the flow's gate netlist, transistor level
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* host clock, reset and request with real edges through 100 Ohm
+* host clock, reset and request with real edges through 100 Ohm; the first
+* request comes after ready has risen from the reset, at 71.5 us
 vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 2.3u 0 2.302u {vdd} 240.3u {vdd} 240.302u 0)
 rrst rst_source rst_n 100
-vrange range_source 0 pwl(0 0 70.3u 0 70.302u {vdd} 150.3u {vdd} 150.302u 0 225.3u 0 225.302u {vdd})
+vrange range_source 0 pwl(0 0 75.3u 0 75.302u {vdd} 150.3u {vdd} 150.302u 0 225.3u 0 225.302u {vdd})
 rrange range_source range 100
 
 xseq vdd 0 clk rst_n range ready series_on shunt_on davrin_seq
