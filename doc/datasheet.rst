@@ -74,7 +74,7 @@ With no light the output rests at vref, 0.30 V at tt and up to 0.36 V fast and h
 Changing the range
 ------------------
 
-The host sets ``range`` and waits for ``ready``. On a change, the closed device of the T-switches opens first, both stay open for 4 clocks, and then the other device closes. ``ready`` rises 64 clocks after that, 70.2 us after the request at 1 MHz, and falls at once whenever ``range`` differs from the applied range, also with the clock stopped. A reset opens both devices at once, so R2 is disconnected and the amplifier is in the 10 MOhm range, and the shunt closes after the gap once the clock runs.
+The host sets ``range`` and waits for ``ready``. On a change, the closed device of the T-switches opens first, both stay open for 4 clocks, and then the other device closes. ``ready`` rises 64 clocks after that, 70.2 us after the request at 1 MHz, and falls at once whenever ``range`` differs from the applied range, also with the clock stopped. A reset opens both devices at once, also with the clock stopped, so R2 is disconnected and the amplifier is in the 10 MOhm range. The release of ``rst_n`` is synchronised inside, and the shunt closes on the sixth clock edge after ``rst_n`` rises (two edges for the synchroniser, then the gap).
 
 With 50 nA of light the output is within 1 uV of its settled level when ``ready`` rises, at every corner (switch_range in ``signoff run signoff/davrin.toml``, which runs the flow's gate netlist in d_cosim against the transistors, core extracted). It settles to 5 mV within 17.1 us of the first switch edge at ss_cold (13.0 us at tt).
 

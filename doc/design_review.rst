@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, and DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
+The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them, and DR38 from the review of the signed circuit. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
 
 The plan and the first circuit
 ------------------------------
@@ -196,3 +196,21 @@ Review of the later parts
      - CI time
      - The switching bench runs the flow's gate netlist of kit cells in d_cosim with the kit's cell models, driving the transistor-level T-switches through 1 kOhm with 2 ns edges (about 1 minute a corner). The transistor-level run of the same netlist alone stays a make target (``make seq-gates``, note 52).
      - switch_range at every corner; ``make seq-gates`` at tt, ss_cold and ff_hot
+
+Review of the signed circuit
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR38
+     - The sequencer's testbench compared the applied range with the raw request only, so a copy of the RTL whose ``ready`` came from the raw request and the switches alone passed with 0 failures (note 59). ``rst_n`` was released straight into every flop with no synchroniser, while the flow timed it as an input synchronous to ``clk``.
+     - ``ready`` high on a range that is not applied; a release near a clock edge leaves the flops in different states
+     - The testbench keeps its own two-flop copy of the request synchroniser and fails when ``ready`` is high while the applied range differs from it, or fewer than 64 clocks after it or the switches last changed. ``rst_n`` clears only a reset synchroniser of two flops, whose output resets the rest, so a reset still opens both devices at once and the release reaches the rest on the second edge. The shunt closes on the sixth edge after the release. The flow's SDC exempts only the release at those two flops, with its reason.
+     - planted faults seq_ready_ignores_sync (4 failures, none with the old testbench) and seq_no_gap (670 failures), each in a patched copy run with benches/logic.py; logic bench (0 failures, 0 unknown outputs, a reset with the clock stopped included); flow rows (setup 57.29 ns, hold 0.11 ns, 0 route violations); switch_range at tt (gap 4.0 us, overlap 0 ns, ready 70.2 us after each request); ``scripts/seq_gates.py --corner tt`` (``series_on`` below half the supply 1.42 ns after ``rst_n`` falls, no problems, note 60)

@@ -120,9 +120,13 @@ R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T
 
 ## The range sequencer
 
-rtl/davrin_seq.sv synchronises `range` with two flops. On a change, the closed device opens first, both stay open for 4 clocks, and then the other closes. `ready` rises 64 clocks after that close, and falls at once whenever the raw request differs from the applied range, also with the clock stopped. A reset opens both devices at once, and the shunt closes after the gap. At 1 MHz the shunt opens on the third edge after a request, the series device closes on the seventh, and `ready` rises 70.2 us after the request (switch_range in `signoff run signoff/davrin.toml`, with the gate netlist in d_cosim and the core extracted).
+rtl/davrin_seq.sv synchronises `range` with two flops. On a change, the closed device opens first, both stay open for 4 clocks, and then the other closes. `ready` rises 64 clocks after that close, and falls at once whenever the raw request differs from the applied range, also with the clock stopped.
 
-The logic bench runs a self-checking testbench on the RTL and on the flow's gate netlist in Icarus, a reset test that fails on any unknown output, and the RTL in d_cosim against the Verilog-A model. The switch_range bench runs the flow's gate netlist in d_cosim against the transistor-level circuit at every corner. `make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (scripts/flow.py), timed at a 100 ns clock at the slow and fast corners with a 5 % derate, and `make seq-gates` runs its gate netlist as kit transistors at the three corners, outside CI.
+`rst_n` drives only a reset synchroniser of two flops, and their output resets the rest of the logic. Because `rst_n` clears both flops directly, the reset is asserted at once, so a reset opens both devices at once, also with the clock stopped. The release reaches the rest on the second clock edge after `rst_n` rises, and the shunt closes after the gap, on the sixth edge. At 1 MHz the shunt opens on the third edge after a request, the series device closes on the seventh, and `ready` rises 70.2 us after the request. After a reset released at 2.3 us, the shunt closes at 7.5 us and `ready` rises at 71.5 us. These figures are from `signoff sim signoff/davrin.toml switch_range --corner tt` (the flow's gate netlist in d_cosim, the core extracted, the other blocks from their schematics). That bench has not been run at ss_cold and ff_hot since the synchroniser was added. At transistor level, `python3 scripts/seq_gates.py --corner tt` (part of `make seq-gates`) gives a gap of 4.0 us both ways, no crossing of the two controls, and `series_on` below half the supply 1.42 ns after `rst_n` falls in the 1 MOhm range. It was not run at ss_cold and ff_hot.
+
+The flow's SDC exempts only the release of `rst_n` at the synchroniser's two flops, and gives the reason beside it. The release from the second flop to the rest is timed like any other path (removal slack 0.36 ns at the fast corner in the flow's final report). The assertion goes through the flops' clear, which OpenSTA does not time by default, so it is checked in the gate netlist's simulation only. In `signoff sim signoff/davrin.toml flow` the worst setup slack is 57.29 ns (slow corner), the worst hold slack 0.11 ns (fast corner, from the first synchroniser flop to the second), and the router leaves 0 violations. In `signoff sim signoff/davrin.toml logic` the testbench, the reset test and the gate netlist give 0 failures and 0 unknown outputs.
+
+The logic bench runs a self-checking testbench on the RTL and on the flow's gate netlist in Icarus, a reset test that fails on any unknown output, and the RTL in d_cosim against the Verilog-A model. The testbench keeps its own two-flop copy of the request synchroniser, and fails when `ready` is high while the applied range differs from that copy, or less than 64 clocks after the copy or the switches last changed. Two planted faults must fail it: seq_no_gap (no gap between the devices, 670 failures) and seq_ready_ignores_sync (`ready` from the raw request and the switches alone, 4 failures), both in a copy of the tree patched by hand and run with benches/logic.py. The switch_range bench runs the flow's gate netlist in d_cosim against the transistor-level circuit at every corner. `make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (scripts/flow.py), timed at a 100 ns clock at the slow and fast corners with a 5 % derate, and `make seq-gates` runs its gate netlist as kit transistors at the three corners, outside CI.
 
 ## The model
 
