@@ -4,7 +4,7 @@ Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and 
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
-Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. Both configurations, signoff/davrin_core.toml for the drawn core and signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer, end in SIGNOFF PASS. `signoff/pending`, which `make check` prints, holds only an aim that is not met (overload recovery within 25 us with the resistor's temperature coefficient restored). The datasheet for users of the block is doc/datasheet.rst.
+Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. signoff/davrin_core.toml for the drawn core ends in SIGNOFF PASS, and so did signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer, until the saturation-margin rows were added (below). `signoff/pending`, which `make check` prints, holds those rows, which are not met yet, and an aim (overload recovery within 25 us with the resistor's temperature coefficient restored). The datasheet for users of the block is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -106,6 +106,18 @@ The kit gives two temperature coefficients for res_xhigh_po's body: the combined
 ![Loop gain at tt for 0 to 30 pF](doc/loop_gain.png)
 
 Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib), which runs the ac bench at the three corners and the loop bench at tt with the core extracted.
+
+## Saturation margin
+
+The margin bench (benches/margin.py with benches/margin.sp) reads Vds - Vdsat of every device that is meant to be saturated in the bias, the OTA, the gain stage and the output stage, in one transient with res_xhigh_po's temperature coefficient restored. It reads the dark state at 300 us, the instant at which a slow ramp of light takes vout through 1.45 V, and the state with the input clamp holding a 1 uA overload at its end. Vdsat is BSIM4's own, so in weak inversion it is about two thermal voltages. The drawn core's fingers are mapped to their schematic devices by model and terminal nets, and each device's least finger counts. The tables at the top of the script say which devices each condition judges. With the clamp active the loop is open, so only the bias, the OTA's input side and the gain stage's sink are judged there, and the clamp's replica diode MB12 is judged only there, because MDET takes its current in normal operation.
+
+The rows margin (50 mV at every corner) and margin_low_supply (ff_hot at 1.7 V) are not met, and stand in signoff/pending. The figures below come from `signoff sim signoff/davrin.toml margin` at each corner with the core extracted, and doc/failures/59-devices-out-of-saturation.rst gives their causes. One corner takes about 6 s in ngspice, and 10 to 12 s in `signoff sim` with the extraction of the core.
+
+| Condition | tt | ss_cold | ff_hot | ff_hot, 1.7 V |
+|---|---|---|---|---|
+| Dark | 68.0 mV, davrin_ota M3 | 35.9 mV, davrin_bias MC2 | -11.1 mV, davrin_ota M4 | -65.6 mV, davrin_bias MC2 |
+| vout at 1.45 V | 68.0 mV, davrin_ota M3 | 36.0 mV, davrin_bias MC2 | -11.1 mV, davrin_ota M4 | -65.6 mV, davrin_bias MC2 |
+| Input clamp active | -255.3 mV, davrin_ota M4 | -159.6 mV, davrin_ota M4 | -363.8 mV, davrin_ota M4 | -361.0 mV, davrin_ota M4 |
 
 ## The 1 MOhm range
 
