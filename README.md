@@ -107,6 +107,18 @@ The kit gives two temperature coefficients for res_xhigh_po's body: the combined
 
 Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib), which runs the ac bench at the three corners and the loop bench at tt with the core extracted.
 
+## Saturation margin
+
+The margin bench (benches/margin.py with benches/margin.sp) reads Vds - Vdsat of every device that is meant to be saturated in the bias, the OTA, the gain stage and the output stage, in one transient with res_xhigh_po's temperature coefficient restored. It reads the dark state at 300 us, the instant at which a slow ramp of light takes vout through 1.45 V, and the state with the input clamp holding a 1 uA overload at its end. Vdsat is BSIM4's own, so in weak inversion it is about two thermal voltages. The drawn core's fingers are mapped to their schematic devices by model and terminal nets, and each device's least finger counts. The tables at the top of the script say which devices each condition judges. With the clamp active the loop is open, so only the bias, the OTA's input side and the gain stage's sink are judged there, and the clamp's replica diode MB12 is judged only there, because MDET takes its current in normal operation.
+
+The rows margin (50 mV at every corner) and margin_low_supply (ff_hot at 1.7 V) are not met, and stand in signoff/pending. The figures below come from `signoff sim signoff/davrin.toml margin` at each corner with the core extracted, and doc/failures/59-devices-out-of-saturation.rst gives their causes. One corner takes about 6 s in ngspice, and 10 to 12 s in `signoff sim` with the extraction of the core.
+
+| Condition | tt | ss_cold | ff_hot | ff_hot, 1.7 V |
+|---|---|---|---|---|
+| Dark | 68.0 mV, davrin_ota M3 | 35.9 mV, davrin_bias MC2 | -11.1 mV, davrin_ota M4 | -65.6 mV, davrin_bias MC2 |
+| vout at 1.45 V | 68.0 mV, davrin_ota M3 | 36.0 mV, davrin_bias MC2 | -11.1 mV, davrin_ota M4 | -65.6 mV, davrin_bias MC2 |
+| Input clamp active | -255.3 mV, davrin_ota M4 | -159.6 mV, davrin_ota M4 | -363.8 mV, davrin_ota M4 | -361.0 mV, davrin_ota M4 |
+
 ## The 1 MOhm range
 
 R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T-switch on its driven side, so no switch touches `iin` and Rf stays connected in both ranges. It carries its own MIM of 3.09 pF, with R2 C2 equal to (Rc + Rz) Cc, so the one Rc-Rz-Cc network keeps both ranges flat. R2 + Ron is 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold (DC runs of davrin_range alone, schematic). With the range off, R2's far end floats and the T's middle node is held on vraw, vref's unfiltered source in davrin_bias, so R2 adds no Johnson current and a leak through the off switch in an overload stays out of vref's filter. The range also switches in 4.06 pF of Miller capacitance between `vout` and `out1`, which cuts ft about five times and holds the loop's margin against R2's larger feedback capacitance (DR24). Every row of the 10 MOhm range is run with the range present and off.
