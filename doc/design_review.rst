@@ -220,7 +220,7 @@ Review of the signed circuit
      - The tool row mim_overlap in signoff/pending. ``make mim-overlap`` runs the worst case of each small-signal row again with the plates' overlap taken out of the extracted netlist. pm at ff_hot and 30 pF falls from 55.59 to 54.99 deg and bw at ss_cold rises from 66.78 to 68.66 kHz, and every row keeps its limit.
      - ``make mim-overlap`` at commit a8c3970, outside CI (table in doc/extraction.rst)
    * - DR38
-     - The sequencer's testbench compared the applied range with the raw request only, so a copy of the RTL whose ``ready`` came from the raw request and the switches alone passed with 0 failures (note 59). ``rst_n`` was released straight into every flop with no synchroniser, while the flow timed it as an input synchronous to ``clk``.
+     - The sequencer's testbench compared the applied range with the raw request only, so a copy of the RTL whose ``ready`` came from the raw request and the switches alone passed with 0 failures (note 60). ``rst_n`` was released straight into every flop with no synchroniser, while the flow timed it as an input synchronous to ``clk``.
      - ``ready`` high on a range that is not applied; a release near a clock edge leaves the flops in different states
      - The testbench keeps its own two-flop copy of the request synchroniser and fails when ``ready`` is high while the applied range differs from it, or fewer than 64 clocks after it or the switches last changed. ``rst_n`` clears only a reset synchroniser of two flops, whose output resets the rest, so a reset still opens both devices at once and the release reaches the rest on the second edge. The shunt closes on the sixth edge after the release. The flow's SDC exempts only the release at those two flops, with its reason.
-     - planted faults seq_ready_ignores_sync (4 failures, none with the old testbench) and seq_no_gap (670 failures), each in a patched copy run with benches/logic.py; logic bench (0 failures, 0 unknown outputs, a reset with the clock stopped included); flow rows (setup 57.29 ns, hold 0.11 ns, 0 route violations); switch_range at tt (gap 4.0 us, overlap 0 ns, ready 70.2 us after each request); ``scripts/seq_gates.py --corner tt`` (``series_on`` below half the supply 1.42 ns after ``rst_n`` falls, no problems, note 60)
+     - planted faults seq_ready_ignores_sync (4 failures, none with the old testbench) and seq_no_gap (670 failures), each in a patched copy run with benches/logic.py; logic bench (0 failures, 0 unknown outputs, a reset with the clock stopped included); flow rows (setup 57.29 ns, hold 0.11 ns, 0 route violations); switch_range at tt (gap 4.0 us, overlap 0 ns, ready 70.2 us after each request); ``scripts/seq_gates.py --corner tt`` (``series_on`` below half the supply 1.42 ns after ``rst_n`` falls, no problems, note 61)

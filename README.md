@@ -111,7 +111,7 @@ Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib), 
 
 The margin bench (benches/margin.py with benches/margin.sp) reads Vds - Vdsat of every device that is meant to be saturated in the bias, the OTA, the gain stage and the output stage, in one transient with res_xhigh_po's temperature coefficient restored. It reads the dark state at 300 us, the instant at which a slow ramp of light takes vout through 1.45 V, and the state with the input clamp holding a 1 uA overload at its end. Vdsat is BSIM4's own, so in weak inversion it is about two thermal voltages. The drawn core's fingers are mapped to their schematic devices by model and terminal nets, and each device's least finger counts. The tables at the top of the script say which devices each condition judges. With the clamp active the loop is open, so only the bias, the OTA's input side and the gain stage's sink are judged there, and the clamp's replica diode MB12 is judged only there, because MDET takes its current in normal operation.
 
-The rows margin (50 mV at every corner) and margin_low_supply (ff_hot at 1.7 V) are not met, and stand in signoff/pending. The figures below come from `signoff sim signoff/davrin.toml margin` at each corner with the core extracted, and doc/failures/59-devices-out-of-saturation.rst gives their causes. One corner takes about 6 s in ngspice, and 10 to 12 s in `signoff sim` with the extraction of the core.
+The rows margin (50 mV at every corner) and margin_low_supply (ff_hot at 1.7 V) are not met, and stand in signoff/pending. The figures below come from `signoff sim signoff/davrin.toml margin` at each corner with the core extracted, and doc/failures/62-devices-out-of-saturation.rst gives their causes. One corner takes about 6 s in ngspice, and 10 to 12 s in `signoff sim` with the extraction of the core.
 
 | Condition | tt | ss_cold | ff_hot | ff_hot, 1.7 V |
 |---|---|---|---|---|
