@@ -23,7 +23,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Devices meant to be saturated in the dark and at the top of the range, by the
 # schematic block that holds them. MB12 is left out there: it is the clamp's
-# replica diode, whose current MDET takes in normal operation.
+# replica diode, whose current MDET takes in normal operation. MB3T and MB4T
+# are the source ends of MB3 and MB4, in series under them, and work in triode. MR1 to MR4 are
+# the tail filter's resistor and MCT its capacitor, so neither counts.
 SATURATED = {
     "davrin_bias": ("MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MB11",
                     "MB13", "MC2"),
@@ -32,12 +34,16 @@ SATURATED = {
     "davrin_out": ("M1", "M2"),
 }
 
-# With the input clamp active the loop is open and out1, out2 and vout sit at
-# their clamps or rails. These devices must still be saturated there.
+# With the input clamp active the loop is open and the pair is steered wholly
+# to M1. f1 then gets the whole tail current, of which its sink takes 5.9 uA,
+# so f1 rises until M1 leaves saturation and M5, M7 and M9 carry nothing,
+# while out1 falls to its rail and takes M6 and M4 out with it. What must stay
+# saturated is the bias, the tail source, M1's sink and the sinks' bias, and
+# the gain stage's sink, which the out2 clamp holds.
 CLAMPED = {
     "davrin_bias": ("MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MB11",
                     "MB12", "MB13", "MC2"),
-    "davrin_ota": ("MT", "M1", "M2", "M3", "M4", "MD", "MDP", "M5", "M7", "M9"),
+    "davrin_ota": ("MT", "M3", "MD", "MDP"),
     "davrin_gain": ("M4",),
 }
 

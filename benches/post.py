@@ -169,6 +169,7 @@ def bench_noise(run, args):
     return [
         ("in_rms_pa", noise * 1e12),
         ("rf_floor_pa", floor * 1e12),
+        ("floor_ratio", noise / floor),
         ("ota_pa", math.hypot(groups["pair"], groups["ota"]) * 1e12),
     ] + [(f"{group}_pa", groups[group] * 1e12) for group in NOISE_GROUPS if group != "ota"]
 

@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 880 -950 0 0 {name=l10 sig_type=std_logic lab=vss}
 N 860 -1000 820 -1000 {lab=vss}
 C {devices/lab_pin.sym} 820 -1000 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {151 k: 0.45 uA unit current with MC2 in place} 950 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 -1000 0 0 {name=MB3
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -1000 0 0 {name=MB3T
 L=4
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,15 +92,15 @@ N 1240 -1030 1240 -1050 {lab=vdd}
 C {devices/lab_pin.sym} 1240 -1050 0 0 {name=l12 sig_type=std_logic lab=vdd}
 N 1200 -1000 1160 -1000 {lab=vbp}
 C {devices/lab_pin.sym} 1160 -1000 0 0 {name=l13 sig_type=std_logic lab=vbp}
-N 1240 -970 1240 -950 {lab=nb}
-C {devices/lab_pin.sym} 1240 -950 0 0 {name=l14 sig_type=std_logic lab=nb}
+N 1240 -970 1240 -950 {lab=m3}
+C {devices/lab_pin.sym} 1240 -950 0 0 {name=l14 sig_type=std_logic lab=m3}
 N 1240 -1000 1280 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 1280 -1000 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {unit source, long for ro and matching} 1290 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -1000 0 0 {name=MB4
+T {MB3T on MB3, two units each: the unit's W/L with four times its area, for 1/f noise} 1290 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -1000 0 0 {name=MB4T
 L=4
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,11 +115,11 @@ N 1580 -1030 1580 -1050 {lab=vdd}
 C {devices/lab_pin.sym} 1580 -1050 0 0 {name=l16 sig_type=std_logic lab=vdd}
 N 1540 -1000 1500 -1000 {lab=vbp}
 C {devices/lab_pin.sym} 1500 -1000 0 0 {name=l17 sig_type=std_logic lab=vbp}
-N 1580 -970 1580 -950 {lab=vbp}
-C {devices/lab_pin.sym} 1580 -950 0 0 {name=l18 sig_type=std_logic lab=vbp}
+N 1580 -970 1580 -950 {lab=m4}
+C {devices/lab_pin.sym} 1580 -950 0 0 {name=l18 sig_type=std_logic lab=m4}
 N 1580 -1000 1620 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 1620 -1000 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {unit source diode} 1630 -960 0 0 0.2 0.2 {}
+T {MB4T on MB4, a diode built as MB3T on MB3, since its 1/f noise is vbp's and vref's} 1630 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -1000 0 0 {name=MS1
 L=20
 W=0.42
@@ -444,7 +444,7 @@ N 560 -190 560 -170 {lab=vraw}
 C {devices/lab_pin.sym} 560 -170 0 0 {name=l76 sig_type=std_logic lab=vraw}
 N 560 -220 600 -220 {lab=vdd}
 C {devices/lab_pin.sym} 600 -220 0 1 {name=l77 sig_type=std_logic lab=vdd}
-T {10 unit sources: RV CFIL = 4 us during start-up} 610 -180 0 0 0.2 0.2 {}
+T {ten units at 320 um2 for 1/f noise: RV CFIL = 4 us during start-up} 610 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 880 -220 0 0 {name=RV
 W=0.69
 L=21.4
@@ -761,7 +761,7 @@ C {devices/lab_pin.sym} 600 820 0 1 {name=l135 sig_type=std_logic lab=vss}
 T {holds the timer while the start-up acts} 610 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 -220 0 0 {name=RCL
 W=0.69
-L=70
+L=150
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -771,4 +771,50 @@ N 2800 -190 2800 -170 {lab=vss}
 C {devices/lab_pin.sym} 2800 -170 0 0 {name=lcl2 sig_type=std_logic lab=vss}
 N 2780 -220 2740 -220 {lab=vss}
 C {devices/lab_pin.sym} 2740 -220 0 0 {name=lcl3 sig_type=std_logic lab=vss}
-T {222 k: 0.1 V, a third of vref, so iin is held about 0.2 V below vref} 2870 -180 0 0 0.2 0.2 {}
+T {475 k: about 0.7 of vref, so iin is held 70 to 90 mV below vref, little enough for Rf to recharge 30 pF within 35 us} 2870 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 540 1300 0 0 {name=MB3
+L=4
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 560 1270 560 1250 {lab=m3}
+C {devices/lab_pin.sym} 560 1250 0 0 {name=l905 sig_type=std_logic lab=m3}
+N 520 1300 480 1300 {lab=vbp}
+C {devices/lab_pin.sym} 480 1300 0 0 {name=l906 sig_type=std_logic lab=vbp}
+N 560 1330 560 1350 {lab=nb}
+C {devices/lab_pin.sym} 560 1350 0 0 {name=l907 sig_type=std_logic lab=nb}
+N 560 1300 600 1300 {lab=vdd}
+C {devices/lab_pin.sym} 600 1300 0 1 {name=l908 sig_type=std_logic lab=vdd}
+T {drain end of the MB3 pair} 610 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=MB4
+L=4
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1580 1270 1580 1250 {lab=m4}
+C {devices/lab_pin.sym} 1580 1250 0 0 {name=l917 sig_type=std_logic lab=m4}
+N 1540 1300 1500 1300 {lab=vbp}
+C {devices/lab_pin.sym} 1500 1300 0 0 {name=l918 sig_type=std_logic lab=vbp}
+N 1580 1330 1580 1350 {lab=vbp}
+C {devices/lab_pin.sym} 1580 1350 0 0 {name=l919 sig_type=std_logic lab=vbp}
+N 1580 1300 1620 1300 {lab=vdd}
+C {devices/lab_pin.sym} 1620 1300 0 1 {name=l920 sig_type=std_logic lab=vdd}
+T {drain end of the MB4 diode} 1630 1340 0 0 0.2 0.2 {}

@@ -179,8 +179,8 @@ N 220 -740 260 -740 {lab=vss}
 C {devices/lab_pin.sym} 260 -740 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {matches M5} 270 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -740 0 0 {name=M7
-L=1
-W=6
+L=2
+W=12
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,8 +202,8 @@ N 560 -740 600 -740 {lab=vdd}
 C {devices/lab_pin.sym} 600 -740 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {wide-swing mirror, short: nd1 carries the mirror pole} 610 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -740 0 0 {name=M8
-L=1
-W=6
+L=2
+W=12
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -367,7 +367,7 @@ C {devices/lab_pin.sym} 600 -220 0 1 {name=l207 sig_type=std_logic lab=vdd}
 T {unit source for MD} 610 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 -220 0 0 {name=RS3
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 820 -220 0 0 {name=l210 sig_type=std_logic lab=vss}
 T {23 k, 0.14 V at tt: degenerates M3, linear and not xhigh; short, since its drop moves apart from the xhigh-set fold node with temperature} 950 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1220 -220 0 0 {name=RS4
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 1160 -220 0 0 {name=l213 sig_type=std_logic lab=vss}
 T {matches RS3} 1290 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 40 0 0 {name=RD1
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -406,7 +406,7 @@ C {devices/lab_pin.sym} 140 40 0 0 {name=l216 sig_type=std_logic lab=vss}
 T {RD1 to RD13: 13 units of RS3 in series under MD} 270 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 540 40 0 0 {name=RD2
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -418,7 +418,7 @@ N 520 40 480 40 {lab=vss}
 C {devices/lab_pin.sym} 480 40 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 40 0 0 {name=RD3
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -430,7 +430,7 @@ N 860 40 820 40 {lab=vss}
 C {devices/lab_pin.sym} 820 40 0 0 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1220 40 0 0 {name=RD4
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -442,7 +442,7 @@ N 1200 40 1160 40 {lab=vss}
 C {devices/lab_pin.sym} 1160 40 0 0 {name=l225 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1560 40 0 0 {name=RD5
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -454,7 +454,7 @@ N 1540 40 1500 40 {lab=vss}
 C {devices/lab_pin.sym} 1500 40 0 0 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1900 40 0 0 {name=RD6
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -466,7 +466,7 @@ N 1880 40 1840 40 {lab=vss}
 C {devices/lab_pin.sym} 1840 40 0 0 {name=l231 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 300 0 0 {name=RD7
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -478,7 +478,7 @@ N 180 300 140 300 {lab=vss}
 C {devices/lab_pin.sym} 140 300 0 0 {name=l234 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 540 300 0 0 {name=RD8
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -490,7 +490,7 @@ N 520 300 480 300 {lab=vss}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l237 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 300 0 0 {name=RD9
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -502,7 +502,7 @@ N 860 300 820 300 {lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l240 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1220 300 0 0 {name=RD10
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -514,7 +514,7 @@ N 1200 300 1160 300 {lab=vss}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1560 300 0 0 {name=RD11
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -526,7 +526,7 @@ N 1540 300 1500 300 {lab=vss}
 C {devices/lab_pin.sym} 1500 300 0 0 {name=l246 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1900 300 0 0 {name=RD12
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -538,7 +538,7 @@ N 1880 300 1840 300 {lab=vss}
 C {devices/lab_pin.sym} 1840 300 0 0 {name=l249 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 560 0 0 {name=RD13
 W=0.69
-L=50
+L=62
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
