@@ -4,16 +4,21 @@
 # w is a transistor's whole width and nf its fingers. Cc is drawn as equal units
 # of cc_side, and davrin_fbnet must repeat the same units (CC1 to CC16). The
 # sink bias MD is one more finger of the sinks and MDP one more of the tail.
+# The generator centres each finger, so a finger's width must be an even
+# number of 5 nm grid steps: the sinks' 1.275 um fingers (W = 16.575) are drawn
+# 1.28 um, 0.4 % wide, which LVS takes, and MD with them.
 set tail     {w 40 l 4 nf 20}
 set pair     {w 180 l 2 nf 18}
-set sink     {w 11.05 l 10 nf 13}
+set sink     {w 16.64 l 10 nf 13}
 set casn     {w 6 l 1 nf 3}
 set mirror   {w 6 l 1 nf 3}
 set casp     {w 6 l 1 nf 3}
 set clamp    {w 2 l 1 nf 2}
 set detector {w 2 l 0.5 nf 1}
+set filter   {w 0.65 l 20 nf 1}
+set filter_cap {w 96 l 8 nf 12}
 set cm1 20
-set cin 24
+set cin 21
 set cfx 11.25
 set cc_side 26.38
 set cc_columns 4
@@ -22,7 +27,7 @@ set rf_l 197.4
 set rf_segments 16
 set rc_l 15.4
 set rz_l 31
-set rd_l 72.5
+set rd_l 50
 set rd_segments 13
 
 # Placement
@@ -34,7 +39,11 @@ set ring_margin 0.6
 set bus_pitch 0.8
 set stub_width 0.23
 set fb_pin_width 0.4
-set trunk_nets {vss iin vdd vref vbp vcp vbs vcn vcl out1 tail f1 f2 nd1 pa pb s3 s4 sd}
+# iin's trunk comes first, between Rc's vss ring and the vss trunk, and vdd's
+# comes last, beside the rows, so that no vdd line runs along iin and vdd's
+# buses are short. vbp and vbt, which follow vdd, stay clear of iin as well.
+set trunk_nets {iin vss vref vbp vcp vbs vcn vcl out1 tail f1 f2 nd1 pa pb s3 s4 sd vbt vdd}
+set local_nets {bt1 bt2 bt3}
 set ports {vdd vss iin vref out1 vout rc fb vbp vcp vcn vcl}
 
 # Helpers, in um
@@ -130,6 +139,12 @@ proc trunk {net y} {
     return [dict get $trunk_x $net]
 }
 proc bus {net y xs} {
+    global local_nets
+    # a net that stays in one row is joined along its bus alone
+    if {$net in $local_nets} {
+        hwire m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        return
+    }
     set x [trunk $net $y]
     hwire m2 $y [tcl::mathfunc::min $x {*}$xs] [tcl::mathfunc::max $x {*}$xs]
     via via2 $x $y
@@ -188,13 +203,15 @@ proc interleave_centred {count columns} {
 # One row of MOS units in a guard ring. A unit is {kind w l nf gate drain source},
 # with w the width of one finger, since the generator takes that. Gates go to
 # buses above the row and drains and sources to buses below, each bus running
-# left to its trunk. Returns the top of the row.
+# left to its trunk. The ring goes to vss or vdd, or to well when it is given.
+# Returns the top of the row.
 set unit_count 0
 set rows_right 0.0
-proc row {units pattern x floor} {
+proc row {units pattern x floor {well ""}} {
     global unit_gap ring_margin bus_pitch stub_width unit_count rows_right
     set kind [lindex [dict get $units [lindex $pattern 0]] 0]
     set supply [expr {[string match nfet* $kind] ? "vss" : "vdd"}]
+    if {$well ne ""} { set supply $well }
     set below [list $supply]
     set above {}
     foreach key $pattern {
@@ -232,7 +249,7 @@ proc row {units pattern x floor} {
     set ry1 [expr {$top + $ring_margin}]
     set rows_right [expr {max($rows_right, $rx1)}]
     at $rx0 $ry0 $rx1 $ry1
-    if {$supply eq "vss"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    if {[string match nfet* $kind]} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
     foreach rx [list $rx0 $rx1] {
         via mcon $rx $ry0
         lappend stubs $rx $ry0 $supply below
@@ -436,26 +453,29 @@ foreach pattern [interleave_centred [value $sink nf] $sink_columns] {
     set floor [row $units $pattern $rows_x $floor]
 }
 
-# The clamp's two outer diffusions are on vdd and its middle one on iin
+# The clamp's two outer diffusions are on vdd and its middle one on iin. The
+# clamp comes first, so its vdd and iin buses, which lie side by side, are short.
 set units [dict create \
     A [list nfet_01v8 [expr {[value $casn w] / [value $casn nf]}] [value $casn l] 1 vcn nd1 f1] \
     B [list nfet_01v8 [expr {[value $casn w] / [value $casn nf]}] [value $casn l] 1 vcn out1 f2] \
     C [list nfet_01v8 [expr {[value $clamp w] / [value $clamp nf]}] [value $clamp l] [value $clamp nf] vcl vdd iin] \
     D [list nfet_01v8 [expr {[value $detector w] / [value $detector nf]}] [value $detector l] [value $detector nf] out1 vcl vss]]
-set floor [row $units [concat [lindex [interleave [value $casn nf] 99] 0] C D] $rows_x $floor]
+set floor [row $units [concat C D [lindex [interleave [value $casn nf] 99] 0]] $rows_x $floor]
 
 if {[value $pair nf] % 2} { error "the pair's finger count must be even for its A B B A units" }
 set half [expr {[value $pair nf] / 2}]
 set finger [expr {[value $pair w] / [value $pair nf]}]
+# The pair sits in a well of its own on tail, which keeps vdd off both gates.
+# Its dummies have every terminal on that well, so they are off.
 set units [dict create \
-    D [list pfet_01v8_lvt $finger [value $pair l] 1 vdd vdd vdd] \
-    A [list pfet_01v8_lvt $finger [value $pair l] $half iin f1 tail] \
-    B [list pfet_01v8_lvt $finger [value $pair l] $half vref f2 tail]]
-set floor [row $units {D A B B A D} $rows_x $floor]
+    D [list pfet_01v8 $finger [value $pair l] 1 tail tail tail] \
+    A [list pfet_01v8 $finger [value $pair l] $half iin f1 tail] \
+    B [list pfet_01v8 $finger [value $pair l] $half vref f2 tail]]
+set floor [row $units {D A B B A D} $rows_x $floor tail]
 
 set finger [expr {[value $tail w] / [value $tail nf]}]
 set units [dict create \
-    T [list pfet_01v8 $finger [value $tail l] [value $tail nf] vbp tail vdd] \
+    T [list pfet_01v8 $finger [value $tail l] [value $tail nf] vbt tail vdd] \
     P [list pfet_01v8 $finger [value $tail l] 1 vbp vbs vdd]]
 set floor [row $units {T P} $rows_x $floor]
 
@@ -466,8 +486,20 @@ set units [dict create \
     D [list pfet_01v8 [expr {[value $mirror w] / [value $mirror nf]}] [value $mirror l] 1 nd1 pb vdd]]
 set pattern [concat [lindex [interleave [value $casp nf] 99] 0] [string map {A C B D} [lindex [interleave [value $mirror nf] 99] 0]]]
 set floor [row $units $pattern $rows_x $floor]
-set ota_top $floor
 
+# The tail's gate filter: MCT, vbt's capacitor to vdd, and MR1 to MR4 in
+# series from vbp, drawn last, far from iin
+set finger [expr {[value $filter_cap w] / [value $filter_cap nf]}]
+set units [dict create C [list pfet_01v8_lvt $finger [value $filter_cap l] [value $filter_cap nf] vbt vdd vdd]]
+set floor [row $units C $rows_x $floor]
+
+# each resistor's right end faces the next one's left
+set units [dict create]
+foreach key {A B C D} drain {vbp bt1 bt2 bt3} source {bt1 bt2 bt3 vbt} {
+    dict set units $key [list nfet_01v8 [value $filter w] [value $filter l] [value $filter nf] vdd $drain $source]
+}
+set floor [row $units {A B C D} $rows_x $floor]
+set ota_top $floor
 
 # CIN and CM1 right of the rows. vout has no trunk and is labelled on CM1's
 # strap: coupling from vout into vref, a node of high impedance at low
@@ -590,16 +622,17 @@ foreach net {s4 s3 sd vss} x [list [lindex $xs $rs4] [lindex $xs $rs3] [lindex $
     set y [expr {$y + 1.0}]
 }
 
-# Trunks, with the ports labelled at their tops
+# Trunks, with the ports labelled at their tops, and tail, which is named at
+# the core's level too
 set label_y [expr {max($ota_top, $mim_top) + 1.0}]
-set trunk_ports {}
-foreach net $ports { if {$net in $trunk_nets} { lappend trunk_ports $net } }
-foreach net $trunk_ports { if {$net ne "vss"} { trunk $net $label_y } }
+set labelled {}
+foreach net [concat $ports tail] { if {$net in $trunk_nets} { lappend labelled $net } }
+foreach net $labelled { if {$net ne "vss"} { trunk $net $label_y } }
 dict for {net ys} $trunk_y {
     set y0 [tcl::mathfunc::min {*}$ys]
     vwire m3 [dict get $trunk_x $net] $y0 [expr {max($y0 + 0.6, [tcl::mathfunc::max {*}$ys])}]
 }
-foreach net $trunk_ports {
+foreach net $labelled {
     set x [dict get $trunk_x $net]
     at $x $label_y $x $label_y
     label $net c m3
