@@ -1,0 +1,8 @@
+The least supply rejection is missed with the core drawn
+========================================================
+
+With the pair on its own tail well and the tail's gate filter drawn, ``signoff sim signoff/davrin.toml psrr --corner tt`` gives 18.1 dB of least supply rejection in the 10 MOhm range, at 188 kHz, against the row psrr_least's 20 dB. The same bench with ``--schematic`` gives 20.3 dB. The 1 kHz and 10 kHz rows are met (60.9 and 41.7 dB), and the 1 MOhm range has 26.9 dB at its least.
+
+Cause: the wiring capacitance of the extracted core as a whole, and no single wire. We took capacitors out of the cells.spice of that run's tt folder and ran the deck again. With every wiring capacitor of davrin_core taken out it gave 20.3 dB, as the schematic does. Taken out one at a time, vbt's 24 fF to vss gave back 0.8 dB, iin's 13.5 fF to the pair's drain f1 0.6 dB and iin's 0.95 fF to vdd 0.3 dB. vbt must follow vdd closely above the filter's 20 kHz pole, and its trunk and gate buses over the substrate divide it down a little.
+
+Fix: none yet. The schematic meets the row by 0.3 dB only, so the layout cannot close it alone. The row is not in signoff/pending.
