@@ -145,7 +145,7 @@ def subcircuits(text):
 
 
 def flatten(circuits, cell):
-    """Every MOS under cell, its nets named as Magic names them (xota_tail for tail in xota)."""
+    """Every MOS under cell, its nets named as Magic names them (xota_f1 for f1 in xota)."""
     if cell not in circuits:
         raise MarginError(f"no .subckt {cell}")
     devices = []

@@ -11,7 +11,7 @@ set tail     {w 40 l 4 nf 20}
 set pair     {w 180 l 2 nf 18}
 set sink     {w 16.64 l 10 nf 13}
 set casn     {w 6 l 1 nf 3}
-set mirror   {w 6 l 1 nf 3}
+set mirror   {w 12 l 2 nf 3}
 set casp     {w 6 l 1 nf 3}
 set clamp    {w 2 l 1 nf 2}
 set detector {w 2 l 0.5 nf 1}
@@ -27,7 +27,7 @@ set rf_l 197.4
 set rf_segments 16
 set rc_l 15.4
 set rz_l 31
-set rd_l 50
+set rd_l 62
 set rd_segments 13
 
 # Placement

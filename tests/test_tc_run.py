@@ -188,3 +188,40 @@ def test_deck_lines_leave_out_supplied_cells(tmp_path):
     (tmp_path / "deck.sp").write_text(".include absent.spice\n")
     with pytest.raises(tc_run.TcError, match="missing"):
         tc_run.deck_lines([".include absent.spice"], tmp_path / "deck.sp")
+
+
+# the power-up that seeds the operating point
+
+SEED_TEXT = """* Intermediate Transient Solution
+* Circuit: * run at tt, 1.8 v, 27 c
+* Recorded at simulation time: 0.0004
+.ic v(sup) = 1.8
+.ic v(vdd) = 1.79968
+.ic v(xdut.xtia.xcore.r7) = 0.3071
+.ic v(iin) = 0.306
+"""
+
+
+def test_seed_nodesets_from_wrnodev():
+    lines = tc_run.nodesets(SEED_TEXT, 1.8)
+    assert lines == [".nodeset v(sup)=1.8", ".nodeset v(vdd)=1.79968",
+                     ".nodeset v(xdut.xtia.xcore.r7)=0.3071", ".nodeset v(iin)=0.306"]
+
+
+@pytest.mark.parametrize("value", ["412.7", "-3.2"])
+def test_seed_refuses_a_node_off_the_rails(value):
+    # res_xhigh_po's false states sit hundreds of volts away
+    with pytest.raises(tc_run.TcError, match="outside the supply"):
+        tc_run.nodesets(SEED_TEXT.replace("= 0.3071", f"= {value}"), 1.8)
+
+
+def test_seed_refuses_a_garbled_or_empty_file():
+    with pytest.raises(tc_run.TcError, match="left xdut"):
+        tc_run.nodesets(SEED_TEXT.replace("= 0.3071", "= 0.30x71"), 1.8)
+    with pytest.raises(tc_run.TcError, match="no node voltages"):
+        tc_run.nodesets("* Intermediate Transient Solution\n", 1.8)
+
+
+def test_seed_deck_drops_the_control_block():
+    lines = ["vsup sup 0 {vdd}", ".control", "op", "ac dec 10 1 1meg", ".endc", "cl vout 0 2p"]
+    assert tc_run.without_control(lines) == ["vsup sup 0 {vdd}", "cl vout 0 2p"]

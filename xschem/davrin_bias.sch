@@ -818,3 +818,26 @@ C {devices/lab_pin.sym} 1580 1350 0 0 {name=l919 sig_type=std_logic lab=vbp}
 N 1580 1300 1620 1300 {lab=vdd}
 C {devices/lab_pin.sym} 1620 1300 0 1 {name=l920 sig_type=std_logic lab=vdd}
 T {drain end of the MB4 diode} 1630 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1300 0 0 {name=MCB
+L=8
+W=192
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 2260 1270 2260 1250 {lab=vdd}
+C {devices/lab_pin.sym} 2260 1250 0 0 {name=l951 sig_type=std_logic lab=vdd}
+N 2220 1300 2180 1300 {lab=vbp}
+C {devices/lab_pin.sym} 2180 1300 0 0 {name=l952 sig_type=std_logic lab=vbp}
+N 2260 1330 2260 1350 {lab=vdd}
+C {devices/lab_pin.sym} 2260 1350 0 0 {name=l953 sig_type=std_logic lab=vdd}
+N 2260 1300 2300 1300 {lab=vdd}
+C {devices/lab_pin.sym} 2300 1300 0 1 {name=l954 sig_type=std_logic lab=vdd}
+T {6.5 pF from vbp to vdd, low Vt so it stays inverted: vbp follows vdd above 100 kHz, where the loop has little gain left to reject ripple} 2310 1340 0 0 0.2 0.2 {}

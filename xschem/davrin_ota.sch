@@ -33,13 +33,13 @@ spiceprefix=X
 }
 N 220 -1030 220 -1050 {lab=vdd}
 C {devices/lab_pin.sym} 220 -1050 0 0 {name=l1 sig_type=std_logic lab=vdd}
-N 180 -1000 140 -1000 {lab=vbt}
-C {devices/lab_pin.sym} 140 -1000 0 0 {name=l2 sig_type=std_logic lab=vbt}
+N 180 -1000 140 -1000 {lab=vbp}
+C {devices/lab_pin.sym} 140 -1000 0 0 {name=l2 sig_type=std_logic lab=vbp}
 N 220 -970 220 -950 {lab=tail}
 C {devices/lab_pin.sym} 220 -950 0 0 {name=l3 sig_type=std_logic lab=tail}
 N 220 -1000 260 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 260 -1000 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {20 unit sources: 9 uA tail; gate on vbt, which follows vdd above 20 kHz, so supply ripple leaves the tail current alone} 270 -960 0 0 0.2 0.2 {}
+T {20 unit sources: 9 uA tail} 270 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -1000 0 0 {name=M1
 L=2
 W=180
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 940 -1000 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {matches M1} 950 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -1000 0 0 {name=M3
 L=10
-W=16.575
+W=16.64
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,10 +108,10 @@ N 1240 -970 1240 -950 {lab=s3}
 C {devices/lab_pin.sym} 1240 -950 0 0 {name=l15 sig_type=std_logic lab=s3}
 N 1240 -1000 1280 -1000 {lab=vss}
 C {devices/lab_pin.sym} 1280 -1000 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {13 fingers of MD, 1.275 um each: Vdsat stays 0.1 V under the 0.35 V that the fold leaves above RS3 at ff and 85 C} 1290 -960 0 0 0.2 0.2 {}
+T {13 fingers of MD, 1.28 um each: Vdsat stays 0.1 V under the 0.35 V that the fold leaves above RS3 at ff and 85 C} 1290 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -1000 0 0 {name=M4
 L=10
-W=16.575
+W=16.64
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,8 +180,8 @@ C {devices/lab_pin.sym} 260 -740 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {matches M5} 270 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -740 0 0 {name=M7
 L=2
-W=12
-nf=3
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -200,11 +200,11 @@ N 560 -710 560 -690 {lab=pa}
 C {devices/lab_pin.sym} 560 -690 0 0 {name=l31 sig_type=std_logic lab=pa}
 N 560 -740 600 -740 {lab=vdd}
 C {devices/lab_pin.sym} 600 -740 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {wide-swing mirror, short: nd1 carries the mirror pole} 610 -700 0 0 0.2 0.2 {}
+T {wide-swing mirror: 2 um long for its 1/f noise, which the 1 MOhm range sees; nd1 carries the mirror pole} 610 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -740 0 0 {name=M8
 L=2
-W=12
-nf=3
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -321,7 +321,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -220 0 0 {name=MD
 L=10
-W=1.275
+W=1.28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -557,9 +557,9 @@ C {devices/lab_pin.sym} 2820 -430 0 0 {name=lcl3 sig_type=std_logic lab=vss}
 N 2820 -480 2860 -480 {lab=vss}
 C {devices/lab_pin.sym} 2860 -480 0 1 {name=lcl4 sig_type=std_logic lab=vss}
 T {overload detector: holds vcl near 0 V while out1 is up, lets go when out1 falls to its rail} 2870 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MR1
-L=20
-W=0.65
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 800 0 0 {name=MUS
+L=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -568,107 +568,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 220 770 220 750 {lab=bt1}
-C {devices/lab_pin.sym} 220 750 0 0 {name=l301 sig_type=std_logic lab=bt1}
-N 180 800 140 800 {lab=vdd}
-C {devices/lab_pin.sym} 140 800 0 0 {name=l302 sig_type=std_logic lab=vdd}
-N 220 830 220 850 {lab=vbp}
-C {devices/lab_pin.sym} 220 850 0 0 {name=l303 sig_type=std_logic lab=vbp}
+N 220 770 220 750 {lab=inp}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l301 sig_type=std_logic lab=inp}
+N 180 800 140 800 {lab=f2}
+C {devices/lab_pin.sym} 140 800 0 0 {name=l302 sig_type=std_logic lab=f2}
+N 220 830 220 850 {lab=s4}
+C {devices/lab_pin.sym} 220 850 0 0 {name=l303 sig_type=std_logic lab=s4}
 N 220 800 260 800 {lab=vss}
 C {devices/lab_pin.sym} 260 800 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {vbp to vbt: four long NMOS on vdd, about 1.1 MOhm in all, with no DC current} 270 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 800 0 0 {name=MR2
-L=20
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 560 770 560 750 {lab=bt2}
-C {devices/lab_pin.sym} 560 750 0 0 {name=l305 sig_type=std_logic lab=bt2}
-N 520 800 480 800 {lab=vdd}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l306 sig_type=std_logic lab=vdd}
-N 560 830 560 850 {lab=bt1}
-C {devices/lab_pin.sym} 560 850 0 0 {name=l307 sig_type=std_logic lab=bt1}
-N 560 800 600 800 {lab=vss}
-C {devices/lab_pin.sym} 600 800 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {matches MR1} 610 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 800 0 0 {name=MR3
-L=20
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 900 770 900 750 {lab=bt3}
-C {devices/lab_pin.sym} 900 750 0 0 {name=l309 sig_type=std_logic lab=bt3}
-N 860 800 820 800 {lab=vdd}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l310 sig_type=std_logic lab=vdd}
-N 900 830 900 850 {lab=bt2}
-C {devices/lab_pin.sym} 900 850 0 0 {name=l311 sig_type=std_logic lab=bt2}
-N 900 800 940 800 {lab=vss}
-C {devices/lab_pin.sym} 940 800 0 1 {name=l312 sig_type=std_logic lab=vss}
-T {matches MR1} 950 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 800 0 0 {name=MR4
-L=20
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1240 770 1240 750 {lab=vbt}
-C {devices/lab_pin.sym} 1240 750 0 0 {name=l313 sig_type=std_logic lab=vbt}
-N 1200 800 1160 800 {lab=vdd}
-C {devices/lab_pin.sym} 1160 800 0 0 {name=l314 sig_type=std_logic lab=vdd}
-N 1240 830 1240 850 {lab=bt3}
-C {devices/lab_pin.sym} 1240 850 0 0 {name=l315 sig_type=std_logic lab=bt3}
-N 1240 800 1280 800 {lab=vss}
-C {devices/lab_pin.sym} 1280 800 0 1 {name=l316 sig_type=std_logic lab=vss}
-T {matches MR1} 1290 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 800 0 0 {name=MCT
-L=8
-W=96
-nf=12
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1580 770 1580 750 {lab=vdd}
-C {devices/lab_pin.sym} 1580 750 0 0 {name=l317 sig_type=std_logic lab=vdd}
-N 1540 800 1500 800 {lab=vbt}
-C {devices/lab_pin.sym} 1500 800 0 0 {name=l318 sig_type=std_logic lab=vbt}
-N 1580 830 1580 850 {lab=vdd}
-C {devices/lab_pin.sym} 1580 850 0 0 {name=l319 sig_type=std_logic lab=vdd}
-N 1580 800 1620 800 {lab=vdd}
-C {devices/lab_pin.sym} 1620 800 0 1 {name=l320 sig_type=std_logic lab=vdd}
-T {6.5 pF to vdd, low Vt so it stays inverted: with MR1 to MR4 a 20 kHz pole} 1630 840 0 0 0.2 0.2 {}
+T {upper input clamp: when iin rises above vref the pair steers to M2 and f2 climbs from 0.4 to 1.4 V, so this thick-oxide device pulls iin back, which Rf alone would take 100 us to do; off with 0.3 V to spare in operation, its source on s4} 270 840 0 0 0.2 0.2 {}

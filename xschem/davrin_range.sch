@@ -87,8 +87,8 @@ T {series NMOS, low-Vt and wide: carries the switch
 from the dark level to about 0.9 V at ss_cold} 270 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -760 0 0 {name=MS1P
 L=0.35
-W=32
-nf=8
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -109,7 +109,8 @@ N 620 -760 660 -760 {lab=vdd}
 C {devices/lab_pin.sym} 660 -760 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {series PMOS on R2's side, low-Vt: when off it
 has the reference on both sides, so it cannot
-leak into iin} 670 -720 0 0 0.2 0.2 {}
+leak into iin; narrow, because its gate and well on vdd
+couple into r2b, which C2 holds to iin} 670 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -560 0 0 {name=MS2N
 L=0.15
 W=16
