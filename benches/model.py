@@ -81,6 +81,18 @@ def tc_header(header, run, temp):
     return header.replace(includes[0], str(copy)), params, factor
 
 
+def seeded(run, text):
+    """A block deck with its operating point seeded by a power-up transient, as tc_run seeds a bench."""
+    lines = text.split("\n")
+    start = next((i for i, line in enumerate(lines) if line.strip().lower() == ".control"), None)
+    if start is None:
+        return text
+    circuit = [line for line in lines[:start] if line.strip().lower() != ".end"]
+    run.mkdir(parents=True, exist_ok=True)
+    nodesets = tc_run.seed(run, "", circuit, post.environment_float("SIGNOFF_VDD"), node=None)
+    return "\n".join(lines[:start] + nodesets + lines[start:])
+
+
 def run_ngspice(run, name, text):
     deck = run / f"{name}.sp"
     deck.write_text(text)
@@ -120,12 +132,13 @@ class Bench:
     def has(self, cell):
         return cell in self.supplied or cell in tc_run.subcircuit_names(self.top_text)
 
-    def bench_deck(self, name):
-        """A bench deck of benches/, its includes read in, as tc_run builds it."""
+    def bench_deck(self, name, folder):
+        """A bench deck of benches/, its includes read in and its operating point seeded, as tc_run builds it."""
         path = ROOT / "benches" / f"{name}.sp"
-        body = tc_run.deck_lines(path.read_text().split("\n")[1:], path, self.supplied)
-        return f"* {name} with the resistor temperature coefficient restored\n{self.header}" \
-               f".include {self.netlist}\n" + "\n".join(body + self.params) + "\n.end\n"
+        body = tc_run.deck_lines(path.read_text().split("\n")[1:], path, self.supplied) + self.params
+        head = f"* {name} with the resistor temperature coefficient restored\n{self.header}.include {self.netlist}\n"
+        seeded = tc_run.seed(folder, head, body, post.environment_float("SIGNOFF_VDD"))
+        return head + "\n".join(body + seeded) + "\n.end\n"
 
 
 # the input pair's tail sits about 1 V above vref
@@ -492,7 +505,7 @@ def model_card(name, parameters):
 
 def model_deck(card, temp):
     return "\n".join([
-        "* Verilog-A model at 10 pF: the ac bench's drive in both ranges, and the noise bench's",
+        "* Verilog-A model at 10 pF: the ac bench's drive and the noise bench's, in both ranges",
         card,
         f".temp {temp:g}",
         ".param vdd=1.8",
@@ -510,6 +523,10 @@ def model_deck(card, temp):
         "cpd2 iin2 0 10p",
         "isig 0 iin2 dc 0 ac 1",
         "cl2 vout2 0 2p",
+        "nnoise4 iin4 vout4 vdd 0 vdd 0 davrin",
+        "cpd4 iin4 0 10p",
+        "isig4 0 iin4 dc 0 ac 1",
+        "cl4 vout4 0 2p",
         ".control",
         "op",
         "wrdata op.dat v(vout) v(iin) v(vout2) v(vout3)",
@@ -522,6 +539,10 @@ def model_deck(card, temp):
         "noise v(vout2) isig dec 40 10 1meg",
         "setplot previous",
         "wrdata noise.dat inoise_spectrum",
+        "reset",
+        "noise v(vout4) isig4 dec 40 10 1meg",
+        "setplot previous",
+        "wrdata noise_range.dat inoise_spectrum",
         ".endc",
         ".end",
         "",
@@ -537,17 +558,17 @@ def transistor_bandwidth(bench, run, name):
     """Bandwidth of the transistors at 10 pF from a bench deck in the ac bench's form."""
     folder = run / f"tia_{name}"
     folder.mkdir(exist_ok=True)
-    run_ngspice(folder, name, bench.bench_deck(name))
+    run_ngspice(folder, name, bench.bench_deck(name, folder))
     post.operating_point(folder)
     freq, (zt,) = measure.read_sweep(folder / "ac.dat", 1, True)
     return measure.bandwidth(freq, zt)
 
 
-def transistor_noise(bench, run):
-    """Input-referred noise of the transistors at 10 pF, 100 Hz to 50 kHz, from the noise bench's deck."""
-    folder = run / "tia_noise"
+def transistor_noise(bench, run, name="noise"):
+    """Input-referred noise of the transistors at 10 pF, 100 Hz to 50 kHz, from a noise bench's deck."""
+    folder = run / f"tia_{name}"
     folder.mkdir(exist_ok=True)
-    run_ngspice(folder, "noise", bench.bench_deck("noise"))
+    run_ngspice(folder, name, bench.bench_deck(name, folder))
     post.operating_point(folder)
     names, values = measure.read_raw(folder / "noise.raw")
     columns = dict(zip(names, values.T))
@@ -569,8 +590,10 @@ def model_figures(run, card, temp):
             raise ModelError(f"the model's vout rests at {value:.4g} V, not at vref {vref:.4g} V")
     freq, (zt, zt_range) = measure.read_sweep(folder / "ac.dat", 2, True)
     freq_noise, (inoise,) = measure.read_sweep(folder / "noise.dat", 1, False)
+    freq_range, (inoise_range,) = measure.read_sweep(folder / "noise_range.dat", 1, False)
     return {"bw": measure.bandwidth(freq, zt), "bw_range": measure.bandwidth(freq, zt_range),
-            "noise": measure.band_rms(freq_noise, inoise, NOISE_LOW_HZ, NOISE_HIGH_HZ), "zt": abs(zt[0])}
+            "noise": measure.band_rms(freq_noise, inoise, NOISE_LOW_HZ, NOISE_HIGH_HZ), "zt": abs(zt[0]),
+            "noise_range": measure.band_rms(freq_range, inoise_range, NOISE_LOW_HZ, NOISE_HIGH_HZ)}
 
 
 def percent_error(value, reference):
@@ -592,7 +615,7 @@ def fit_blocks(bench, run):
 
     folder = run / "open"
     folder.mkdir(exist_ok=True)
-    run_ngspice(folder, "open", open_loop_deck(bench))
+    run_ngspice(folder, "open", seeded(folder, open_loop_deck(bench)))
     supply, vout, vref, out1, factor = read_op(folder / "op.dat", 5)
     measure.check_operating_point(supply, vout, vref)
     freq, gain, output = amplifier_response(folder)
@@ -604,7 +627,7 @@ def fit_blocks(bench, run):
 
     folder = run / "network"
     folder.mkdir(exist_ok=True)
-    run_ngspice(folder, "network", network_deck(bench, out1, vref))
+    run_ngspice(folder, "network", seeded(folder, network_deck(bench, out1, vref)))
     supply, level = read_op(folder / "op.dat", 2)
     measure.check_bias(supply, level, "network run")
     freq, (irc, iin_rc) = measure.read_sweep(folder / "network_rc.dat", 2, True)
@@ -616,7 +639,7 @@ def fit_blocks(bench, run):
 
     folder = run / "noise"
     folder.mkdir(exist_ok=True)
-    run_ngspice(folder, "noise", noise_deck(bench, out1, vref))
+    run_ngspice(folder, "noise", seeded(folder, noise_deck(bench, out1, vref)))
     supply, level = read_op(folder / "op.dat", 2)
     measure.check_bias(supply, level, "noise run")
     freq, (ota,) = measure.read_sweep(folder / "ota_noise.dat", 1, False)
@@ -639,7 +662,7 @@ def fit_blocks(bench, run):
 def range_elements(bench, folder, vref):
     """R2, C2 and the switch's resistance from davrin_range's own run."""
     folder.mkdir(exist_ok=True)
-    run_ngspice(folder, "range", range_deck(bench, vref))
+    run_ngspice(folder, "range", seeded(folder, range_deck(bench, vref)))
     freq, (current,) = measure.read_sweep(folder / "range_r2.dat", 1, True)
     # i(vfb) is the current that the range delivers into fb
     return fit_range(*window(freq, RANGE_HZ, current))
@@ -657,7 +680,7 @@ def fit_range_blocks(bench, run, parameters, residuals):
     if {"series_on", "shunt_on"} <= set(bench.ports("davrin_tia_rc")):
         folder = run / "open_range"
         folder.mkdir(exist_ok=True)
-        run_ngspice(folder, "open", open_loop_deck(bench, range_on=True))
+        run_ngspice(folder, "open", seeded(folder, open_loop_deck(bench, range_on=True)))
         supply, vout, vref, _, _ = read_op(folder / "op.dat", 5)
         measure.check_operating_point(supply, vout, vref)
         freq, gain, _ = amplifier_response(folder)
@@ -724,6 +747,10 @@ def main():
         bw_range_tia = transistor_bandwidth(bench, run, "ac_range")
         figures += [("bw_range_error_pct", percent_error(found["bw_range"], bw_range_tia)),
                     ("bw_range_tia_khz", bw_range_tia / 1e3)]
+        noise_range_tia = transistor_noise(bench, run, "noise_range")
+        figures += [("noise_range_error_pct", percent_error(found["noise_range"], noise_range_tia)),
+                    ("noise_range_pa", found["noise_range"] * 1e12),
+                    ("noise_range_tia_pa", noise_range_tia * 1e12)]
     else:
         print("note: no 1 MOhm range in the design, so the model's is not compared")
     figures += [(name, value(parameters)) for name, value in PRINTED]

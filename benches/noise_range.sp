@@ -42,13 +42,17 @@ xj_rcn xdut.xtia.xbias.ncr 0 johnson l=338
 xj_rcp vdd xdut.xtia.xbias.pcr johnson l=160
 xj_rv xdut.xtia.vraw 0 johnson l=21.4
 xj_rfil xdut.xtia.vraw xdut.xtia.vref johnson l=10350
-xj_rcl xdut.xtia.xbias.ncl 0 johnson l=70
+xj_rcl xdut.xtia.xbias.ncl 0 johnson l=150
 
 * Each analysis starts from the deck afresh (reset), so that its operating point takes
 * the same path as op's: from op's solution ngspice can reach a false state of res_xhigh_po.
 .control
 op
 wrdata op.dat i(vsup) v(vout) v(xdut.xtia.vref)
+* Rc's resistance from its Johnson copy, since the range's floor is that of
+* Rf || (R2 + Ron) alone and Rc sits in series with it
+let rc_ohm = @r.xj_rc.rplain[resistance]
+wrdata series.dat rc_ohm
 * each generator's own density too, for the breakdown
 reset
 noise v(vout) isig dec 40 10 1meg 1

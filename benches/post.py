@@ -158,8 +158,14 @@ def bench_noise(run, args):
                                   NOISE_LOW_HZ, NOISE_HIGH_HZ)
 
     # the network's resistance is the transimpedance at the sweep's lowest
-    # frequency, where the loop gain is highest and the capacitors are open
+    # frequency, where the loop gain is highest and the capacitors are open,
+    # less a resistance in series with it that the floor leaves out
     resistance = onoise[0] / inoise[0]
+    if args.series is not None:
+        _, (series,) = measure.read_wrdata(run / args.series, 1, False, max_rows=1)
+        if not 0 <= series[0] < resistance:
+            raise MeasureError(f"series resistance {series[0]:.4g} ohm is not below the network's {resistance:.4g} ohm")
+        resistance -= series[0]
     temp_c = environment_float("SIGNOFF_TEMP")
     noise = measure.band_rms(freq, inoise, NOISE_LOW_HZ, NOISE_HIGH_HZ)
     floor = measure.thermal_current_noise(resistance, temp_c, NOISE_LOW_HZ, NOISE_HIGH_HZ)
@@ -365,9 +371,13 @@ def parser():
     top = Parser(prog="post.py")
     benches = top.add_subparsers(dest="bench", required=True, parser_class=Parser)
 
-    for name, handler in (("ac", bench_ac), ("loop", bench_loop), ("noise", bench_noise),
-                          ("offset", bench_offset), ("ota", bench_ota), ("psrr", bench_psrr)):
+    for name, handler in (("ac", bench_ac), ("loop", bench_loop), ("offset", bench_offset),
+                          ("ota", bench_ota), ("psrr", bench_psrr)):
         benches.add_parser(name).set_defaults(handler=handler)
+
+    noise = benches.add_parser("noise")
+    noise.add_argument("--series", help="file in SIGNOFF_DIR with a resistance in series with the network, left out of its floor")
+    noise.set_defaults(handler=bench_noise)
 
     square = benches.add_parser("square")
     square.add_argument("--period", type=float, required=True)

@@ -148,22 +148,28 @@ def ngspice(run, deck_name, text):
     return log_text
 
 
-def seed(run, head, body, vdd):
-    """Nodesets from the settled end of a power-up transient of the deck's circuit."""
+def seed(run, head, body, vdd, node="v(vout)"):
+    """Nodesets from the settled end of a power-up transient of the deck's circuit.
+
+    node is the one that must have come to rest; a block run with its ends held
+    by sources, which has no vout, passes None and is checked against the rails only.
+    """
     early, late = SEED_SETTLED
     # Capacitors leave the DC state alone, so the largest photodiode is taken
     # down to 10 pF here: at 30 pF iin takes Rf's 300 us to come back to vref
     # from where the power-up leaves it.
     body = without_control(body) + [".param cin=10p"]
-    control = [".control", SEED_TRAN, f"meas tran seed_early find v(vout) at={early}",
-               f"meas tran seed_late find v(vout) at={late}", "wrnodev seed.ic", ".endc"]
+    measures = [] if node is None else [f"meas tran seed_early find {node} at={early}",
+                                        f"meas tran seed_late find {node} at={late}"]
+    control = [".control", SEED_TRAN, *measures, "wrnodev seed.ic", ".endc"]
     log = ngspice(run, "seed.sp", head + "\n".join(body + control) + "\n.end\n")
-    values = dict(re.findall(r"(?m)^(seed_early|seed_late)\s*=\s*(\S+)", log))
-    if set(values) != {"seed_early", "seed_late"}:
-        raise TcError(f"the power-up measured no vout; see {run / 'seed.log'}")
-    drift = abs(float(values["seed_late"]) - float(values["seed_early"]))
-    if drift > SEED_SETTLED_V:
-        raise TcError(f"vout still moved {drift * 1e3:.3g} mV at the end of the power-up")
+    if node is not None:
+        values = dict(re.findall(r"(?m)^(seed_early|seed_late)\s*=\s*(\S+)", log))
+        if set(values) != {"seed_early", "seed_late"}:
+            raise TcError(f"the power-up measured no {node}; see {run / 'seed.log'}")
+        drift = abs(float(values["seed_late"]) - float(values["seed_early"]))
+        if drift > SEED_SETTLED_V:
+            raise TcError(f"{node} still moved {drift * 1e3:.3g} mV at the end of the power-up")
     seed_file = run / "seed.ic"
     if not seed_file.is_file():
         raise TcError("the power-up wrote no seed.ic")

@@ -729,6 +729,24 @@ def test_post_noise(tmp_path, post_inline):
     assert figures(post_inline(tmp_path, "noise", SIGNOFF_TEMP="-40"))["rf_floor_pa"] < 9.0
 
 
+def test_post_noise_floor_leaves_out_a_series_resistance(tmp_path, post_inline):
+    # 1 MOhm of the network's 10 MOhm in series: the floor is that of 9 MOhm
+    make_noise(tmp_path)
+    write_wrdata(tmp_path / "series.dat", np.array([1.0]), [np.array([1e6])])
+    values = figures(post_inline(tmp_path, "noise", "--series", "series.dat"))
+    assert values["rf_floor_pa"] == pytest.approx(9.094757 * math.sqrt(10 / 9), rel=1e-5)
+    assert values["floor_ratio"] == pytest.approx(values["in_rms_pa"] / values["rf_floor_pa"], rel=1e-5)
+
+
+@pytest.mark.parametrize("content", [None, "1 2e7\n", "1 -5\n", "1 abc\n"])
+def test_post_noise_series_must_be_sound(tmp_path, post_inline, content):
+    make_noise(tmp_path)
+    if content is not None:
+        (tmp_path / "series.dat").write_text(content)
+    result = post_inline(tmp_path, "noise", "--series", "series.dat")
+    assert result.returncode != 0 and "series.dat" in result.stderr or "series resistance" in result.stderr
+
+
 def test_noise_groups_of_extracted_names():
     # an extracted core has no xota or xfb level, and its devices are renumbered
     pair = post_script.pair_devices((CASES / "noise_cells_extracted.spice").read_text())

@@ -288,7 +288,9 @@ class StandInBench:
         return model.subcircuit_ports(self.netlist_text, cell)
 
 
-def test_range_run_recovers_a_known_stand_in(tmp_path):
+def test_range_run_recovers_a_known_stand_in(tmp_path, monkeypatch):
+    # the block run is seeded by a power-up at the corner's supply
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
