@@ -152,3 +152,11 @@ build/flow/davrin_seq_gates.vvp: $(FLOW_RESULTS)/6_final.v
 
 datasheet: all
 	python3 scripts/datasheet.py all
+
+# Supply rejection with the input pair's well, iin's wiring to vdd and the
+# range switch's wells each moved to a quiet copy of vdd, outside CI; doc/supply_rejection.rst
+# keeps what it printed
+.PHONY: psrr-paths
+
+psrr-paths: all
+	python3 scripts/psrr_paths.py

@@ -88,7 +88,8 @@ def rerun(folder, paths):
     lines = unfold((folder / "cells.spice").read_text())
     for path in paths:
         if PATHS[path](lines) == 0:
-            raise SystemExit(f"error: path {path} found nothing to move in {folder}")
+            # the path is not in this circuit, as the pair's well once on vdd
+            return None
     (variant / "cells.spice").write_text("\n".join(lines))
     # signoff's start-up file (model checks, HSPICE behaviour), which its runs read
     init = folder.parents[2] / "spice" / ".spiceinit"
@@ -129,6 +130,9 @@ def main():
             span = "1 MOhm" if range1m else "10 MOhm"
             for label, paths in VARIANTS:
                 values = rerun(folder, paths)
+                if values is None:
+                    print(f"| {corner} | {span} | {label} | " + " | ".join("absent" for _ in FIGURES) + " |", flush=True)
+                    continue
                 print(f"| {corner} | {span} | {label} | " + " | ".join(values.get(f, "-") for f in FIGURES) + " |",
                       flush=True)
 
