@@ -4,6 +4,11 @@ LEAVES := davrin_bias davrin_core davrin_gain davrin_out davrin_range
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
+# where the kit and OpenROAD-flow-scripts are, as in .ci/run
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
 .PHONY: all netlists subcircuits layout sim check test plots crossings clean mim-overlap
 
 all: netlists subcircuits layout
@@ -59,7 +64,9 @@ fault-patches:
 doc/davrin_core_layout.png: build/layout/davrin_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
-sim: all
+# the main job builds only what the square bench loads: signoff/davrin.toml
+# loads the model in every simulation, and the flow is left out
+sim: netlists subcircuits build/layout/davrin_core.gds model
 	signoff sim signoff/davrin.toml square --corner tt
 
 test: netlists subcircuits
