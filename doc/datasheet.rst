@@ -92,7 +92,9 @@ The curves come from ``make datasheet`` (scripts/datasheet.py), which runs the s
 
 .. image:: datasheet_cin.png
 
-Against input capacitance at tt, the bandwidth rises from 72 kHz at 0 pF to about 100 kHz at 20 pF in the 10 MOhm range, because the loop's damping falls as the capacitance grows. At 30 pF the response peaks by 0.2 dB. The noise rises from 9.7 pA, just above Rf's Johnson floor of 9.1 pA, to 33.0 pA at 30 pF, because the OTA's voltage noise reaches the input through the capacitance. In the 1 MOhm range the floor of R2 in parallel with Rf is 28.8 pA, and the total is 37.6 pA at 10 pF.
+Against input capacitance at tt, the bandwidth rises from 72 kHz at 0 pF to about 100 kHz at 20 pF in the 10 MOhm range, because the loop's damping falls as the capacitance grows. At 30 pF the response peaks by 0.2 dB. The noise rises from 9.7 pA, just above Rf's Johnson floor of 9.1 pA, to 33.0 pA at 30 pF, because the OTA's voltage noise reaches the input through the capacitance.
+
+The 1 MOhm range has a noise bench of its own, noise_range, run like the rows of the results table (core extracted, temperature coefficient not restored). Its floor is the Johnson current of the range's feedback resistance, Rc + Rf || (R2 + Ron), taken from the transimpedance at 10 Hz. At tt and 10 pF the range's noise is |noise_range_pa tt| against a floor of |noise_range_floor tt|, of which the bias and vref path gives |noise_range_vref tt| and the OTA |noise_range_ota tt|. The ratio of the noise to the floor, which row noise_range holds, is |noise_range greatest| at worst.
 
 .. image:: datasheet_temperature.png
 
@@ -104,12 +106,16 @@ The noise density at tt and 10 pF lies near Rf's Johnson floor from about 500 Hz
 
 .. image:: datasheet_psrr.png
 
-Supply rejection at tt and 10 pF is 44 dB at 100 Hz and 31 dB at 1 kHz in the 10 MOhm range. It falls to 12 dB at 10 kHz and below 0 dB from about 50 to 400 kHz, where ripple on the supply reaches vout amplified by up to 1.8 times. In the 1 MOhm range it stays above 14 dB. Davrin must therefore run from a quiet supply, such as its own regulator, and no row of the specification covers supply rejection.
+The left plot gives the supply rejection, the ratio of ripple on vdd to the ripple that reaches vout, and the right plot the photocurrent that 10 mV of ripple stands for, which is what a reading sees. They come from the psrr bench of signoff/davrin.toml at tt, ss_cold and ff_hot in both ranges, with davrin_core drawn and extracted and the other blocks from their schematics. The bench drives vdd through 10 Ohm and takes the range's controls from the same supply, as the sequencer's outputs would be. Unlike the curves above, these runs leave res_xhigh_po's temperature coefficient out (the bench psrr_tc restores it). The table below names the run that made the curves and gives the worst case over the corners.
+
+The rejection is highest near the low end of the band and falls above a few kHz with the loop gain. The 1 MOhm range rejects more, but its transimpedance is ten times lower, so the same ripple stands for more photocurrent there. The rows psrr_1khz, psrr_10khz and psrr_least hold the rejection at 1 kHz, at 10 kHz and its least from 100 Hz to 1 MHz, in both ranges at every corner. To judge how much ripple a supply may carry, set the currents below against the input noise in the results table (rows noise and noise_range_pa).
+
+.. include:: datasheet_psrr.rst
 
 Model
 -----
 
-model/davrin_tia.va is a Verilog-A model of the transimpedance, bandwidth and noise in both ranges, compiled with OpenVAF (``make model``). The model bench fits its parameters at each corner from block runs of the transistors, with the temperature coefficient restored, and compares it with the transistors at 10 pF. It agrees to better than 0.3 % in bandwidth and 2 % in noise at every corner (rows model_bw, model_bw_range and model_noise in the table above). doc/records.rst holds the long records made on the model with ``make records``: two seconds of output noise and the response to a flickering flame. Those figures are the model's.
+model/davrin_tia.va is a Verilog-A model of the transimpedance, bandwidth and noise in both ranges, compiled with OpenVAF (``make model``). The model bench fits its parameters at each corner from block runs of the transistors, with the temperature coefficient restored, and compares it with the transistors at 10 pF. Over the corners it differs from the transistors by at most |model_bw greatest| in the bandwidth of the 10 MOhm range, |model_bw_range greatest| in that of the 1 MOhm range and |model_noise greatest| in the noise of the 10 MOhm range (rows model_bw, model_bw_range and model_noise in the table above). The model's noise in the 1 MOhm range is not compared with the transistors. doc/records.rst holds the long records made on the model with ``make records``: two seconds of output noise and the response to a flickering flame. Those figures are the model's.
 
 Sequencer and flow
 ------------------
@@ -120,6 +126,6 @@ Known limits
 ------------
 
 - Recovery from a 1 uA overload takes up to 28.7 us at ss_cold with the resistor's temperature coefficient restored, against an aim of 25 us, and stays inside the specification's 50 us.
-- Supply rejection is low near 100 kHz in the 10 MOhm range, as shown above.
-- The 1 MOhm range's noise is set by its own resistor, 28.8 pA from 100 Hz to 50 kHz at 27 C.
+- Supply rejection is least above the band, where 10 mV of ripple stands for more photocurrent than the input noise (the table under the supply-rejection curves).
+- The 1 MOhm range is noisier than the 10 MOhm range, because its feedback resistance is ten times lower: at most |noise_range_pa greatest| from 100 Hz to 50 kHz, against |noise greatest|.
 - The transimpedance moves by about -31 % from -40 to 85 C with the resistor's coefficient.

@@ -168,13 +168,15 @@ The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and th
 
 ## Running it
 
-Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice (with d_cosim and Icarus's ivlng), xschem, Magic, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds and prints one verdict on its last line, and only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there.
+Davrin needs the SKY130 PDK under `$PDK_ROOT` (/opt/pdk unless set), ngspice (with d_cosim and Icarus's ivlng), xschem, Magic, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow unless set), Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds and prints one verdict on its last line, and only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there.
+
+`make sim` took 25 s (0.4 min) on a clean clone with an empty HOME (8 cores). `.ci/run` takes about N min.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists and the drawn core from their sources and runs the main job, the square response at tt, printing the transimpedance |
+| `make sim` | builds the netlists, the subcircuits, the drawn core and the model from their sources (not the flow) and runs the main job, the square response at tt, printing the transimpedance |
 | `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ (signoff/davrin.toml and signoff/davrin_core.toml), and prints `signoff/pending` |
-| `make datasheet` | the datasheet's sweeps, curves and results table (scripts/datasheet.py, needs matplotlib), outside CI |
+| `make datasheet` | the datasheet's sweeps, curves and results table (scripts/datasheet.py), outside CI; `python3 scripts/datasheet.py psrr` makes the supply-rejection part alone |
 | `make records` | the long records on the model, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make seq-gates` | the sequencer's gate netlist as kit transistors at the three corners, outside CI |
@@ -182,6 +184,8 @@ Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice (with d_cosim and Icarus'
 | `make fault-patches` | the core's planted layout faults written again from layout/davrin_core.tcl |
 
 `make netlists`, `make subcircuits`, `make layout`, `make model` and `make flow` build the parts on their own. While working, one bench at one corner is run with `signoff sim signoff/davrin.toml BENCH --corner tt`.
+
+Every generated picture and results file (doc/datasheet_*, doc/records*, doc/transimpedance.png, doc/loop_gain.png and doc/davrin_core_layout.png) names the commit that it was made at, in a footer or a line of text, and adds "tree modified" when the working tree differed from that commit in anything but those generated files (scripts/stamp.py). A generator fails outside a git repository.
 
 ## Layout of the repository
 
@@ -197,5 +201,5 @@ Davrin needs the SKY130 PDK under `$PDK_ROOT`, ngspice (with d_cosim and Icarus'
 | model/ | the Verilog-A model |
 | rtl/ | the range sequencer and its testbenches |
 | tests/ | tests of the measurements and bench pieces, with their cases and the planted faults |
-| scripts/ | the crossing runner, the plots, the datasheet's sweeps, the long records, the flow, the gate netlist's conversion to SPICE, the MIM overlap runs and the layout faults' patches |
+| scripts/ | the crossing runner, the plots, the datasheet's sweeps, the long records, the stamp of generated files, the flow, the gate netlist's conversion to SPICE, the MIM overlap runs and the layout faults' patches |
 | doc/ | the datasheet, the design review table, the crossing runs, the long records, what signoff does not see in the drawn core and the notes on design failures |
