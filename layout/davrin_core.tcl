@@ -11,12 +11,11 @@ set tail     {w 40 l 4 nf 20}
 set pair     {w 180 l 2 nf 18}
 set sink     {w 16.64 l 10 nf 13}
 set casn     {w 6 l 1 nf 3}
-set mirror   {w 12 l 2 nf 3}
+set mirror   {w 24 l 2 nf 6}
 set casp     {w 6 l 1 nf 3}
 set clamp    {w 2 l 1 nf 2}
 set detector {w 2 l 0.5 nf 1}
-set filter   {w 0.65 l 20 nf 1}
-set filter_cap {w 96 l 8 nf 12}
+set upper    {w 1 l 4 nf 1}
 set cm1 20
 set cin 21
 set cfx 11.25
@@ -41,9 +40,8 @@ set stub_width 0.23
 set fb_pin_width 0.4
 # iin's trunk comes first, between Rc's vss ring and the vss trunk, and vdd's
 # comes last, beside the rows, so that no vdd line runs along iin and vdd's
-# buses are short. vbp and vbt, which follow vdd, stay clear of iin as well.
-set trunk_nets {iin vss vref vbp vcp vbs vcn vcl out1 tail f1 f2 nd1 pa pb s3 s4 sd vbt vdd}
-set local_nets {bt1 bt2 bt3}
+# buses are short. vbp, which follows vdd, stays clear of iin as well.
+set trunk_nets {iin vss vref vbp vcp vbs vcn vcl out1 tail f1 f2 nd1 pa pb s3 s4 sd vdd}
 set ports {vdd vss iin vref out1 vout rc fb vbp vcp vcn vcl}
 
 # Helpers, in um
@@ -118,9 +116,14 @@ proc drawn {name kind box asked} {
             set layer [expr {$kind eq "res_high_po_0p69" ? "ppres" : "xres"}]
             set size [list [expr {$nx * $w + ($nx - 1) * $spacing}] [expr {$l - 0.16}]]
         }
-        nfet_01v8 - pfet_01v8 - pfet_01v8_lvt {
+        nfet_01v8 - pfet_01v8 {
             set layer [string map {_01v8 "" _ ""} $kind]
             set size [list [expr {$nf * $l + ($nf - 1) * $gap}] $w]
+        }
+        nfet_g5v0d10v5 {
+            if {$nf != 1} { error "$name: no size check for $nf fingers of $kind" }
+            set layer mvnfet
+            set size [list $l $w]
         }
         default { error "$name: no size check for $kind" }
     }
@@ -139,12 +142,6 @@ proc trunk {net y} {
     return [dict get $trunk_x $net]
 }
 proc bus {net y xs} {
-    global local_nets
-    # a net that stays in one row is joined along its bus alone
-    if {$net in $local_nets} {
-        hwire m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-        return
-    }
     set x [trunk $net $y]
     hwire m2 $y [tcl::mathfunc::min $x {*}$xs] [tcl::mathfunc::max $x {*}$xs]
     via via2 $x $y
@@ -210,6 +207,8 @@ set rows_right 0.0
 proc row {units pattern x floor {well ""}} {
     global unit_gap ring_margin bus_pitch stub_width unit_count rows_right
     set kind [lindex [dict get $units [lindex $pattern 0]] 0]
+    set thick [expr {$kind eq "nfet_g5v0d10v5"}]
+    if {$thick && [llength $pattern] != 1} { error "a thick-oxide row holds one device" }
     set supply [expr {[string match nfet* $kind] ? "vss" : "vdd"}]
     if {$well ne ""} { set supply $well }
     set below [list $supply]
@@ -227,7 +226,7 @@ proc row {units pattern x floor {well ""}} {
     set stubs {}
     foreach key $pattern {
         lassign [dict get $units $key] kind w l nf gate drain source
-        lassign [device unit[incr unit_count] $kind $cx $y w $w l $l nf $nf guard 0 botc 0] x0 y0 x1 y1
+        lassign [device unit[incr unit_count] $kind $cx $y w $w l $l nf $nf guard $thick botc 0] x0 y0 x1 y1
         lassign [extent m1 $x0 $y0 $x1 $y1] - sy0 - gy1
         lassign [extent m1 $x0 $sy0 $x1 [expr {$sy0 + 0.01}]] a - b -
         lassign [extent m1 $a $sy0 [expr {$a + ($b - $a) / (2.0 * $nf)}] [expr {$sy0 + 0.01}]] - - c -
@@ -242,14 +241,24 @@ proc row {units pattern x floor {well ""}} {
         set top [expr {max($top, $y1)}]
     }
 
-    # guard ring, tied at its lower corners
-    set rx0 [expr {$x - $ring_margin}]
-    set ry0 [expr {$y - $ring_margin}]
-    set rx1 [expr {$cx - $unit_gap + $ring_margin}]
-    set ry1 [expr {$top + $ring_margin}]
+    # guard ring, tied at its lower corners. A thick-oxide device keeps the
+    # generator's ring: a ring drawn here has its HVI worked out apart from the
+    # device's, and Magic then finds the two in disagreement at gds write.
+    if {$thick} {
+        lassign [extent li $x0 $y0 $x1 $y1] lx0 ly0 lx1 ly1
+        set rx0 [expr {$lx0 + 0.085}]
+        set ry0 [expr {$ly0 + 0.085}]
+        set rx1 [expr {$lx1 - 0.085}]
+        set ry1 [expr {$ly1 - 0.085}]
+    } else {
+        set rx0 [expr {$x - $ring_margin}]
+        set ry0 [expr {$y - $ring_margin}]
+        set rx1 [expr {$cx - $unit_gap + $ring_margin}]
+        set ry1 [expr {$top + $ring_margin}]
+        at $rx0 $ry0 $rx1 $ry1
+        if {[string match nfet* $kind]} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    }
     set rows_right [expr {max($rows_right, $rx1)}]
-    at $rx0 $ry0 $rx1 $ry1
-    if {[string match nfet* $kind]} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
     foreach rx [list $rx0 $rx1] {
         via mcon $rx $ry0
         lappend stubs $rx $ry0 $supply below
@@ -462,6 +471,13 @@ set units [dict create \
     D [list nfet_01v8 [expr {[value $detector w] / [value $detector nf]}] [value $detector l] [value $detector nf] out1 vcl vss]]
 set floor [row $units [concat C D [lindex [interleave [value $casn nf] 99] 0]] $rows_x $floor]
 
+# The upper clamp MUS has a thick oxide, so it takes a row and a ring of its
+# own. Placed here, first in its row, its iin bus is as short as the lower
+# clamp's and lies between vss and s4, and its gate bus on f2 runs beside the
+# pair's f2 bus just above.
+set units [dict create U [list nfet_g5v0d10v5 [value $upper w] [value $upper l] [value $upper nf] f2 iin s4]]
+set floor [row $units U $rows_x $floor]
+
 if {[value $pair nf] % 2} { error "the pair's finger count must be even for its A B B A units" }
 set half [expr {[value $pair nf] / 2}]
 set finger [expr {[value $pair w] / [value $pair nf]}]
@@ -475,7 +491,7 @@ set floor [row $units {D A B B A D} $rows_x $floor tail]
 
 set finger [expr {[value $tail w] / [value $tail nf]}]
 set units [dict create \
-    T [list pfet_01v8 $finger [value $tail l] [value $tail nf] vbt tail vdd] \
+    T [list pfet_01v8 $finger [value $tail l] [value $tail nf] vbp tail vdd] \
     P [list pfet_01v8 $finger [value $tail l] 1 vbp vbs vdd]]
 set floor [row $units {T P} $rows_x $floor]
 
@@ -487,18 +503,6 @@ set units [dict create \
 set pattern [concat [lindex [interleave [value $casp nf] 99] 0] [string map {A C B D} [lindex [interleave [value $mirror nf] 99] 0]]]
 set floor [row $units $pattern $rows_x $floor]
 
-# The tail's gate filter: MCT, vbt's capacitor to vdd, and MR1 to MR4 in
-# series from vbp, drawn last, far from iin
-set finger [expr {[value $filter_cap w] / [value $filter_cap nf]}]
-set units [dict create C [list pfet_01v8_lvt $finger [value $filter_cap l] [value $filter_cap nf] vbt vdd vdd]]
-set floor [row $units C $rows_x $floor]
-
-# each resistor's right end faces the next one's left
-set units [dict create]
-foreach key {A B C D} drain {vbp bt1 bt2 bt3} source {bt1 bt2 bt3 vbt} {
-    dict set units $key [list nfet_01v8 [value $filter w] [value $filter l] [value $filter nf] vdd $drain $source]
-}
-set floor [row $units {A B C D} $rows_x $floor]
 set ota_top $floor
 
 # CIN and CM1 right of the rows. vout has no trunk and is labelled on CM1's

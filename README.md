@@ -31,7 +31,7 @@ Everything here is transistor level, from the PDK's devices. The OTA and the fee
 | Cell | Source | What it holds |
 |---|---|---|
 | davrin_bias | xschem/davrin_bias.sch | weak-inversion beta multiplier on res_xhigh_po with a DC start-up and a cascoded mirror, cascode and clamp biases, vref = 0.30 V behind a 33 MOhm, 60 pF filter, whose start-up bypass a supply check arms and re-arms |
-| davrin_ota | xschem/davrin_ota.sch | PMOS-input folded cascode (standard-Vt pair, W/L = 180/2 um, on its own well tied to `tail`), a tail source whose gate follows vdd above 20 kHz through MR1 to MR4 and MCT, folding sinks in strong inversion over res_high_po with their own diode, Cm1, about 1.8 pF on `iin`, and an input clamp that an overload detector switches on |
+| davrin_ota | xschem/davrin_ota.sch | PMOS-input folded cascode (standard-Vt pair, W/L = 180/2 um, on its own well tied to `tail`), a tail source on vbp, folding sinks in strong inversion over res_high_po with their own diode, Cm1, about 1.8 pF on `iin`, an input clamp that an overload detector switches on, and a thick-oxide upper clamp MUS from `iin` to s4 with its gate on the fold node f2 |
 | davrin_fbnet | xschem/davrin_fbnet.sch | Rf in 16 segments over a well tied to `fb`, Cfx, Rc, Rz and Cc in 16 units |
 | davrin_core | xschem/davrin_core.sch, layout/davrin_core.tcl | davrin_ota and davrin_fbnet, drawn and extracted; the network's inner nodes (fb, nz, r1 to r15) are named at this level, so the schematic and the extraction agree |
 | davrin_gain | xschem/davrin_gain.sch | non-inverting common-source stage (thick-oxide input) into a PMOS mirror, with the clamp that holds `out2` where its sink stays saturated |
@@ -148,21 +148,30 @@ model/davrin_tia.va is written as its equations: a forward amplifier with a domi
 
 ![davrin_core as drawn](doc/davrin_core_layout.png)
 
-layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D). The row has an n-well of its own, apart from every well on vdd and tied to `tail`, and the dummies have their gates, sources and drains on that well, so they are off. `tail` is labelled on its trunk, so the extraction names it as the schematic does. The folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The sinks' fingers are drawn 1.28 um wide, where the schematic has 1.275 um, because the generator centres each finger on the 5 nm grid (doc/failures/63-finger-off-the-grid.rst). The tail source's gate filter (MCT, a low-Vt PMOS capacitor from vbt to vdd, and MR1 to MR4 in series from vbp) takes the two top rows, far from `iin`. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py). It fails on any line of Magic's log that layout/magic_log.py does not know to be harmless, on a parameter that the kit's generator does not take, and on a device whose own layer does not span the size asked.
+layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D). The row has an n-well of its own, apart from every well on vdd and tied to `tail`, and the dummies have their gates, sources and drains on that well, so they are off. `tail` is labelled on its trunk, so the extraction names it as the schematic does. The folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The sinks' fingers are drawn 1.28 um wide, where the schematic has 1.275 um, because the generator centres each finger on the 5 nm grid (doc/failures/63-finger-off-the-grid.rst). The upper input clamp MUS, a thick-oxide NMOS, has a row of its own between the lower clamp's row and the pair's, inside the generator's own ring of thick-oxide p-tap, because a ring drawn around it by the script gives Magic's GDS an HVI layer on which the device's cell and the core disagree (doc/failures/65-thick-oxide-ring.rst). The PMOS cascodes and the mirror, now 24/2 um in 6 fingers each, take the top row. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py). It fails on any line of Magic's log that layout/magic_log.py does not know to be harmless, on a parameter that the kit's generator does not take, and on a device whose own layer does not span the size asked.
 
-`iin`'s wiring is kept off vdd. Its trunk is the first in the channel, between Rc's vss ring and the vss trunk, and vdd's is the last, beside the rows. The input clamp, whose vdd and `iin` buses lie side by side, is placed first in its row, so those buses are short. The pair's dummies no longer put a vdd gate bus beside `iin`'s. In the netlist of `signoff extract signoff/davrin_core.toml`, `iin` has 0.95 fF of wiring to vdd, where the previous layout had 28.7 fF. With the pair's well on vdd, M1's gates added 450 fF more to vdd (BSIM4's gate to body capacitance at the operating point of the psrr deck at tt, before this change). The devices now add a few aF, from the clamp's drain to its source. `signoff sim signoff/davrin.toml psrr --corner tt` (core extracted) gives 60.9 dB at 1 kHz and 41.7 dB at 10 kHz, and its least, 18.1 dB at 188 kHz, misses the 20 dB of the row psrr_least, which the schematic meets by 0.3 dB (doc/failures/64-least-supply-rejection-extracted.rst). A copy of that run's deck with 28.7 fF put back between `iin` and vdd gave 9.9 dB less at 1 kHz.
+`iin`'s wiring is kept off vdd. Its trunk is the first in the channel, between Rc's vss ring and the vss trunk, and vdd's is the last, beside the rows. The lower input clamp, whose vdd and `iin` buses lie side by side, is placed first in its row, so those buses are short. MUS is first in its row too, so its drain's bus on `iin` is no longer than the lower clamp's (17.6 um of metal2 against 18.3 um), and it runs between the row's vss and s4 buses. Its gate bus on f2, 10.9 um long, lies just below the pair's f2 bus, and neither trunk grows, because the rows on both sides already reach them. In the netlist of `signoff extract signoff/davrin_core.toml`, `iin` has 1.02 fF of wiring to vdd and 0.52 fF to f2. The layout before MUS was added had 0.95 fF to vdd, and the one before the pair got its tail well 28.7 fF. With the pair's well on vdd, M1's gates had added 450 fF more to vdd (BSIM4's gate to body capacitance at the operating point of the psrr deck at tt). The devices add a few aF, from the lower clamp's drain to its source. On the layout with the tail filter, a copy of the psrr deck at tt with 28.7 fF put back between `iin` and vdd gave 9.9 dB less at 1 kHz.
 
-`signoff run signoff/davrin_core.toml` checks the core on its own: zero errors in Magic's full DRC and in KLayout's deck, an LVS match, the loop margin on the extracted core, and no fault in the resistors' bodies and Rf's chain (the bench bodies, which compares the extracted netlist with the schematic, because signoff's LVS does not). On this layout `signoff run signoff/davrin_core.toml --only drc,lvs` gives zero errors in both decks and a match of 72 devices and 12 ports, `signoff sim signoff/davrin_core.toml bodies` finds 0 faults, and the core is 171.3 x 223.9 um (38,352 um2). The whole run has not been made on it.
+`signoff sim signoff/davrin.toml psrr` (core extracted, the other blocks from their schematics) gives these figures on this layout for the 10 MOhm range. The 1 MOhm range has at least 31.4 dB (tt) and 31.9 dB (ss_cold). The bench was not run at ff_hot on this layout. The layout with the tail filter drawn had a least of 18.1 dB at tt (doc/failures/64-least-supply-rejection-extracted.rst).
+
+| Supply rejection, extracted core | 1 kHz | 10 kHz | Least |
+|---|---|---|---|
+| tt | 63.3 dB | 47.7 dB | 21.0 dB at 188 kHz |
+| ss_cold | 62.4 dB | 45.1 dB | 21.2 dB at 158 kHz |
+
+`signoff run signoff/davrin_core.toml` checks the core on its own: zero errors in Magic's full DRC and in KLayout's deck, an LVS match, the loop margin on the extracted core, and no fault in the resistors' bodies and Rf's chain (the bench bodies, which compares the extracted netlist with the schematic, because signoff's LVS does not). On this layout `signoff run signoff/davrin_core.toml --only drc,lvs` gives zero errors in both decks and a match of 68 devices and 12 ports, `signoff sim signoff/davrin_core.toml bodies --corner tt` finds 0 faults, and the core is 170.5 x 219.3 um (37,396 um2, signoff's figure davrin_core.area_um2). The whole run has not been made on it.
 
 The loop margins below are from `signoff sim signoff/davrin_core.toml loop` at each corner on this layout (extracted core).
 
 | Loop margin, extracted core | 0 pF | 3 pF | 10 pF | 30 pF |
 |---|---|---|---|---|
-| tt | 58.4 deg | 68.4 deg | 68.3 deg | 56.4 deg |
-| ss_cold | 59.1 deg | 68.3 deg | 68.9 deg | 58.5 deg |
-| ff_hot | 56.9 deg | 68.2 deg | 67.5 deg | 54.3 deg |
+| tt | 53.9 deg | 66.4 deg | 67.6 deg | 56.6 deg |
+| ss_cold | 54.7 deg | 66.3 deg | 68.2 deg | 58.6 deg |
+| ff_hot | 52.0 deg | 66.2 deg | 66.9 deg | 54.6 deg |
 
-Its two planted faults tie Rf's well to vss and leave its tie to `fb` out. signoff's LVS passes both, and the bench bodies finds 16 and 18 faults in them (`signoff run signoff/davrin_core.toml --only faults` on this layout). The loop alone caught the first only by about 1 deg at ff_hot and 30 pF. scripts/fault_patches.py writes both patches from the Magic script, and `make fault-patches` writes them again after a change to it. doc/extraction.rst describes the check, and the MIMs' metal3 to metal4 overlap that Magic adds to every extracted row (`make mim-overlap`).
+The same runs give a least clearance of the phase from -180 deg of 9.8 deg (tt), 10.4 deg (ss_cold) and 9.2 deg (ff_hot), each at 30 pF.
+
+Its two planted faults tie Rf's well to vss and leave its tie to `fb` out. signoff's LVS passes both, and the bench bodies finds 16 and 18 faults in them (`signoff run signoff/davrin_core.toml --only faults` on this layout). On an earlier layout, the loop alone caught the first only by about 1 deg at ff_hot and 30 pF. scripts/fault_patches.py writes both patches from the Magic script, and `make fault-patches` writes them again after a change to it. doc/extraction.rst describes the check, and the MIMs' metal3 to metal4 overlap that Magic adds to every extracted row (`make mim-overlap`).
 
 The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and the resistors and capacitors against the process) were run once with `make crossings`, and doc/crossings.rst records what it printed. Every block kept working there and every row that holds there was met.
 
