@@ -132,13 +132,18 @@ class Bench:
     def has(self, cell):
         return cell in self.supplied or cell in tc_run.subcircuit_names(self.top_text)
 
-    def bench_deck(self, name, folder):
-        """A bench deck of benches/, its includes read in and its operating point seeded, as tc_run builds it."""
+    def bench_deck(self, name, folder=None):
+        """A bench deck of benches/, its includes read in, as tc_run builds it.
+
+        Given a folder, its operating point is seeded there by a power-up, as
+        tc_run seeds a small-signal bench; a transient bench passes none.
+        """
         path = ROOT / "benches" / f"{name}.sp"
         body = tc_run.deck_lines(path.read_text().split("\n")[1:], path, self.supplied) + self.params
         head = f"* {name} with the resistor temperature coefficient restored\n{self.header}.include {self.netlist}\n"
-        seeded = tc_run.seed(folder, head, body, post.environment_float("SIGNOFF_VDD"))
-        return head + "\n".join(body + seeded) + "\n.end\n"
+        if folder is not None:
+            body += tc_run.seed(folder, head, body, post.environment_float("SIGNOFF_VDD"))
+        return head + "\n".join(body) + "\n.end\n"
 
 
 # the input pair's tail sits about 1 V above vref

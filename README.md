@@ -148,7 +148,7 @@ model/davrin_tia.va is written as its equations: a forward amplifier with a domi
 
 ![davrin_core as drawn](doc/davrin_core_layout.png)
 
-layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D). The row has an n-well of its own, apart from every well on vdd and tied to `tail`, and the dummies have their gates, sources and drains on that well, so they are off. `tail` is labelled on its trunk, so the extraction names it as the schematic does. The folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The sinks' fingers are drawn 1.28 um wide, where the schematic has 1.275 um, because the generator centres each finger on the 5 nm grid (doc/failures/63-finger-off-the-grid.rst). The upper input clamp MUS, a thick-oxide NMOS, has a row of its own between the lower clamp's row and the pair's, inside the generator's own ring of thick-oxide p-tap, because a ring drawn around it by the script gives Magic's GDS an HVI layer on which the device's cell and the core disagree (doc/failures/65-thick-oxide-ring.rst). The PMOS cascodes and the mirror, now 24/2 um in 6 fingers each, take the top row. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py). It fails on any line of Magic's log that layout/magic_log.py does not know to be harmless, on a parameter that the kit's generator does not take, and on a device whose own layer does not span the size asked.
+layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D). The row has an n-well of its own, apart from every well on vdd and tied to `tail`, and the dummies have their gates, sources and drains on that well, so they are off. `tail` is labelled on its trunk, so the extraction names it as the schematic does. The folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The sinks' fingers are drawn 1.28 um wide, where the schematic has 1.275 um, because the generator centres each finger on the 5 nm grid (doc/failures/63-finger-off-the-grid.rst). The upper input clamp MUS, a thick-oxide NMOS, has a row of its own between the lower clamp's row and the pair's, inside the generator's own ring of thick-oxide p-tap, because a ring drawn around it by the script gives Magic's GDS an HVI layer on which the device's cell and the core disagree (doc/failures/73-thick-oxide-ring.rst). The PMOS cascodes and the mirror, now 24/2 um in 6 fingers each, take the top row. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py). It fails on any line of Magic's log that layout/magic_log.py does not know to be harmless, on a parameter that the kit's generator does not take, and on a device whose own layer does not span the size asked.
 
 `iin`'s wiring is kept off vdd. Its trunk is the first in the channel, between Rc's vss ring and the vss trunk, and vdd's is the last, beside the rows. The lower input clamp, whose vdd and `iin` buses lie side by side, is placed first in its row, so those buses are short. MUS is first in its row too, so its drain's bus on `iin` is no longer than the lower clamp's (17.6 um of metal2 against 18.3 um), and it runs between the row's vss and s4 buses. Its gate bus on f2, 10.9 um long, lies just below the pair's f2 bus, and neither trunk grows, because the rows on both sides already reach them. In the netlist of `signoff extract signoff/davrin_core.toml`, `iin` has 1.02 fF of wiring to vdd and 0.52 fF to f2. The layout before MUS was added had 0.95 fF to vdd, and the one before the pair got its tail well 28.7 fF. With the pair's well on vdd, M1's gates had added 450 fF more to vdd (BSIM4's gate to body capacitance at the operating point of the psrr deck at tt). The devices add a few aF, from the lower clamp's drain to its source. On the layout with the tail filter, a copy of the psrr deck at tt with 28.7 fF put back between `iin` and vdd gave 9.9 dB less at 1 kHz.
 
