@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them, and DR34, DR35 and DR38 from the review of the signed circuit. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
+The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them, and DR32 to DR46 from the review of the signed circuit and of the plan's section beyond the specification. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
 
 The plan and the first circuit
 ------------------------------
@@ -209,6 +209,16 @@ Review of the signed circuit
      - Severity
      - Fix
      - Covered by
+   * - DR32
+     - Supply ripple at ``vout``: -31 dB at 1 kHz, -12 dB at 10 kHz and +5.7 dB at 158 kHz (tt, core extracted). The input pair's n-well on ``vdd`` coupled into both gates, ``iin``'s wire ran 28.7 fF beside ``vdd``, and the range's PMOS switch coupled ``vdd`` through C2 into ``iin``.
+     - a sensor chip's ripple reads as light, 260 pA for 10 mV at 10 kHz
+     - A standard-Vt pair on its own well, tied to its tail (DR42); ``iin``'s wiring between ``vss`` tracks, about 1 fF to ``vdd``; the range's PMOS on R2's side narrowed from 32 to 16 um (note 67); 13 pF from ``vbp`` to ``vdd`` in the bias, which keeps the tail current off the ripple near the loop's crossover (note 66). doc/supply_rejection.rst gives the path study.
+     - rows psrr_1khz, psrr_10khz and psrr_least in both ranges at every corner, core extracted, with the current that 10 mV of ripple stands for printed beside each; ``make psrr-paths``
+   * - DR33
+     - With the coefficient restored, the folding sinks M3 and M4 had -7 mV of Vds - Vdsat at ff_hot and -10 mV at ff, 1.7 V, 85 C, and MC2 in the bias was in triode there (-66 mV), because its gate sat on ``vcn``, referenced to ``vss``, while its drain ``vbp`` hangs from ``vdd``.
+     - a silicon-only loss of gain that no row saw
+     - The sinks' fingers are 1.28 um wide (was 0.85) and their degeneration 62 um long (was 72.5), so their Vdsat and their drop both shrink; MC2's gate is on ``vbn``, a Vgs difference above MB2, and MC2 is four times wider. The margin bench (benches/margin.py) reads Vds - Vdsat of every device meant to be saturated from a transient, coefficient restored, in the dark, at ``vout`` = 1.45 V and with the input clamp active, and names the device that sets it.
+     - rows margin (every corner) and margin_low_supply (ff_hot at 1.7 V), at least 50 mV; tests/test_margin.py
    * - DR34
      - signoff's LVS merges Rf's segments into one resistor and compares no resistor body. With the contact from Rf's well ring to ``fb`` deleted, LVS passed and the bodies sat on a floating net, and the planted well fault was caught only by pm at ff_hot and 30 pF, by about 1 deg.
      - a wrong or floating well reaches silicon
@@ -219,8 +229,48 @@ Review of the signed circuit
      - every extracted MIM about 4 % large, margins slightly optimistic
      - The tool row mim_overlap in signoff/pending. ``make mim-overlap`` runs the worst case of each small-signal row again with the plates' overlap taken out of the extracted netlist. pm at ff_hot and 30 pF falls from 55.59 to 54.99 deg and bw at ss_cold rises from 66.78 to 68.66 kHz, and every row keeps its limit.
      - ``make mim-overlap`` at commit a8c3970, outside CI (table in doc/extraction.rst)
+   * - DR36
+     - Overload at 30 pF with the coefficient restored recovered in 56.8 us at ss_cold and rang 194 mV; the stretch row held 10 pF only.
+     - a 30 pF photodiode missed the 50 us
+     - The input clamp's replica resistor RCL is 150 um (was 70), so the clamp holds ``iin`` 70 to 90 mV below ``vref``, not 0.2 V, and Rf recharges less.
+     - row overload_recovery_30p_tc at every corner; overload_ring at 10 and 30 pF
+   * - DR37
+     - The 1 MOhm range's noise was 37.6 pA at tt against a floor of 28.8 pA, with 17.4 pA from the ``vref`` path, and no row or model comparison covered it. The range's bandwidth was never run with the coefficient restored.
+     - the second range's noise and bandwidth unguarded
+     - The bias mirror MB3, MB4 is built of four units each (note 68) and the OTA's mirror M7, M8 is 24/2 um (note 71), which cut the 1/f noise that the range's lower resistance lets through. The bench noise_range prints the range's breakdown and its noise against the Johnson floor of Rf || (R2 + Ron). The model bench compares the model's noise in the range with the transistors'. ac_range runs with the coefficient restored too.
+     - rows noise_range (at most 1.25 times the floor), model_noise_range (10 %), bw_range_tc and peaking_range_tc
    * - DR38
      - The sequencer's testbench compared the applied range with the raw request only, so a copy of the RTL whose ``ready`` came from the raw request and the switches alone passed with 0 failures (note 60). ``rst_n`` was released straight into every flop with no synchroniser, while the flow timed it as an input synchronous to ``clk``.
      - ``ready`` high on a range that is not applied; a release near a clock edge leaves the flops in different states
      - The testbench keeps its own two-flop copy of the request synchroniser and fails when ``ready`` is high while the applied range differs from it, or fewer than 64 clocks after it or the switches last changed. ``rst_n`` clears only a reset synchroniser of two flops, whose output resets the rest, so a reset still opens both devices at once and the release reaches the rest on the second edge. The shunt closes on the sixth edge after the release. The flow's SDC exempts only the release at those two flops, with its reason.
      - planted faults seq_ready_ignores_sync (4 failures, none with the old testbench) and seq_no_gap (670 failures), each in a patched copy run with benches/logic.py; logic bench (0 failures, 0 unknown outputs, a reset with the clock stopped included); flow rows (setup 57.29 ns, hold 0.11 ns, 0 route violations); switch_range at tt (gap 4.0 us, overlap 0 ns, ready 70.2 us after each request); ``scripts/seq_gates.py --corner tt`` (``series_on`` below half the supply 1.42 ns after ``rst_n`` falls, no problems, note 61)
+   * - DR39
+     - The datasheet's supply rejection was tt only and rounded in the design's favour; the model's 1 MOhm agreement was quoted as 0.3 % where the row gave 0.81 %; generated pictures named no commit; the long records' model card predated the range.
+     - the datasheet misleads
+     - The datasheet draws supply rejection at every corner in both ranges, in dB and as the current that 10 mV of ripple stands for, and quotes the worst case over corners from a generated table; quoted figures are filled in from the results table; every generated picture and results file carries the commit it was made at and whether the tree was modified (scripts/stamp.py); the records are made again from the present model card.
+     - tests/test_datasheet.py and tests/test_stamp.py; ``make datasheet`` and ``make records``, outside CI
+   * - DR40
+     - ``make sim``, the main job, built the OpenROAD flow first and stopped with an error when ``FLOW_HOME`` was unset; with it, one square response took 3 min 51 s.
+     - a new user's first command fails
+     - ``make sim`` builds the netlists, the drawn core and the model only, and ``PDK_ROOT`` and ``FLOW_HOME`` default as in .ci/run.
+     - ``make sim`` on a clean clone with an empty HOME (README gives its time)
+   * - DR41
+     - The kit's generator took an unknown parameter without an error, the kit's draw procedures printed a message and returned on a bad box, and ``make layout`` only checked that the GDS was not empty. The core's script places and buses any set of units, a small channel router.
+     - layout changes fail late or silently
+     - ``make layout`` fails on any line of Magic's log that layout/magic_log.py does not know to be harmless, on a parameter the generator does not take, and on a device whose own layer does not span the size asked. The script's rewrite, with its placement and wiring written out per block, is not done yet; it comes with the drawing of the other blocks.
+     - tests/test_magic_log.py; broken copies of the script (an unknown parameter, a bad via box, a MIM under the kit's size) fail the build
+   * - DR42
+     - The pair's well on its tail takes away about 1 V of reverse body bias at ff_hot: a low-Vt pair then had -10 mV of Vds - Vdsat (note 69), and the gate's capacitance to its well becomes capacitance to the tail.
+     - OTA gain, offset and margin at ff_hot
+     - A standard-Vt pair, whose tail sits about 1 V above ``vref``. Its gate loads ``iin`` with 0.2 pF more than before, so CIN is 21 um a side (was 24), which brings ``iin``'s capacitance back within 1 fF at tt. With the clamp active the pair steers wholly to M1, whose sink takes 5.9 uA of the 9 uA tail, so M1 leaves saturation there by design; the margin bench judges the bias, the tail source, M1's sink and the gain stage's sink in that condition. Start-up then left ``iin`` above ``vref``, which an upper input clamp (MUS, from ``iin`` to s4 with its gate on f2) takes down (note 66).
+     - rows margin and margin_low_supply with the pair in the dark and at the top; pm at 0 pF in the core run and in signoff/davrin.toml; startup rows
+   * - DR43 to DR45
+     - Standby: holding ``vout`` at ``vss`` would forward-bias the photodiode, a wake sees no supply dip to re-arm the start-up bypass, and the sequencer's clock alone draws five times the standby row.
+     - the standby mode as planned
+     - None here: the standby mode is not built yet. The fixes stand in architecture.md's section on standby.
+     - not built
+   * - DR46
+     - The supply rejection targets came from subtracting three measured paths from the total, which at 10 kHz already summed to it, and capacitive paths into ``iin`` grow with Rf, worse at ss_cold with the coefficient restored.
+     - rows that might have been out of reach
+     - ``make psrr-paths`` ran psrr_tc at every corner in both ranges with the three paths moved to a quiet copy of ``vdd``: 65 to 70 dB remained at 1 kHz, 60 to 73 dB at 10 kHz and at least 23 dB from 100 Hz to 1 MHz (doc/supply_rejection.rst). No MOS capacitance sits on ``vref``; its 60 pF are MIM to ``vss``.
+     - ``make psrr-paths`` at commit 96dd2fb, outside CI
