@@ -227,8 +227,8 @@ Review of the signed circuit
    * - DR35
      - Magic's extraction adds the metal3 to metal4 overlap across each MIM (84.03 aF/um2) to the MIM's model value, 58.5 fF on a 1412 fF unit. Cc carries 1047.7 fF of wiring where the plates alone give 935.6 fF.
      - every extracted MIM about 4 % large, margins slightly optimistic
-     - The tool row mim_overlap in signoff/pending. ``make mim-overlap`` runs the worst case of each small-signal row again with the plates' overlap taken out of the extracted netlist. pm at ff_hot and 30 pF falls from 55.59 to 54.99 deg and bw at ss_cold rises from 66.78 to 68.66 kHz, and every row keeps its limit.
-     - ``make mim-overlap`` at commit a8c3970, outside CI (table in doc/extraction.rst)
+     - The tool row mim_overlap in signoff/pending. ``make mim-overlap`` runs the worst case of each small-signal row again with the plates' overlap taken out of the extracted netlist. pm at ff_hot falls from 51.95 to 50.96 deg at 0 pF and from 54.57 to 53.95 deg at 30 pF, bw at ss_cold rises from 66.23 to 68.12 kHz, and every row keeps its limit.
+     - ``make mim-overlap`` at commit 835bb3d, outside CI (table in doc/extraction.rst)
    * - DR36
      - Overload at 30 pF with the coefficient restored recovered in 56.8 us at ss_cold and rang 194 mV; the stretch row held 10 pF only.
      - a 30 pF photodiode missed the 50 us

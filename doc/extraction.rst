@@ -56,51 +56,51 @@ Magic's SKY130 technology puts the MIM's plane above every metal, so extraction 
    * - Cw0
      - ``fb``, ``iin`` (Cfx)
      - 126.6 um2
-     - 13.01 fF
-     - 2.37 fF
-   * - Cw33
+     - 13.02 fF
+     - 2.39 fF
+   * - Cw34
      - ``iin``, ``vss`` (CIN)
-     - 576 um2
-     - 82.07 fF
-     - 33.67 fF
-   * - Cw77
+     - 441 um2
+     - 75.84 fF
+     - 38.78 fF
+   * - Cw78
      - ``nz``, ``vss`` (Cc)
      - 11134.5 um2
-     - 1047.66 fF
-     - 112.03 fF
-   * - Cw86
+     - 1048.16 fF
+     - 112.53 fF
+   * - Cw88
      - ``out1``, ``vout`` (Cm1)
      - 400 um2
      - 35.91 fF
      - 2.30 fF
 
-The table below is what ``make mim-overlap`` printed at commit a8c3970, with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, as in ``signoff run signoff/davrin.toml``. Peaking is 0 dB at every corner, so its row shows the first corner, tt.
+The table below is what ``make mim-overlap`` printed at commit 835bb3d, with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, as in ``signoff run signoff/davrin.toml``. Peaking is 0 dB at every corner, so its row shows the first corner, tt.
 
 ==================  ==============  ============  =======  ========  ====
 Row                 Where           With overlap  Without  Change    Unit
 ==================  ==============  ============  =======  ========  ====
-bw                  ss_cold         66.78         68.66    +1.87     kHz
+bw                  ss_cold         66.23         68.12    +1.89     kHz
 peaking             tt              0             0        +0        dB
-pm                  ff_hot cin=0p   59.32         58.49    -0.829    deg
-pm                  ff_hot cin=3p   68.81         68.34    -0.469    deg
-pm                  ff_hot cin=10p  68.18         67.68    -0.507    deg
-pm                  ff_hot cin=30p  55.59         54.99    -0.603    deg
-pm_clearance        ff_hot cin=0p   33.63         33.55    -0.0795   deg
-pm_clearance        ff_hot cin=3p   22.06         21.84    -0.222    deg
-pm_clearance        ff_hot cin=10p  14.57         14.39    -0.185    deg
-pm_clearance        ff_hot cin=30p  9.224         9.104    -0.12     deg
-noise               ff_hot          16.33         16.29    -0.0419   pA
-noise_vref          ff_hot          3.351         3.348    -0.00261  pA
-bw_range            ss_cold         68.07         67.54    -0.528    kHz
+pm                  ff_hot cin=0p   51.95         50.96    -0.993    deg
+pm                  ff_hot cin=3p   66.2          65.7     -0.506    deg
+pm                  ff_hot cin=10p  66.92         66.39    -0.525    deg
+pm                  ff_hot cin=30p  54.57         53.95    -0.619    deg
+pm_clearance        ff_hot cin=0p   33.62         33.33    -0.291    deg
+pm_clearance        ff_hot cin=3p   21.99         21.7     -0.293    deg
+pm_clearance        ff_hot cin=10p  14.57         14.35    -0.213    deg
+pm_clearance        ff_hot cin=30p  9.235         9.112    -0.123    deg
+noise               ff_hot          16.41         16.37    -0.0331   pA
+noise_vref          ff_hot          3.927         3.928    +0.00093  pA
+bw_range            ss_cold         67.66         67.14    -0.524    kHz
 peaking_range       tt              0             0        +0        dB
-pm_range            ff_hot cin=0p   56.66         56.43    -0.235    deg
-pm_range            ff_hot cin=3p   60.26         60.05    -0.202    deg
-pm_range            ff_hot cin=10p  63.81         63.62    -0.191    deg
-pm_range            ff_hot cin=30p  59.49         59.28    -0.205    deg
-pm_range_clearance  ff_hot cin=0p   56.88         57.09    +0.209    deg
-pm_range_clearance  ff_hot cin=3p   51.73         51.98    +0.252    deg
-pm_range_clearance  ff_hot cin=10p  38.46         38.68    +0.22     deg
-pm_range_clearance  ff_hot cin=30p  25.47         25.66    +0.191    deg
+pm_range            ff_hot cin=0p   52.78         52.5     -0.28     deg
+pm_range            ff_hot cin=3p   57.92         57.69    -0.221    deg
+pm_range            ff_hot cin=10p  62.52         62.33    -0.195    deg
+pm_range            ff_hot cin=30p  58.55         58.33    -0.216    deg
+pm_range_clearance  ff_hot cin=0p   53.22         53.38    +0.167    deg
+pm_range_clearance  ff_hot cin=3p   52.11         52.31    +0.198    deg
+pm_range_clearance  ff_hot cin=10p  38.56         38.77    +0.208    deg
+pm_range_clearance  ff_hot cin=30p  25.46         25.65    +0.187    deg
 ==================  ==============  ============  =======  ========  ====
 
-Without the overlap every MIM, Cm1 among them, is about 4 % smaller, and the 10 MOhm loop crosses higher (1.806 to 1.867 MHz at ff_hot and 0 pF). Its margins fall by 0.5 to 0.8 deg and its bandwidth at ss_cold rises by 1.9 kHz, so the extracted rows are slightly optimistic in margin and pessimistic in bandwidth. Every row keeps its limit in both runs. The circuit will still change, so ``make mim-overlap`` is run again after a change to the core, and the table here is replaced with what it prints (it also writes build/overlap/table.rst).
+Without the overlap every MIM, Cm1 among them, is about 4 % smaller, and the 10 MOhm loop crosses higher. Its margins fall by 0.5 to 1.0 deg (to 50.96 deg at ff_hot and 0 pF) and its bandwidth at ss_cold rises by 1.9 kHz, so the extracted rows are slightly optimistic in margin and pessimistic in bandwidth. Every row keeps its limit in both runs. The circuit will still change, so ``make mim-overlap`` is run again after a change to the core, and the table here is replaced with what it prints (it also writes build/overlap/table.rst).
