@@ -1,7 +1,7 @@
 Davrin datasheet
 ================
 
-Davrin is a photocurrent front end on SKY130 for flame and smoke sensor chips. It turns the current of a photodiode of up to 30 pF into a voltage with a transimpedance of 10 MOhm or 1 MOhm, from one 1.7 to 1.9 V supply at about 51 uW. Behind 10 pF it keeps more than 50 kHz of bandwidth at every corner with no peaking, and its input-referred noise from 100 Hz to 50 kHz is about 15 pA rms in the 10 MOhm range.
+Davrin is a photocurrent front end on SKY130 for flame and smoke sensor chips. It turns the current of a photodiode of up to 30 pF into a voltage with a transimpedance of 10 MOhm or 1 MOhm, from one 1.7 to 1.9 V supply at about 51.5 uW (power bench at tt, core extracted, in the results below). Behind 10 pF it keeps more than 50 kHz of bandwidth at every corner with no peaking, and its input-referred noise from 100 Hz to 50 kHz is about 15 pA rms in the 10 MOhm range.
 
 The feedback resistor Rf is a long serpentine of res_xhigh_po, whose own capacitance puts a pole near the band. A matched low-pass Rc-Cc in the feedback path cancels it, with (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz gives the loop the zero that sets its phase margin. The forward amplifier is a PMOS-input folded cascode, a common-source gain stage with an overload clamp and a class-A output stage under nested Miller compensation, biased by a beta multiplier. The 1 MOhm range adds R2 with its own feedback capacitor through T-switches on its driven side, so no switch touches ``iin``, and it switches in extra Miller capacitance to keep the loop's margin. A small sequencer clocked by the host changes the range with break before make and tells the host when the output has settled.
 
@@ -18,7 +18,7 @@ Ports
    * - vdd
      - supply
      - 1.7 to 1.9 V
-     - about 28 uA at 1.8 V and tt (power bench, core extracted)
+     - about 28.6 uA at 1.8 V and tt (power bench, core extracted); ripple on it is rejected by at least 62 dB at 1 kHz (below)
    * - vss
      - supply
      - 0 V
@@ -65,25 +65,25 @@ Operating conditions
    * - Full scale
      - about 115 nA in the 10 MOhm range and 1.15 uA in the 1 MOhm range, where vout reaches 1.45 V
    * - Overload
-     - 1 uA into the 10 MOhm range, with recovery in about 25 us
+     - 1 uA into the 10 MOhm range, with recovery within 21 us at 10 pF and 35 us at 30 pF, temperature coefficient restored (rows overload_recovery_tc and overload_recovery_30p_tc)
    * - Host clock
      - 1 MHz nominal; the gate netlist is timed at 10 MHz
 
-With no light the output rests at vref, 0.30 V at tt and up to 0.36 V fast and hot, and the photodiode has that much reverse bias. The host takes the output's rise above its dark level: in the 10 MOhm range a reading is that rise over 10 MOhm, and in the 1 MOhm range it is ten times larger, within 0.5 % (row range_ratio).
+With no light the output rests at vref, 0.30 V at tt and 0.24 to 0.37 V over the corners (the operating points of the results' benches), and the photodiode has that much reverse bias. An input clamp holds ``iin`` 70 to 90 mV below vref in an overload, and a second one pulls ``iin`` back when it rises above vref, as it can at power-up. The host takes the output's rise above its dark level: in the 10 MOhm range a reading is that rise over 10 MOhm, and in the 1 MOhm range it is ten times larger, within 0.5 % (row range_ratio).
 
 Changing the range
 ------------------
 
 The host sets ``range`` and waits for ``ready``. On a change, the closed device of the T-switches opens first, both stay open for 4 clocks, and then the other device closes. ``ready`` rises 64 clocks after that, 70.2 us after the request at 1 MHz, and falls at once whenever ``range`` differs from the applied range, also with the clock stopped. A reset opens both devices at once, also with the clock stopped, so R2 is disconnected and the amplifier is in the 10 MOhm range. The release of ``rst_n`` is synchronised inside, and the shunt closes on the sixth clock edge after ``rst_n`` rises (two edges for the synchroniser, then the gap).
 
-With 50 nA of light the output is within 1 uV of its settled level when ``ready`` rises, at every corner (switch_range in ``signoff run signoff/davrin.toml``, which runs the flow's gate netlist in d_cosim against the transistors, core extracted). It settles to 5 mV within 17.1 us of the first switch edge at ss_cold (13.0 us at tt).
+With 50 nA of light the output is within 1 uV of its settled level when ``ready`` rises, at every corner (switch_range, which runs the flow's gate netlist in d_cosim against the transistors, core extracted, in the results below). It settles to 5 mV within 12.1 us of the opening switch edge into the 1 MOhm range and 11.4 us back (ss_cold; 11.7 and 7.3 us at tt).
 
 Results
 -------
 
 .. include:: datasheet_results.rst
 
-In the run behind this table two schematic runs gave no value, and their cells leave them out: loop_tc at ff_hot and 0 pF, where the loop gain stayed above one up to 100 MHz with the schematic's missing well capacitance, and switch_range at ff_hot, whose settling was then timed from the closing edge, where vout had already settled. The switching bench now times its settling from the opening edge. The rows range_settle_1m and range_settle_10m in this table still come from the closing edge.
+In the run behind this table one schematic run gave no value, and its cell leaves it out: linearity at ff_hot, whose transient started from one of res_xhigh_po's false operating points. The run with the core extracted gave its figure. The small-signal benches seed their operating point with a power-up transient, and the transient benches do not yet.
 
 Curves
 ------
@@ -92,13 +92,13 @@ The curves come from ``make datasheet`` (scripts/datasheet.py), which runs the s
 
 .. image:: datasheet_cin.png
 
-Against input capacitance at tt, the bandwidth rises from 72 kHz at 0 pF to about 100 kHz at 20 pF in the 10 MOhm range, because the loop's damping falls as the capacitance grows. At 30 pF the response peaks by 0.2 dB. The noise rises from 9.7 pA, just above Rf's Johnson floor of 9.1 pA, to 33.0 pA at 30 pF, because the OTA's voltage noise reaches the input through the capacitance.
+Against input capacitance at tt, the bandwidth rises from 72 kHz at 0 pF to about 101 kHz at 20 pF in the 10 MOhm range, because the loop's damping falls as the capacitance grows. At 30 pF the response peaks by 0.26 dB. The noise rises from 10.2 pA, just above Rf's Johnson floor of 9.1 pA, to 32.9 pA at 30 pF, because the OTA's voltage noise reaches the input through the capacitance.
 
-The 1 MOhm range has a noise bench of its own, noise_range, run like the rows of the results table (core extracted, temperature coefficient not restored). Its floor is the Johnson current of the range's feedback resistance, Rc + Rf || (R2 + Ron), taken from the transimpedance at 10 Hz. At tt and 10 pF the range's noise is |noise_range_pa tt| against a floor of |noise_range_floor tt|, of which the bias and vref path gives |noise_range_vref tt| and the OTA |noise_range_ota tt|. The ratio of the noise to the floor, which row noise_range holds, is |noise_range greatest| at worst.
+The 1 MOhm range has a noise bench of its own, noise_range, run like the rows of the results table (core extracted, temperature coefficient not restored). Its floor is the Johnson current of Rf || (R2 + Ron), the transimpedance at 10 Hz less Rc, which is in series with both. At tt and 10 pF the range's noise is |noise_range_pa tt| against a floor of |noise_range_floor tt|, of which the bias and vref path gives |noise_range_vref tt| and the OTA |noise_range_ota tt|. The ratio of the noise to the floor, which row noise_range holds, is |noise_range greatest| at worst.
 
 .. image:: datasheet_temperature.png
 
-Against temperature at tt and 10 pF, the transimpedance follows Rf's coefficient, from 11.73 MOhm at -40 C to 8.63 MOhm at 85 C, and the bandwidth moves the other way, from 77 to 103 kHz. The host that needs an absolute reading over temperature must calibrate for it. The noise stays between 14.2 and 16.3 pA in the 10 MOhm range.
+Against temperature at tt and 10 pF, the transimpedance follows Rf's coefficient, from 11.73 MOhm at -40 C to 8.63 MOhm at 85 C, and the bandwidth moves the other way, from 77 to 103 kHz. The host that needs an absolute reading over temperature must calibrate for it. The noise stays between 14.0 and 16.3 pA in the 10 MOhm range.
 
 .. image:: datasheet_noise_density.png
 
@@ -115,7 +115,7 @@ The rejection is highest near the low end of the band and falls above a few kHz 
 Model
 -----
 
-model/davrin_tia.va is a Verilog-A model of the transimpedance, bandwidth and noise in both ranges, compiled with OpenVAF (``make model``). The model bench fits its parameters at each corner from block runs of the transistors, with the temperature coefficient restored, and compares it with the transistors at 10 pF. Over the corners it differs from the transistors by at most |model_bw greatest| in the bandwidth of the 10 MOhm range, |model_bw_range greatest| in that of the 1 MOhm range and |model_noise greatest| in the noise of the 10 MOhm range (rows model_bw, model_bw_range and model_noise in the table above). The model's noise in the 1 MOhm range is not compared with the transistors. doc/records.rst holds the long records made on the model with ``make records``: two seconds of output noise and the response to a flickering flame. Those figures are the model's.
+model/davrin_tia.va is a Verilog-A model of the transimpedance, bandwidth and noise in both ranges, compiled with OpenVAF (``make model``). The model bench fits its parameters at each corner from block runs of the transistors, with the temperature coefficient restored, and compares it with the transistors at 10 pF. Over the corners it differs from the transistors by at most |model_bw greatest| in the bandwidth of the 10 MOhm range, |model_bw_range greatest| in that of the 1 MOhm range |model_noise greatest| in the noise of the 10 MOhm range and 6.13 % (ff_hot, row model_noise_range of the same run) in that of the 1 MOhm range (rows model_bw, model_bw_range, model_noise and model_noise_range in the table above). doc/records.rst holds the long records made on the model with ``make records``: two seconds of output noise and the response to a flickering flame. Those figures are the model's.
 
 Sequencer and flow
 ------------------
@@ -125,7 +125,7 @@ rtl/davrin_seq.sv goes through the PDK's stock OpenROAD flow for sky130hd (``mak
 Known limits
 ------------
 
-- Recovery from a 1 uA overload takes up to 28.7 us at ss_cold with the resistor's temperature coefficient restored, against an aim of 25 us, and stays inside the specification's 50 us.
+- Recovery from a 1 uA overload at 30 pF takes up to 35 us at ss_cold with the resistor's temperature coefficient restored, and rings once each way by up to 0.25 V before it settles.
 - Supply rejection is least above the band, where 10 mV of ripple stands for more photocurrent than the input noise (the table under the supply-rejection curves).
 - The 1 MOhm range is noisier than the 10 MOhm range, because its feedback resistance is ten times lower: at most |noise_range_pa greatest| from 100 Hz to 50 kHz, against |noise greatest|.
-- The transimpedance moves by about -31 % from -40 to 85 C with the resistor's coefficient.
+- The transimpedance moves from 11.73 to 8.63 MOhm from -40 to 85 C with the resistor's coefficient, -26 % of its value at -40 C.

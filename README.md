@@ -1,10 +1,10 @@
 # Davrin
 
-Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51 uW at the typical corner (power bench in `signoff run signoff/davrin.toml`, core extracted).
+Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51.5 uW at the typical corner (power bench, core extracted, in `make datasheet` at 835bb3d). It rejects supply ripple by at least 62 dB at 1 kHz and 45 dB at 10 kHz at every corner, so 10 mV of ripple stands for under 7 pA of light in the band.
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
-Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. Both configurations, signoff/davrin_core.toml for the drawn core and signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer, end in SIGNOFF PASS. `signoff/pending`, which `make check` prints, holds an aim that is not met (overload recovery within 25 us with the resistor's temperature coefficient restored) and two 'tool:' rows for what signoff does not see in the drawn core (resistor bodies in LVS and the MIMs' metal overlap in extraction, doc/extraction.rst). The datasheet for users of the block is doc/datasheet.rst.
+Everything here is transistor level, from the PDK's devices. The OTA and the feedback network (davrin_core) are drawn in Magic and simulated extracted in every row. `signoff` is the project's sign-off tool, and the last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. The two configurations are signoff/davrin_core.toml for the drawn core and signoff/davrin.toml for the whole circuit with its 1 MOhm range, the Verilog-A model and the range sequencer. `signoff/pending`, which `make check` prints, holds two 'tool:' rows for what signoff does not see in the drawn core: resistor bodies in LVS, for which the bench bodies stands in, and the MIMs' metal overlap in extraction, for which `make mim-overlap` stands in (doc/extraction.rst). The datasheet for users of the block is doc/datasheet.rst, and doc/supply_rejection.rst explains how the supply is kept out.
 
 ## Block diagram
 
@@ -30,13 +30,13 @@ Everything here is transistor level, from the PDK's devices. The OTA and the fee
 
 | Cell | Source | What it holds |
 |---|---|---|
-| davrin_bias | xschem/davrin_bias.sch | weak-inversion beta multiplier on res_xhigh_po with a DC start-up and a cascoded mirror, cascode and clamp biases, vref = 0.30 V behind a 33 MOhm, 60 pF filter, whose start-up bypass a supply check arms and re-arms |
+| davrin_bias | xschem/davrin_bias.sch | weak-inversion beta multiplier on res_xhigh_po with a DC start-up, a mirror of four units a side and a cascode on vbn, 13 pF from vbp to vdd, cascode and clamp biases, vref = 0.30 V behind a 33 MOhm, 60 pF filter, whose start-up bypass a supply check arms and re-arms |
 | davrin_ota | xschem/davrin_ota.sch | PMOS-input folded cascode (standard-Vt pair, W/L = 180/2 um, on its own well tied to `tail`), a tail source on vbp, folding sinks in strong inversion over res_high_po with their own diode, Cm1, about 1.8 pF on `iin`, an input clamp that an overload detector switches on, and a thick-oxide upper clamp MUS from `iin` to s4 with its gate on the fold node f2 |
 | davrin_fbnet | xschem/davrin_fbnet.sch | Rf in 16 segments over a well tied to `fb`, Cfx, Rc, Rz and Cc in 16 units |
 | davrin_core | xschem/davrin_core.sch, layout/davrin_core.tcl | davrin_ota and davrin_fbnet, drawn and extracted; the network's inner nodes (fb, nz, r1 to r15) are named at this level, so the schematic and the extraction agree |
 | davrin_gain | xschem/davrin_gain.sch | non-inverting common-source stage (thick-oxide input) into a PMOS mirror, with the clamp that holds `out2` where its sink stays saturated |
 | davrin_out | xschem/davrin_out.sch | class-A common-source output stage with a high-Vt source and Cm2 |
-| davrin_range | xschem/davrin_range.sch | the 1 MOhm range: R2 (two segments of res_xhigh_po) with its own MIM, a T-switch from R2 to `fb` with its shunt to vraw (vref's unfiltered source), and 4.06 pF of extra Miller capacitance between `vout` and `out1` through its own T-switch |
+| davrin_range | xschem/davrin_range.sch | the 1 MOhm range: R2 (two segments of res_xhigh_po) with its own MIM, a T-switch from R2 to `fb` with its shunt to vraw (vref's unfiltered source) and a 16 um PMOS on R2's side, and 4.06 pF of extra Miller capacitance between `vout` and `out1` through its own T-switch |
 | davrin_tia | spice/davrin_tia.spice | the top, with estimated loads for the wires between blocks, which are not drawn; wrappers for the 10 MOhm range, the 1 MOhm range held on, and both with the range's controls brought out |
 | davrin_seq | rtl/davrin_seq.sv | the range sequencer, through the stock OpenROAD flow for sky130hd |
 | davrin_tia_model | model/davrin_tia.va | Verilog-A model of the transimpedance, bandwidth and noise in both ranges |
@@ -56,48 +56,54 @@ Everything here is transistor level, from the PDK's devices. The OTA and the fee
 
 ## Results
 
-The figures below are worst cases over the lock's corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). They come from `make datasheet` at commit 33f42b8, which runs `signoff sim signoff/davrin.toml` on every bench at the three corners with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, which is what `signoff run` simulates, and again with `--schematic`. doc/datasheet_results.rst, generated by that run, gives every row with its least, typical and greatest value in both columns. Rows marked TC are the same benches with res_xhigh_po's temperature coefficient put back, which ngspice drops. The schematic holds no diode for Rf's well junction, because the extraction gives that capacitance.
+The figures below are worst cases over the lock's corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). They come from `make datasheet` at commit 835bb3d, which runs `signoff sim signoff/davrin.toml` on every bench at the three corners with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, which is what `signoff run` simulates, and again with `--schematic`. doc/datasheet_results.rst, generated by that run, gives every row with its least, typical and greatest value in both columns. Rows marked TC are the same benches with res_xhigh_po's temperature coefficient put back, which ngspice drops. The schematic holds no diode for Rf's well junction, because the extraction gives that capacitance.
 
 | Figure | Limit | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|
-| -3 dB bandwidth, 10 pF | >= 50 kHz | 68.7 kHz (ss_cold) | 89.3 kHz | 66.8 kHz (ss_cold) |
-| -3 dB bandwidth, 10 pF, TC | >= 50 kHz | 58.1 kHz (ss_cold) | 89.7 kHz | 56.5 kHz (ss_cold) |
+| -3 dB bandwidth, 10 pF | >= 50 kHz | 68.2 kHz (ss_cold) | 90.0 kHz | 66.2 kHz (ss_cold) |
+| -3 dB bandwidth, 10 pF, TC | >= 50 kHz | 57.9 kHz (ss_cold) | 90.4 kHz | 56.3 kHz (ss_cold) |
 | Peaking, 10 pF, also TC | <= 1 dB | 0 dB | 0 dB | 0 dB |
-| Phase margin, 0 to 30 pF | >= 45 deg | 55.6 deg (ff_hot, 30 pF) | 57.6 deg (30 pF) | 55.6 deg (ff_hot, 30 pF) |
-| Phase margin, 0 to 30 pF, TC | >= 45 deg | no value at ff_hot, 0 pF (below) | 57.6 deg (30 pF) | 54.8 deg (ff_hot, 30 pF) |
-| Phase clear of -180 deg while the loop gain is above one | >= 5 deg | 9.1 deg (ff_hot, 30 pF) | 9.8 deg (30 pF) | 9.2 deg (ff_hot, 30 pF) |
-| Input noise, 100 Hz to 50 kHz, 10 pF | <= 35 pA rms | 16.2 pA (ff_hot) | 15.3 pA | 16.3 pA (ff_hot) |
-| Input noise, TC | <= 35 pA rms | 16.4 pA (ff_hot) | 15.3 pA | 16.5 pA (ff_hot) |
-| Noise of the bias and vref path | <= 5 pA rms | 3.2 pA (ff_hot) | 2.4 pA | 3.4 pA (ff_hot) |
+| Phase margin, 0 to 30 pF | >= 45 deg | 54.6 deg (ff_hot, 30 pF) | 53.9 deg (0 pF) | 52.0 deg (ff_hot, 0 pF) |
+| Phase margin, 0 to 30 pF, TC | >= 45 deg | 54.5 deg (ff_hot, 30 pF) | 53.8 deg (0 pF) | 51.2 deg (ff_hot, 0 pF) |
+| Phase clear of -180 deg while the loop gain is above one, also TC | >= 5 deg | 9.1 deg (ff_hot, 30 pF) | 9.8 deg (30 pF) | 9.2 deg (ff_hot, 30 pF) |
+| Input noise, 100 Hz to 50 kHz, 10 pF, also TC | <= 35 pA rms | 16.3 pA (ff_hot) | 15.4 pA | 16.4 pA (ff_hot) |
+| Noise of the bias and vref path | <= 5 pA rms | 3.6 pA (ff_hot) | 3.5 pA | 3.9 pA (ff_hot) |
 | Johnson floor of the network | stretch, no limit | 7.5 to 10.8 pA | 9.1 pA | 7.5 to 10.8 pA |
-| Input offset, 3 sigma of 30 samples | <= 10 mV | 4.0 mV (ss_cold) | 3.6 mV | 3.95 mV (ss_cold) |
-| Supply power | <= 60 uW at tt | 51.2 uW | 51.2 uW | |
+| Input offset, 3 sigma of 30 samples | <= 10 mV | 2.1 mV (ff_hot) | | 1.8 mV (ff_hot) |
+| Supply power | <= 60 uW at tt | 51.5 uW | 51.5 uW | |
 | Transimpedance, square response | 9.5 to 10.5 MOhm at tt | 10.01 MOhm | 10.01 MOhm | |
 | Transimpedance against the network's own resistance | <= 2 % | 0.036 % (ss_cold) | 0.028 % | 0.035 % (ss_cold) |
-| Linearity to the 1.45 V top | <= 0.1 % | 0.023 % (ss_cold) | 0.022 % | 0.022 % (ss_cold) |
-| Start-up after a 10 us ramp, to 5 mV | <= 100 us | 46.7 us (ss_cold) | 43.9 us | 47.5 us (ss_cold) |
-| Start-up after a 100 us / 1 ms ramp, from its end | <= 100 us | 19.4 / 2.0 us (ss_cold) | 14.7 / 1.5 us | 20.4 / 2.1 us (ss_cold) |
-| After a 20 us dip to 1.0 V, from the return | <= 100 us | 45.3 us (ss_cold) | 34.6 us | 46.0 us (ss_cold) |
-| Recovery from 1 uA overload, also TC | stretch, <= 50 us | 28.1 us (ss_cold, TC) | 20.4 us | 28.7 us (ss_cold, TC) |
+| Linearity to the 1.45 V top, also at 1.7 V | <= 0.1 % | 0.023 % (ff_hot, 1.7 V) | 0.022 % | 0.022 % (ss_cold) |
+| Start-up after a 10 us ramp, to 5 mV | <= 100 us | 68.2 us (ss_cold) | 60.8 us | 70.2 us (ss_cold) |
+| Start-up after a 100 us / 1 ms ramp, from its end | <= 100 us | 25.9 / 0 us (ss_cold) | 17.2 / 0 us | 26.6 / 0 us (ss_cold) |
+| After a 20 us dip to 1.0 V, from the return | <= 100 us | 60.3 us (ss_cold) | 40.6 us | 62.4 us (ss_cold) |
+| Recovery from 1 uA overload, 10 pF, also TC | stretch, <= 50 us | 20.4 us (ss_cold, TC) | 12.9 us | 20.7 us (ss_cold, TC) |
+| Recovery from 1 uA overload, 30 pF, TC | <= 50 us | 32.7 us (ss_cold) | 23.4 us | 34.1 us (ss_cold) |
 | Excursions after the overload, 10 and 30 pF | <= 3 | 2 (30 pF) | 2 (30 pF) | 2 (30 pF) |
-| 1 MOhm range: phase margin, 0 to 30 pF, also TC | >= 45 deg | 59.9 deg (ff_hot) | 60.0 deg | 56.5 deg (ff_hot, 0 pF, TC) |
-| 1 MOhm range: bandwidth / peaking, 10 pF | >= 50 kHz / <= 1 dB | 66.8 kHz / 0 dB | 88.7 kHz / 0 dB | 68.1 kHz / 0 dB (ss_cold) |
+| Supply rejection at 1 kHz, both ranges | >= 60 dB | 63.7 dB (ss_cold, 10 MOhm) | 63.3 dB | 62.4 dB (ss_cold, 10 MOhm) |
+| Supply rejection at 10 kHz, both ranges | >= 40 dB | 47.2 dB (ss_cold, 10 MOhm) | 47.7 dB | 45.1 dB (ss_cold, 10 MOhm) |
+| Least supply rejection, 100 Hz to 1 MHz, both ranges | >= 20 dB | 23.1 dB (ff_hot, 10 MOhm) | 21.1 dB | 20.5 dB (ff_hot, 10 MOhm, 237 kHz) |
+| Current that 10 mV of ripple stands for, 1 kHz / 10 kHz | stretch, no limit | 4.3 / 4.7 pA | 3.1 / 5.3 pA | 4.5 / 6.1 pA |
+| Least Vds - Vdsat of the devices meant to be saturated, TC | >= 50 mV | 67.6 mV (ff_hot, 1.7 V) | 89.0 mV | 67.6 mV (ff_hot, 1.7 V) |
+| 1 MOhm range: phase margin, 0 to 30 pF, also TC | >= 45 deg | 59.4 deg (ff_hot, 0 pF, TC) | 56.1 deg | 52.3 deg (ff_hot, 0 pF, TC) |
+| 1 MOhm range: bandwidth / peaking, 10 pF, also TC | >= 50 kHz / <= 1 dB | 56.3 kHz / 0 dB (ss_cold, TC) | 89.2 kHz / 0 dB | 57.4 kHz / 0 dB (ss_cold, TC) |
+| 1 MOhm range: noise against the floor of Rf in parallel with R2 + Ron | <= 1.25 | 1.216 (ss_cold) | 1.199 | 1.223 (ss_cold) |
 | 1 MOhm range: transimpedance at tt / against its network | 0.95 to 1.05 MOhm / <= 2 % | 0.9996 MOhm / 0.004 % | 0.9996 MOhm | 0.004 % (ff_hot) |
-| 1 MOhm range: linearity to 1.45 V | <= 0.1 % | 0.066 % (ff_hot) | 0.057 % | 0.066 % (ff_hot) |
-| Range change: vout from its settled level when ready rises | <= 1 mV | no value (below) | 0.7 uV | 0.8 uV (ff_hot) |
-| Range change: gap with both switches open / overlap | >= 1 us / 0 ns | | 4.0 us / 0 ns | 4.0 us / 0 ns |
-| Range ratio, 1 MOhm to 10 MOhm | 0.095 to 0.105 | | 0.0998 | 0.0997 (ff_hot) |
-| Model against the transistors, bandwidth, both ranges | <= 15 % | 0.91 % (tt, 1 MOhm) | 0.17 % / 0.81 % | 0.26 % / 0.81 % |
-| Model against the transistors, noise | <= 10 % | 1.4 % (ff_hot) | 1.0 % | 1.7 % (ff_hot) |
-| Model's own bandwidth, 10 pF, TC | >= 50 kHz | 58.0 kHz (ss_cold) | 89.6 kHz | 56.4 kHz (ss_cold) |
+| 1 MOhm range: linearity to 1.45 V | <= 0.1 % | 0.089 % (ff_hot) | 0.078 % | 0.089 % (ff_hot) |
+| Range change: vout from its settled level when ready rises | <= 1 mV | 0.7 uV (ff_hot) | 0.5 uV | 0.7 uV (ff_hot) |
+| Range change: gap with both switches open / overlap | >= 1 us / 0 ns | 4.0 us / 0 ns | 4.0 us / 0 ns | 4.0 us / 0 ns |
+| Range ratio, 1 MOhm to 10 MOhm | 0.095 to 0.105 | 0.0998 | 0.0998 | 0.0998 (ff_hot) |
+| Model against the transistors, bandwidth, both ranges | <= 15 % | 0.84 % (ff_hot, 1 MOhm) | 0.15 % / 0.72 % | 0.15 % / 0.83 % |
+| Model against the transistors, noise, both ranges | <= 10 % | 2.6 % / 5.5 % (ff_hot) | 2.8 % / 3.7 % | 2.9 % / 6.1 % (ff_hot) |
+| Model's own bandwidth, 10 pF, TC | >= 50 kHz | 57.7 kHz (ss_cold) | 90.3 kHz | 56.2 kHz (ss_cold) |
 | Sequencer: failed checks / unknown outputs after reset | 0 / 0 | | 0 / 0 | |
-| Flow, slow and fast, 5 % derate: setup / hold slack, route violations | >= 0 / >= 0 ns, 0 | | 57.28 / 0.14 ns, 0 | |
+| Flow, slow and fast, 5 % derate: setup / hold slack, route violations | >= 0 / >= 0 ns, 0 | | 57.29 / 0.11 ns, 0 | |
 
-Two schematic runs gave no value in that run: loop_tc at ff_hot and 0 pF, where the loop gain stayed above one up to 100 MHz without the well capacitance that only extraction gives, and switch_range at ff_hot, whose settling the bench then timed from the closing edge, when vout had already settled. The bench now times it from the opening edge.
+One schematic run gave no value in that run: linearity at ff_hot, whose operating point at the start of its transient fell in one of res_xhigh_po's false states (ngspice's out-of-range error). The run with the core extracted gave its figure. The small-signal benches take their operating point from a seeded power-up (below), and the transient benches do not yet.
 
-In `signoff run signoff/davrin.toml`, signoff notes that the square bench's operating point at ss_cold converged only by ngspice's transient fallback (source stepping failed there). The bench checks the working state in its own transient and its figures match the other corners' within 0.01 %, but the note stands open.
+Every small-signal bench (ac, loop, noise, psrr, their 1 MOhm and TC copies, the core's loop and the model's block runs) runs through benches/tc_run.py, which first powers the circuit up in a 400 us transient, checks that every node lies within 1 V of the rails and that vout has come to rest, and gives the settled node voltages to the bench's own deck as nodesets. Without that, plain Newton, source stepping and gmin stepping each landed in false states of res_xhigh_po at one corner or another once the input pair had its own well (doc/failures/65-false-points-after-op.rst). Each analysis after the first in a deck starts afresh (`reset`), so it takes the same path.
 
-The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. At tt the bench's own breakdown gives 12.0 pA for the OTA (8.1 pA of it the input pair), 9.1 pA for Rf, 2.4 pA for the bias and vref path, 0.7 pA for the rest of the network and 0.2 pA for the gain and output stages (extracted core).
+The noise figures include the Johnson noise of every res_xhigh_po, which the noise bench adds with current sources because the PDK's model of that resistor is silent in ngspice. At tt the bench's own breakdown gives 11.9 pA for the OTA (8.4 pA of it the input pair), 9.1 pA for Rf, 3.5 pA for the bias and vref path, 0.7 pA for the rest of the network and 0.2 pA for the gain and output stages (extracted core). In the 1 MOhm range the noise bench noise_range gives 35.4 pA at tt against a floor of 29.5 pA for Rf in parallel with R2 + Ron, of which the OTA is 16.1 pA and the vref path 12.3 pA.
 
 The kit gives two temperature coefficients for res_xhigh_po's body: the combined models' -2.47e-3/K at 2000 Ohm/sq, and the libs.ref model's -1.47e-3/K at nominal. The TC benches, the model bench and the datasheet's sweeps restore the larger one, because it raises Rf most at -40 C, which is the bandwidth's worst case.
 
@@ -109,19 +115,13 @@ Both plots are made by `make plots` (scripts/plots.py, which needs matplotlib), 
 
 ## Saturation margin
 
-The margin bench (benches/margin.py with benches/margin.sp) reads Vds - Vdsat of every device that is meant to be saturated in the bias, the OTA, the gain stage and the output stage, in one transient with res_xhigh_po's temperature coefficient restored. It reads the dark state at 300 us, the instant at which a slow ramp of light takes vout through 1.45 V, and the state with the input clamp holding a 1 uA overload at its end. Vdsat is BSIM4's own, so in weak inversion it is about two thermal voltages. The drawn core's fingers are mapped to their schematic devices by model and terminal nets, and each device's least finger counts. The tables at the top of the script say which devices each condition judges. With the clamp active the loop is open, so only the bias, the OTA's input side and the gain stage's sink are judged there, and the clamp's replica diode MB12 is judged only there, because MDET takes its current in normal operation.
+The margin bench (benches/margin.py with benches/margin.sp) reads Vds - Vdsat of every device that is meant to be saturated in the bias, the OTA, the gain stage and the output stage, in one transient with res_xhigh_po's temperature coefficient restored. It reads the dark state at 300 us, the instant at which a slow ramp of light takes vout through 1.45 V, and the state with the input clamp holding a 1 uA overload at its end. Vdsat is BSIM4's own, so in weak inversion it is about two thermal voltages. The drawn core's fingers are mapped to their schematic devices by model and terminal nets, and each device's least finger counts. The tables at the top of the script say which devices each condition judges. With the clamp active the loop is open and the pair is steered wholly to M1, whose sink takes 5.9 uA of the 9 uA tail, so M1 leaves saturation there by design; only the bias, the tail source, M1's sink and its bias, and the gain stage's sink are judged there, and the clamp's replica diode MB12 is judged only there, because MDET takes its current in normal operation.
 
-The rows margin (50 mV at every corner) and margin_low_supply (ff_hot at 1.7 V) are not met, and stand in signoff/pending. The figures below come from `signoff sim signoff/davrin.toml margin` at each corner with the core extracted, and doc/failures/62-devices-out-of-saturation.rst gives their causes. One corner takes about 6 s in ngspice, and 10 to 12 s in `signoff sim` with the extraction of the core.
-
-| Condition | tt | ss_cold | ff_hot | ff_hot, 1.7 V |
-|---|---|---|---|---|
-| Dark | 68.0 mV, davrin_ota M3 | 35.9 mV, davrin_bias MC2 | -11.1 mV, davrin_ota M4 | -65.6 mV, davrin_bias MC2 |
-| vout at 1.45 V | 68.0 mV, davrin_ota M3 | 36.0 mV, davrin_bias MC2 | -11.1 mV, davrin_ota M4 | -65.6 mV, davrin_bias MC2 |
-| Input clamp active | -255.3 mV, davrin_ota M4 | -159.6 mV, davrin_ota M4 | -363.8 mV, davrin_ota M4 | -361.0 mV, davrin_ota M4 |
+The rows margin (50 mV at every corner) and margin_low_supply (ff_hot at 1.7 V) are met. In `make datasheet` at 835bb3d (core extracted) the least is 89.0 mV at tt, 73.7 mV at ss_cold (the bias), 69.4 mV at ff_hot and 67.6 mV at ff_hot and 1.7 V, the last two set by the gain stage's sink with the clamp active. The folding sinks got there with fingers of 1.28 um (was 0.85) over 62 um of degeneration (was 72.5), and MB2's cascode MC2 with its gate on vbn (doc/failures/62-devices-out-of-saturation.rst gives the first figures).
 
 ## The 1 MOhm range
 
-R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T-switch on its driven side, so no switch touches `iin` and Rf stays connected in both ranges. It carries its own MIM of 3.09 pF, with R2 C2 equal to (Rc + Rz) Cc, so the one Rc-Rz-Cc network keeps both ranges flat. R2 + Ron is 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold (DC runs of davrin_range alone, schematic). With the range off, R2's far end floats and the T's middle node is held on vraw, vref's unfiltered source in davrin_bias, so R2 adds no Johnson current and a leak through the off switch in an overload stays out of vref's filter. The range also switches in 4.06 pF of Miller capacitance between `vout` and `out1`, which cuts ft about five times and holds the loop's margin against R2's larger feedback capacitance (DR24). Every row of the 10 MOhm range is run with the range present and off.
+R2 (two 166.65 um segments of res_xhigh_po) is switched in beside Rf through a T-switch on its driven side, so no switch touches `iin` and Rf stays connected in both ranges. It carries its own MIM of 3.09 pF, with R2 C2 equal to (Rc + Rz) Cc, so the one Rc-Rz-Cc network keeps both ranges flat. R2 + Ron is 1.052 MOhm at tt for this design's Rc of 48 kOhm, and the transmission gates have at most 2.9 kOhm at ss_cold (DC runs of davrin_range alone, schematic). With the range off, R2's far end floats and the T's middle node is held on vraw, vref's unfiltered source in davrin_bias, so R2 adds no Johnson current and a leak through the off switch in an overload stays out of vref's filter. The range also switches in 4.06 pF of Miller capacitance between `vout` and `out1`, which cuts ft about five times and holds the loop's margin against R2's larger feedback capacitance (DR24). Every row of the 10 MOhm range is run with the range present and off. The PMOS of the T on R2's side is 16 um wide, because its gate and well on vdd couple into r2b, which C2 holds to `iin`; that keeps the 10 MOhm range's supply rejection and leaves the range's linearity at 0.089 % at ff_hot (doc/failures/67-range-wells-on-the-loop.rst).
 
 | (series_on, shunt_on) | State |
 |---|---|
@@ -148,18 +148,13 @@ model/davrin_tia.va is written as its equations: a forward amplifier with a domi
 
 ![davrin_core as drawn](doc/davrin_core_layout.png)
 
-layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D). The row has an n-well of its own, apart from every well on vdd and tied to `tail`, and the dummies have their gates, sources and drains on that well, so they are off. `tail` is labelled on its trunk, so the extraction names it as the schematic does. The folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The sinks' fingers are drawn 1.28 um wide, where the schematic has 1.275 um, because the generator centres each finger on the 5 nm grid (doc/failures/63-finger-off-the-grid.rst). The upper input clamp MUS, a thick-oxide NMOS, has a row of its own between the lower clamp's row and the pair's, inside the generator's own ring of thick-oxide p-tap, because a ring drawn around it by the script gives Magic's GDS an HVI layer on which the device's cell and the core disagree (doc/failures/73-thick-oxide-ring.rst). The PMOS cascodes and the mirror, now 24/2 um in 6 fingers each, take the top row. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py). It fails on any line of Magic's log that layout/magic_log.py does not know to be harmless, on a parameter that the kit's generator does not take, and on a device whose own layer does not span the size asked.
+layout/davrin_core.tcl draws davrin_core with Magic's device generators for the kit and hand-placed straight wires. The input pair is common-centroid in one row with dummies at its ends (D A B B A D). The row has an n-well of its own, apart from every well on vdd and tied to `tail`, and the dummies have their gates, sources and drains on that well, so they are off. `tail` is labelled on its trunk, so the extraction names it as the schematic does. The folding sinks and their diode share one centroid in an interleaved array, and the cascodes and mirrors are interdigitated. The sinks' fingers are 1.28 um wide, in the schematic too, because the generator centres each finger on the 5 nm grid and a 1.275 um finger came out at 1.28 um (doc/failures/63-finger-off-the-grid.rst). The upper input clamp MUS, a thick-oxide NMOS, has a row of its own between the lower clamp's row and the pair's, inside the generator's own ring of thick-oxide p-tap, because a ring drawn around it by the script gives Magic's GDS an HVI layer on which the device's cell and the core disagree (doc/failures/73-thick-oxide-ring.rst). The PMOS cascodes and the mirror, now 24/2 um in 6 fingers each, take the top row. The 16 segments of Rf stand side by side over one n-well tied to `fb`, with a dummy at each end and no metal over them. The sinks' degeneration resistors sit in one row of res_high_po with dummies, and Cc is 16 units on one vss plate. `make layout` writes the GDS under build/ and the picture above (from layout/picture.py). It fails on any line of Magic's log that layout/magic_log.py does not know to be harmless, on a parameter that the kit's generator does not take, and on a device whose own layer does not span the size asked.
 
 `iin`'s wiring is kept off vdd. Its trunk is the first in the channel, between Rc's vss ring and the vss trunk, and vdd's is the last, beside the rows. The lower input clamp, whose vdd and `iin` buses lie side by side, is placed first in its row, so those buses are short. MUS is first in its row too, so its drain's bus on `iin` is no longer than the lower clamp's (17.6 um of metal2 against 18.3 um), and it runs between the row's vss and s4 buses. Its gate bus on f2, 10.9 um long, lies just below the pair's f2 bus, and neither trunk grows, because the rows on both sides already reach them. In the netlist of `signoff extract signoff/davrin_core.toml`, `iin` has 1.02 fF of wiring to vdd and 0.52 fF to f2. The layout before MUS was added had 0.95 fF to vdd, and the one before the pair got its tail well 28.7 fF. With the pair's well on vdd, M1's gates had added 450 fF more to vdd (BSIM4's gate to body capacitance at the operating point of the psrr deck at tt). The devices add a few aF, from the lower clamp's drain to its source. On the layout with the tail filter, a copy of the psrr deck at tt with 28.7 fF put back between `iin` and vdd gave 9.9 dB less at 1 kHz.
 
-`signoff sim signoff/davrin.toml psrr` (core extracted, the other blocks from their schematics) gives these figures on this layout for the 10 MOhm range. The 1 MOhm range has at least 31.4 dB (tt) and 31.9 dB (ss_cold). The bench was not run at ff_hot on this layout. The layout with the tail filter drawn had a least of 18.1 dB at tt (doc/failures/64-least-supply-rejection-extracted.rst).
+The supply rejection of the whole circuit on this layout is in the results above; `make datasheet` at 835bb3d gives 62.4 dB at 1 kHz, 45.1 dB at 10 kHz (both at ss_cold) and a least of 20.5 dB at 237 kHz (ff_hot) in the 10 MOhm range, and at least 30.5 dB in the 1 MOhm range. The layout with the tail filter drawn had a least of 18.1 dB at tt (doc/failures/64-least-supply-rejection-extracted.rst).
 
-| Supply rejection, extracted core | 1 kHz | 10 kHz | Least |
-|---|---|---|---|
-| tt | 63.3 dB | 47.7 dB | 21.0 dB at 188 kHz |
-| ss_cold | 62.4 dB | 45.1 dB | 21.2 dB at 158 kHz |
-
-`signoff run signoff/davrin_core.toml` checks the core on its own: zero errors in Magic's full DRC and in KLayout's deck, an LVS match, the loop margin on the extracted core, and no fault in the resistors' bodies and Rf's chain (the bench bodies, which compares the extracted netlist with the schematic, because signoff's LVS does not). On this layout `signoff run signoff/davrin_core.toml --only drc,lvs` gives zero errors in both decks and a match of 68 devices and 12 ports, `signoff sim signoff/davrin_core.toml bodies --corner tt` finds 0 faults, and the core is 170.5 x 219.3 um (37,396 um2, signoff's figure davrin_core.area_um2). The whole run has not been made on it.
+`signoff run signoff/davrin_core.toml` checks the core on its own: zero errors in Magic's full DRC and in KLayout's deck, an LVS match, the loop margin on the extracted core, and no fault in the resistors' bodies and Rf's chain (the bench bodies, which compares the extracted netlist with the schematic, because signoff's LVS does not). On this layout `signoff run signoff/davrin_core.toml --only drc,lvs` gives zero errors in both decks and a match of 68 devices and 12 ports, `signoff sim signoff/davrin_core.toml bodies --corner tt` finds 0 faults, and the core is 170.5 x 219.3 um (37,396 um2, signoff's figure davrin_core.area_um2). The whole run is part of `.ci/run` (below).
 
 The loop margins below are from `signoff sim signoff/davrin_core.toml loop` at each corner on this layout (extracted core).
 
@@ -173,7 +168,7 @@ The same runs give a least clearance of the phase from -180 deg of 9.8 deg (tt),
 
 Its two planted faults tie Rf's well to vss and leave its tie to `fb` out. signoff's LVS passes both, and the bench bodies finds 16 and 18 faults in them (`signoff run signoff/davrin_core.toml --only faults` on this layout). On an earlier layout, the loop alone caught the first only by about 1 deg at ff_hot and 30 pF. scripts/fault_patches.py writes both patches from the Magic script, and `make fault-patches` writes them again after a change to it. doc/extraction.rst describes the check, and the MIMs' metal3 to metal4 overlap that Magic adds to every extracted row (`make mim-overlap`).
 
-The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and the resistors and capacitors against the process) were run once with `make crossings`, and doc/crossings.rst records what it printed. Every block kept working there and every row that holds there was met.
+The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and the resistors and capacitors against the process) were run with `make crossings` on the circuit before the changes for supply rejection, saturation margin and the 1 MOhm range's noise, and doc/crossings.rst records what it printed then. They have not been run on the present circuit.
 
 ## Running it
 
