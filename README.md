@@ -168,7 +168,7 @@ The same runs give a least clearance of the phase from -180 deg of 9.8 deg (tt),
 
 Its two planted faults tie Rf's well to vss and leave its tie to `fb` out. signoff's LVS passes both, and the bench bodies finds 16 and 18 faults in them (`signoff run signoff/davrin_core.toml --only faults` on this layout). On an earlier layout, the loop alone caught the first only by about 1 deg at ff_hot and 30 pF. scripts/fault_patches.py writes both patches from the Magic script, and `make fault-patches` writes them again after a change to it. doc/extraction.rst describes the check, and the MIMs' metal3 to metal4 overlap that Magic adds to every extracted row (`make mim-overlap`).
 
-The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and the resistors and capacitors against the process) were run with `make crossings` on the circuit before the changes for supply rejection, saturation margin and the 1 MOhm range's noise, and doc/crossings.rst records what it printed then. They have not been run on the present circuit.
+The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and the resistors and capacitors against the process) were run once with `make crossings` on the present circuit, and doc/crossings.rst records what it printed. Every block kept working there, and every row that holds there was met.
 
 ## Running it
 
