@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them, and DR32 to DR46 from the review of the signed circuit and of the plan's section beyond the specification. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
+The plan was reviewed against the specification before any design work, and read again later for new cases. Each finding below is a failing case worked through by hand, its severity, the fix that the design carries and the test or run that now covers it. DR1 to DR12 come from the first review, DR13 and DR14 from the second reading, DR15 to DR23 from the review of the first circuit, DR24 to DR31 from the review of the later parts (the model, the 1 MOhm range and its sequencer) and the work on them, and DR32 to DR47 from the review of the signed circuit and of the plan's section beyond the specification. The figures are from ``signoff sim signoff/davrin.toml BENCH --corner CORNER`` with davrin_core drawn and extracted (capacitance only) and the other blocks from their schematics, at the three corners of the lock, unless a row says otherwise. "Core run" means ``signoff run signoff/davrin_core.toml``.
 
 The plan and the first circuit
 ------------------------------
@@ -274,3 +274,8 @@ Review of the signed circuit
      - rows that might have been out of reach
      - ``make psrr-paths`` ran psrr_tc at every corner in both ranges with the three paths moved to a quiet copy of ``vdd``: 65 to 70 dB remained at 1 kHz, 60 to 73 dB at 10 kHz and at least 23 dB from 100 Hz to 1 MHz (doc/supply_rejection.rst). No MOS capacitance sits on ``vref``; its 60 pF are MIM to ``vss``.
      - ``make psrr-paths`` at commit 96dd2fb, outside CI
+   * - DR47
+     - The README held 10 mV of ripple under 7 pA over the band, and at the datasheet's 10 MHz ``ready`` rose before ``vout`` settled.
+     - misleading
+     - Both statements corrected, clock at most 1 MHz.
+     - psrr curves, settling times

@@ -17,8 +17,8 @@ LIB_DIR = "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 SLOW_LIB = "sky130_fd_sc_hd__ss_n40C_1v60.lib"
 FAST_LIB = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
 
-# The host's clock is 1 MHz. We time at 10 MHz so that the slack still says
-# something about the logic, and a host may run faster than nominal.
+# The host's clock is at most 1 MHz. We time at 10 MHz so that the slack
+# still says something about the logic alone.
 PERIOD_NS = 100.0
 IO_DELAY_NS = 20.0
 DERATE = 0.05

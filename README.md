@@ -1,6 +1,6 @@
 # Davrin
 
-Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51.5 uW at the typical corner (power bench, core extracted, in `make datasheet` at 835bb3d). It rejects supply ripple by at least 62 dB at 1 kHz and 45 dB at 10 kHz at every corner, so 10 mV of ripple stands for under 7 pA of light in the band.
+Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51.5 uW at the typical corner (power bench, core extracted, in `make datasheet` at 835bb3d). It rejects supply ripple by at least 62 dB at 1 kHz and 45 dB at 10 kHz at every corner, so 10 mV of ripple at 1 or 10 kHz stands for under 7 pA of light. Near the top of the band it stands for more photocurrent than the input noise.
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
@@ -49,7 +49,7 @@ Everything here is transistor level, from the PDK's devices. The OTA and the fee
 | vss | supply | 0 V | substrate |
 | iin | input | vref | photodiode cathode |
 | vout | output | vref to 1.45 V | rises by 10 MOhm (or 1 MOhm) times the photocurrent; load 2 pF |
-| clk | input | 1.8 V logic | host clock for the range sequencer, 1 MHz nominal |
+| clk | input | 1.8 V logic | host clock for the range sequencer, 1 MHz nominal, at most 1 MHz |
 | rst_n | input | 1.8 V logic | asynchronous reset, active low; the 10 MOhm range at once |
 | range | input | 1.8 V logic | 1 selects the 1 MOhm range; synchronised inside |
 | ready | output | 1.8 V logic | high once the selected range has settled |
