@@ -67,7 +67,7 @@ Operating conditions
    * - Overload
      - 1 uA into the 10 MOhm range, with recovery within 21 us at 10 pF and 35 us at 30 pF, temperature coefficient restored (rows overload_recovery_tc and overload_recovery_30p_tc)
    * - Host clock
-     - 1 MHz nominal and at most 1 MHz, so that ready marks a settled output. The gate netlist's timing at 10 MHz is for the logic alone, and at 10 MHz ready rises before vout has settled.
+     - 1 MHz nominal and at most 1 MHz, so that ready marks a settled output. The gate netlist's timing at 10 MHz is for the logic alone, and at 10 MHz ready rises before vout has settled, since its 64 clocks are then 6.4 us (settling times under Changing the range).
 
 With no light the output rests at vref, 0.30 V at tt and 0.24 to 0.37 V over the corners (the operating points of the results' benches), and the photodiode has that much reverse bias. An input clamp holds ``iin`` 70 to 90 mV below vref in an overload, and a second one pulls ``iin`` back when it rises above vref, as it can at power-up. The host takes the output's rise above its dark level: in the 10 MOhm range a reading is that rise over 10 MOhm, and in the 1 MOhm range it is ten times larger, within 0.5 % (row range_ratio).
 
@@ -126,6 +126,6 @@ Known limits
 ------------
 
 - Recovery from a 1 uA overload at 30 pF takes up to 35 us at ss_cold with the resistor's temperature coefficient restored, and rings once each way by up to 0.25 V before it settles.
-- Supply rejection falls above a few kHz with the loop gain, so near the top of the band, and more so above it, 10 mV of ripple stands for more photocurrent than the input noise.
+- Supply rejection falls above a few kHz with the loop gain, so near the top of the band, and more so above it, 10 mV of ripple stands for more photocurrent than the input noise (right-hand supply-rejection plot).
 - The 1 MOhm range is noisier than the 10 MOhm range, because its feedback resistance is ten times lower: at most |noise_range_pa greatest| from 100 Hz to 50 kHz, against |noise greatest|.
 - The transimpedance moves from 11.73 to 8.63 MOhm from -40 to 85 C with the resistor's coefficient, -26 % of its value at -40 C.

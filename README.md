@@ -1,6 +1,6 @@
 # Davrin
 
-Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51.5 uW at the typical corner (power bench, core extracted, in `make datasheet` at 835bb3d). It rejects supply ripple by at least 62 dB at 1 kHz and 45 dB at 10 kHz at every corner, so 10 mV of ripple at 1 or 10 kHz stands for under 7 pA of light. Near the top of the band it stands for more photocurrent than the input noise.
+Davrin is a microwatt photocurrent front end on SKY130 for industrial flame and smoke sensor chips. It is a 10 MOhm transimpedance amplifier that keeps more than 50 kHz of bandwidth behind a 10 pF photodiode, from one 1.7 to 1.9 V supply, at 51.5 uW at the typical corner (power bench, core extracted, in `make datasheet` at 835bb3d). It rejects supply ripple by at least 62 dB at 1 kHz and 45 dB at 10 kHz at every corner (psrr bench, core extracted, same run), so 10 mV of ripple at 1 or 10 kHz stands for under 7 pA of light. Near the top of the band it stands for more photocurrent than the input noise.
 
 The feedback resistor is a 3.2 mm serpentine of res_xhigh_po, and its own capacitance puts a pole a few times above the band. Davrin cancels that pole with a matched Rc-Cc low-pass in the feedback path, (Rc + Rz) Cc = Rf Cf,eff, and the series resistor Rz in Cc gives the loop the zero that sets its phase margin, much as a nulling resistor does in Miller compensation.
 
@@ -174,7 +174,7 @@ The crossings of the ranges (ss at 1.7 V and -40 C, ff at 1.7 V and 85 C, and th
 
 Davrin needs the SKY130 PDK under `$PDK_ROOT` (/opt/pdk unless set), ngspice (with d_cosim and Icarus's ivlng), xschem, Magic, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow unless set), Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds and prints one verdict on its last line, and only SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and checks that the tools are there.
 
-`make sim` took 25 s (0.4 min) on a clean clone with an empty HOME (8 cores). `.ci/run` takes about N min.
+On a clean clone of 69c9526 with an empty HOME and `FLOW_HOME` unset (8 cores), `make sim` took 22 s and `.ci/run` took 13 min 19 s.
 
 | Command | What it does |
 |---|---|
